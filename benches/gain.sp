@@ -3,7 +3,7 @@ DC gain of the OTA in the stage's amplify setting, outputs at the output common 
 .include amplify.inc
 
 xdut VDD 0 vip vin REFP REFN IBIAS CMBIAS c1 c1b c1e c1eb c2 c2b rh rhb rl rlb voutp voutn voutp voutn pbc
-+ mdac_core
++ pgp pgn pgp pgn ngp ngn ngp ngn mdac_core
 
 .control
 alter @vrefp[acmag] = 0.5
@@ -16,10 +16,10 @@ let fold_p = v(xdut.xota.fp)
 let fold_n = v(xdut.xota.fn)
 let source_p = v(xdut.xota.sp)
 let source_n = v(xdut.xota.sn)
-let pgate_p = v(xdut.xota.pgp)
-let pgate_n = v(xdut.xota.pgn)
-let ngate_p = v(xdut.xota.ngp)
-let ngate_n = v(xdut.xota.ngn)
+let pgate_p = v(pgp)
+let pgate_n = v(pgn)
+let ngate_p = v(ngp)
+let ngate_n = v(ngn)
 let ctl = v(xdut.xota.ctl)
 let vcmo = v(xdut.vcmo)
 let vcmi = v(xdut.vcmi)

@@ -3,7 +3,7 @@ differential loop of the stage in the amplify configuration, two probes in antip
 .include amplify.inc
 
 xdut VDD 0 vip vin REFP REFN IBIAS CMBIAS c1 c1b c1e c1eb c2 c2b rh rhb rl rlb otap otan voutp voutn pbc
-+ mdac_core
++ pgp pgn pgp pgn ngp ngn ngp ngn mdac_core
 
 * probes: series voltage from the OTA output to the rest of the output net, current into the rest
 vinjp voutp otap dc 0 ac 0
@@ -22,8 +22,8 @@ op
 let out_cm = (v(voutp) + v(voutn)) / 2
 let fold_p = v(xdut.xota.fp)
 let source_p = v(xdut.xota.sp)
-let pgate_p = v(xdut.xota.pgp)
-let ngate_p = v(xdut.xota.ngp)
+let pgate_p = v(pgp)
+let ngate_p = v(ngp)
 print out_cm fold_p source_p pgate_p ngate_p
 
 alter @vinjp[acmag] = 1

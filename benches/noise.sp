@@ -3,7 +3,7 @@ input-referred noise estimate from .noise in the amplify and sampling configurat
 .include amplify.inc
 
 xdut VDD 0 vip vin REFP REFN IBIAS CMBIAS c1 c1b c1e c1eb c2 c2b rh rhb rl rlb voutp voutn voutp voutn pbc
-+ mdac_core
++ pgp pgn pgp pgn ngp ngn ngp ngn mdac_core
 
 * Charge held on the top plates when P1E falls, over Cf: the residue it leaves after the amplify phase.
 * Cs1 = Cs2 = 0.95 pF, Cf = 1 pF; 0.2 pF at each X (input pair and wiring) is an estimate.

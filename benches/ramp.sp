@@ -106,7 +106,7 @@ rp2 p2_src P2 50
 
 .control
 save v(VINP) v(VINN) v(DOUT) v(VDD) v(LOADP) v(LOADN) v(VOUTP) v(VOUTN) v(xdut.xcore.xota.fp)
-+ v(xdut.xcore.xota.fn) v(xdut.xcore.xota.pgp) v(xdut.xcore.xota.pgn) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi)
++ v(xdut.xcore.xota.fn) v(xdut.pgp) v(xdut.pgn) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi)
 tran 50p 3360n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
@@ -118,8 +118,8 @@ wrdata ramp.txt vin dec vres
 * levels over the whole ramp
 meas tran fold_p_min min v(xdut.xcore.xota.fp)
 meas tran fold_n_min min v(xdut.xcore.xota.fn)
-meas tran pgate_p_min min v(xdut.xcore.xota.pgp)
-meas tran pgate_n_min min v(xdut.xcore.xota.pgn)
+meas tran pgate_p_min min v(xdut.pgp)
+meas tran pgate_n_min min v(xdut.pgn)
 meas tran vcmo_min min v(xdut.xcore.vcmo)
 meas tran vcmo_max max v(xdut.xcore.vcmo)
 meas tran vcmi_min min v(xdut.xcore.vcmi)

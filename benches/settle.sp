@@ -34,8 +34,8 @@ rp2 p2_src P2 50
 
 .control
 save v(VOUTP) v(VOUTN) v(DOUT) i(vdd) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xota.fp)
-+ v(xdut.xcore.xota.fn) v(xdut.xcore.xota.sp) v(xdut.xcore.xota.sn) v(xdut.xcore.xota.pgp)
-+ v(xdut.xcore.xota.pgn) v(xdut.xcore.xota.ngp) v(xdut.xcore.xota.ngn)
++ v(xdut.xcore.xota.fn) v(xdut.xcore.xota.sp) v(xdut.xcore.xota.sn) v(xdut.pgp)
++ v(xdut.pgn) v(xdut.ngp) v(xdut.ngn)
 tran 20p 1215n
 let vout = v(VOUTP) - v(VOUTN)
 set wr_vecnames
@@ -52,12 +52,12 @@ meas tran fold_p_min min v(xdut.xcore.xota.fp) from=100n to=1215n
 meas tran fold_n_min min v(xdut.xcore.xota.fn) from=100n to=1215n
 meas tran source_p_max max v(xdut.xcore.xota.sp) from=100n to=1215n
 meas tran source_n_max max v(xdut.xcore.xota.sn) from=100n to=1215n
-meas tran pgate_p_min min v(xdut.xcore.xota.pgp) from=100n to=1215n
-meas tran pgate_n_min min v(xdut.xcore.xota.pgn) from=100n to=1215n
-meas tran ngate_p_max max v(xdut.xcore.xota.ngp) from=100n to=1215n
-meas tran ngate_n_max max v(xdut.xcore.xota.ngn) from=100n to=1215n
-let booster_n_cm = (v(xdut.xcore.xota.pgp) + v(xdut.xcore.xota.pgn)) / 2
-let booster_p_cm = (v(xdut.xcore.xota.ngp) + v(xdut.xcore.xota.ngn)) / 2
+meas tran pgate_p_min min v(xdut.pgp) from=100n to=1215n
+meas tran pgate_n_min min v(xdut.pgn) from=100n to=1215n
+meas tran ngate_p_max max v(xdut.ngp) from=100n to=1215n
+meas tran ngate_n_max max v(xdut.ngn) from=100n to=1215n
+let booster_n_cm = (v(xdut.pgp) + v(xdut.pgn)) / 2
+let booster_p_cm = (v(xdut.ngp) + v(xdut.ngn)) / 2
 meas tran booster_n_cm_v find booster_n_cm at=600n
 meas tran booster_p_cm_v find booster_p_cm at=600n
 .endc

@@ -3,16 +3,18 @@
 * carries its level at ss_cold, the idle half kept at 1 um.
 
 * analog core: bias, amplifier, capacitor array and the switches around it.
-* otap/otan are the amplifier's outputs and voutp/voutn the nets they drive; the stage ties them,
-* and the loop bench opens them to insert its probes.
+* otap/otan are the amplifier's outputs and voutp/voutn the nets they drive, and bnp..ngn the booster
+* outputs and the cascode gates they drive. The stage ties each pair; the loop benches open them for
+* their probes.
 .subckt mdac_core vdd vss vip vin refp refn ibias cmbias c1 c1b c1e c1eb c2 c2b rh rhb rl rlb
-+ otap otan voutp voutn pbc
++ otap otan voutp voutn pbc bnp bnn pgp pgn bpp bpn ngp ngn
 
 * bias
 xbias vdd vss ibias cmbias vcmo vcmi pbc nbias pbias pfold nbot pcas ncas vrp vrn bias
 
 * amplifier: xp drives the inverting input, Cf closes on voutp
-xota vdd vss xn xp otap otan vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn ota
+xota vdd vss xn xp otap otan voutp voutn vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn
++ bnp bnn pgp pgn bpp bpn ngp ngn ota
 
 * capacitor array
 xcap xp b1p b2p voutp xn b1n b2n voutn vss capdac
@@ -51,7 +53,7 @@ xctl VDD VSS P1 P1E P2 TEST d FORCE FVAL c1 c1b c1e c1eb c2 c2b rh rhb rl rlb st
 xmux VINP VINN PADP PADN tst tstb vip vin VDD VSS testmux
 xcomp VDD VSS vip vin stb pbc d db comp
 xcore VDD VSS vip vin REFP REFN IBIAS CMBIAS c1 c1b c1e c1eb c2 c2b rh rhb rl rlb VOUTP VOUTN VOUTP VOUTN
-+ pbc mdac_core
++ pbc pgp pgn pgp pgn ngp ngn ngp ngn mdac_core
 
 * decision and clock wiring, estimate
 cwd d VSS 10f

@@ -33,16 +33,4 @@ XMBN sn nbot vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41
 XMKP sp ctl vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 XMKN sn ctl vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
-* wire loads, estimates until the cell is drawn
-CWOP outp vss 20f
-CWON outn vss 20f
-CWFP fp vss 15f
-CWFN fn vss 15f
-CWSP sp vss 10f
-CWSN sn vss 10f
-CWGP pgp vss 5f
-CWGN pgn vss 5f
-CWHP ngp vss 5f
-CWHN ngn vss 5f
-CWCT ctl vss 10f
 .ends ota_core

@@ -7,7 +7,8 @@ VDDB vddb 0 {vdd}
 IB vddb ibias 20u
 .param vtarget=0
 
-xdut vddo 0 xn xp outp outn vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn ota
+xdut vddo 0 xn xp outp outn outp outn vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn
++ pgp pgn pgp pgn ngp ngn ngp ngn ota
 
 * amplify phase held
 VC1 c1 0 0
@@ -38,8 +39,8 @@ let bias_ua = -i(vddb)*1e6
 let out_cm = 0.5*(v(outp)+v(outn))
 let fold_cm = 0.5*(v(xdut.fp)+v(xdut.fn))
 let src_cm = 0.5*(v(xdut.sp)+v(xdut.sn))
-let pgate_cm = 0.5*(v(xdut.pgp)+v(xdut.pgn))
-let ngate_cm = 0.5*(v(xdut.ngp)+v(xdut.ngn))
+let pgate_cm = 0.5*(v(pgp)+v(pgn))
+let ngate_cm = 0.5*(v(ngp)+v(ngn))
 let ctl = v(xdut.ctl)
 let vrp = v(vrp)
 let vrn = v(vrn)

@@ -7,7 +7,8 @@ VDDO vddo 0 {vdd}
 VDDB vddb 0 {vdd}
 IB vddb ibias 20u
 
-xdut vddo 0 xn xp outp outn vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn ota
+xdut vddo 0 xn xp outp outn outp outn vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn
++ pgp pgn pgp pgn ngp ngn ngp ngn ota
 
 * sw_top (P1E) and sw_out, which shorts the outputs while P2 is low
 XTOPP xp vcmi p1e p1eb vddo 0 benchtg
@@ -39,7 +40,7 @@ ESRV srv 0 vol='v(nbot) + 0.5*(v(outp)+v(outn)) - v(vcmo)'
 RSRV srv xdut.ctl 1e7
 
 .control
-save v(outp) v(outn) v(xp) v(xn) v(xdut.fp) v(xdut.fn) v(xdut.sp) v(xdut.sn) v(xdut.pgp) v(xdut.pgn) v(xdut.ngp) v(xdut.ngn) v(xdut.ctl) i(vddo) i(vddb)
+save v(outp) v(outn) v(xp) v(xn) v(xdut.fp) v(xdut.fn) v(xdut.sp) v(xdut.sn) v(pgp) v(pgn) v(ngp) v(ngn) v(xdut.ctl) i(vddo) i(vddb)
 tran 20p 513n
 let vd = v(outp)-v(outn)
 meas tran v45 find vd at=57.5n
@@ -52,11 +53,11 @@ let settle_time_up_ns = (t05_up - 12.5n)*1e9
 meas tran fold_p_min_up min v(xdut.fp) from=12n to=60n
 meas tran fold_n_min_up min v(xdut.fn) from=12n to=60n
 meas tran src_max_up max v(xdut.sp) from=12n to=60n
-meas tran pgate_min_up min v(xdut.pgp) from=12n to=60n
+meas tran pgate_min_up min v(pgp) from=12n to=60n
 meas tran ota_avg_up avg i(vddo) from=12.5n to=57.5n
 let ota_ua_up = -ota_avg_up*1e6
 print settle_err_up_mv step_up_v settle_time_up_ns ota_ua_up
-wrdata settle_up.txt vd v(xp) v(xn) v(xdut.fp) v(xdut.fn) v(xdut.pgp) v(xdut.pgn) v(xdut.ctl)
+wrdata settle_up.txt vd v(xp) v(xn) v(xdut.fp) v(xdut.fn) v(pgp) v(pgn) v(xdut.ctl)
 
 alterparam dpol=-1
 reset

@@ -1,7 +1,8 @@
 OTA start-up: supply ramp with clocks running, then 25 conversions of the same step
 .include ota_common.inc
 
-xdut vddo 0 xn xp outp outn vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn ota
+xdut vddo 0 xn xp outp outn outp outn vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas vrp vrn
++ pgp pgn pgp pgn ngp ngn ngp ngn ota
 
 * sw_top (P1E) and sw_out, which shorts the outputs while P2 is low; no
 * bench-only DC path here, so the CMFB starts where power-up leaves it
@@ -38,7 +39,7 @@ RB2P s2 b2p 150
 RB2N s2 b2n 150
 
 .control
-save v(outp) v(outn) v(xdut.pgp) v(xdut.pgn) v(xdut.ngp) v(xdut.ngn) v(xdut.fp) v(xdut.fn) v(xdut.sp) v(xdut.sn) v(xdut.ctl) v(vcmo) v(vcmi) v(vddo)
+save v(outp) v(outn) v(pgp) v(pgn) v(ngp) v(ngn) v(xdut.fp) v(xdut.fn) v(xdut.sp) v(xdut.sn) v(xdut.ctl) v(vcmo) v(vcmi) v(vddo)
 tran 50p 3.55u
 let vd = v(outp)-v(outn)
 let res = vector(25)
@@ -64,8 +65,8 @@ print startup_conversions final_step_v
 let first_step_v = res[0]
 print first_step_v
 let outcm = (v(outp)+v(outn))/2
-let pgcm = (v(xdut.pgp)+v(xdut.pgn))/2
-let ngcm = (v(xdut.ngp)+v(xdut.ngn))/2
+let pgcm = (v(pgp)+v(pgn))/2
+let ngcm = (v(ngp)+v(ngn))/2
 let foldcm = (v(xdut.fp)+v(xdut.fn))/2
 let srccm = (v(xdut.sp)+v(xdut.sn))/2
 meas tran out_cm_end find outcm at=3.5u
