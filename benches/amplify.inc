@@ -33,28 +33,6 @@ rdcn xdut.xn xdut.vcmi 1e12 noisy=0
 eservo servo 0 vol='v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo)'
 rservo servo xdut.xota.ctl 1e9 noisy=0
 
-* next-stage sampling capacitance, 20 separate 50 fF MIM units a side
-.subckt nextstage top bottom
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc7 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc8 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc9 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc10 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc11 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc12 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc13 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc14 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc15 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc16 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc17 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc18 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc19 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc20 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-.ends nextstage
+.include nextstage.inc
 xloadp voutp 0 nextstage
 xloadn voutn 0 nextstage
