@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_RUN := build/signoff/mdac.sim.ramp/spec/ramp/tt
 
-.PHONY: all test pytest signoff demo clean
+.PHONY: all test pytest signoff demo crossings clean
 
 all: build/mdac_seq.vvp
 
@@ -24,6 +24,13 @@ signoff: all
 demo: all
 	signoff sim signoff/mdac.toml ramp --corner tt --samples 0
 	$(PYTHON) scripts/plot_ramp.py $(RAMP_RUN)/points.txt doc/ramp_tt.png
+
+# each block's shortest bench at the crossings of the ranges, outside CI (results in runs/crossings.md)
+CROSSINGS := x_slow_cold,x_fast_hot_low,x_slow_low_passives,x_fast_high_passives
+JOBS ?= 2
+crossings: all
+	signoff sim benches/crossings.toml ota_gain ota_loops comp dacctl tgsweep ramp --corner $(CROSSINGS) -j $(JOBS) \
+	  --samples 0 --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

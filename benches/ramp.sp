@@ -1,4 +1,4 @@
-32-point ramp through the whole stage: decisions and residues held by a next-stage sampling switch
+32-point ramp through the whole stage: decisions, the stage's output and the residue held by a next-stage switch
 .include ../cells/mdac_stage.spice
 .include stage_bench.inc
 
@@ -111,9 +111,10 @@ tran 50p 3360n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
 let vres = v(LOADP) - v(LOADN)
+let vout = v(VOUTP) - v(VOUTN)
 set wr_vecnames
 set wr_singlescale
-wrdata ramp.txt vin dec vres
+wrdata ramp.txt vin dec vres vout
 
 * levels over the whole ramp
 meas tran fold_p_min min v(xdut.xcore.xota.fp)

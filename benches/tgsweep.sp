@@ -1,4 +1,6 @@
 TG conduction sweep, 0.1 V to VDD, every switch of the stage
+.include ../cells/switches.spice
+.include ../cells/testmux.spice
 vdd vdd 0 {vdd}
 
 * the swept level, and the far side held 1 mV below it
@@ -15,22 +17,22 @@ rmuxspare muxspare 0 1g
 rmuxpadspare muxpadspare 0 1g
 
 * stage switches, each on
-Xswin lev swin vdd 0 vdd 0 tgate wn=18 wp=1
+Xswin lev swin vdd 0 vdd 0 sw_in
 vswin far swin dc 0
-Xswtop lev swtop vdd 0 vdd 0 tgate wn=1 wp=36
+Xswtop lev swtop vdd 0 vdd 0 sw_top
 vswtop far swtop dc 0
-Xrefp lev refp vdd 0 vdd 0 tgate wn=20 wp=1
+Xrefp lev refp vdd 0 vdd 0 sw_refp
 vrefp far refp dc 0
-Xrefn lev refn vdd 0 vdd 0 tgate wn=6 wp=1
+Xrefn lev refn vdd 0 vdd 0 sw_refn
 vrefn far refn dc 0
-Xswcm lev swcm vdd 0 vdd 0 tgate wn=8 wp=1
+Xswcm lev swcm vdd 0 vdd 0 sw_cm
 vswcm far swcm dc 0
-Xswout lev swout vdd 0 vdd 0 tgate wn=20 wp=1
+Xswout lev swout vdd 0 vdd 0 sw_out
 vswout far swout dc 0
 
 * sw_out clearing 0.5 V differential into 2 pF a side, down to 0.5 mV,
 * timed from the midpoint of the gate edge at 0.3 ns
-Xclear outp outn c2b c2 vdd 0 tgate wn=20 wp=1
+Xclear outp outn c2b c2 vdd 0 sw_out
 cloadp outp 0 2p ic=0.9
 cloadn outn 0 2p ic=0.4
 * bench-only DC paths so the sweep has an operating point

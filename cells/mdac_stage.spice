@@ -1,6 +1,6 @@
 * majorstage-mdac: radix-1.9 one-bit residue stage
-* Switch sizes from the TG conduction sweep (runs/tg_sweep.md); each TG is sized for the half that
-* carries its level at ss_cold, the idle half kept at 1 um.
+.include switches.spice
+.include testmux.spice
 
 * analog core: bias, amplifier, capacitor array and the switches around it.
 * otap/otan are the amplifier's outputs and voutp/voutn the nets they drive, and bnp..ngn the booster
@@ -20,24 +20,24 @@ xota vdd vss xn xp otap otan voutp voutn vcmo c1 c1b c2 c2b nbias pbias pfold nb
 xcap xp b1p b2p voutp xn b1n b2n voutn vss capdac
 
 * sampling: bottom plates follow the input while c1 is high
-xsin1p vip b1p c1 c1b vdd vss tgate wn=18 wp=1
-xsin2p vip b2p c1 c1b vdd vss tgate wn=18 wp=1
-xsin1n vin b1n c1 c1b vdd vss tgate wn=18 wp=1
-xsin2n vin b2n c1 c1b vdd vss tgate wn=18 wp=1
+xsin1p vip b1p c1 c1b vdd vss sw_in
+xsin2p vip b2p c1 c1b vdd vss sw_in
+xsin1n vin b1n c1 c1b vdd vss sw_in
+xsin2n vin b2n c1 c1b vdd vss sw_in
 
 * top plates to VCMI until P1E falls: the sampling instant
-xstopp xp vcmi c1e c1eb vdd vss tgate wn=1 wp=36
-xstopn xn vcmi c1e c1eb vdd vss tgate wn=1 wp=36
+xstopp xp vcmi c1e c1eb vdd vss sw_top
+xstopn xn vcmi c1e c1eb vdd vss sw_top
 
 * DAC: Cs1 to the references by D_eff, Cs2 bottoms shorted
-xrhp b1p refp rh rhb vdd vss tgate wn=20 wp=1
-xrhn b1n refn rh rhb vdd vss tgate wn=6 wp=1
-xrlp b1p refn rl rlb vdd vss tgate wn=6 wp=1
-xrln b1n refp rl rlb vdd vss tgate wn=20 wp=1
-xscm b2p b2n c2 c2b vdd vss tgate wn=8 wp=1
+xrhp b1p refp rh rhb vdd vss sw_refp
+xrhn b1n refn rh rhb vdd vss sw_refn
+xrlp b1p refn rl rlb vdd vss sw_refn
+xrln b1n refp rl rlb vdd vss sw_refp
+xscm b2p b2n c2 c2b vdd vss sw_cm
 
 * output short while P2 is low; no current goes to VCMO
-xsout voutp voutn c2b c2 vdd vss tgate wn=20 wp=1
+xsout voutp voutn c2b c2 vdd vss sw_out
 
 * wiring, estimate: about 150 um of metal per net across a 100 um stage
 cwvip vip vss 20f

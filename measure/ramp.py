@@ -3,7 +3,8 @@
 Each point is one conversion.  The input is read at its sampling instant, the decision (DOUT over
 VDD) during the amplify phase that follows, and the residue after the next stage's sampling switch
 has opened.  A point is bad when its decision is wrong while the input is more than 12 mV from zero,
-or when its residue lies outside +/-Vref.
+or when its residue lies outside +/-Vref.  The held residue carries the bench switch's own error, so
+the stage's output (vout) is also read at the instant that switch opens.
 """
 
 import argparse
@@ -39,6 +40,24 @@ def read_points(path, first, period, count, decision_delay, residue_delay):
     return points
 
 
+def read_outputs(path, first, period, count, output_delay):
+    """The stage's own output (vector vout) at each sampling instant of the next stage."""
+    names, columns = wrdata.read(path)
+    table = {name.lower(): column for name, column in zip(names, columns)}
+    if "vout" not in table:
+        raise wrdata.WaveformError(f"{path}: no vector vout")
+    return [wrdata.at(columns[0], table["vout"], first + index * period + output_delay)
+            for index in range(count)]
+
+
+def output_error_peak(points, outputs):
+    """Peak of the stage's output against the ideal residue of each point's decision."""
+    if len(outputs) != len(points):
+        raise ValueError(f"{len(outputs)} outputs for {len(points)} points")
+    return max(abs(output - ideal_residue(vin, decision))
+               for (vin, decision, _), output in zip(points, outputs))
+
+
 def evaluate(points, vref=0.5, band=12e-3):
     bad = mismatched = 0
     residue_peak = error_peak = 0.0
@@ -69,21 +88,31 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=32)
     parser.add_argument("--decision-delay", type=float, required=True)
     parser.add_argument("--residue-delay", type=float, required=True)
+    parser.add_argument("--output-delay", type=float,
+                        help="read the stage's output (vout) this long after each sampling instant")
     parser.add_argument("--points", help="write a table of the points to this file")
     args = parser.parse_args(argv)
     try:
         points = read_points(args.file, args.first, args.period, args.count,
                              args.decision_delay, args.residue_delay)
+        outputs = None
+        if args.output_delay is not None:
+            outputs = read_outputs(args.file, args.first, args.period, args.count, args.output_delay)
     except wrdata.WaveformError as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
     if args.points:
         with open(args.points, "w") as handle:
-            handle.write("vin_mv decision residue_mv ideal_mv\n")
-            for vin, decision, residue in points:
-                handle.write(f"{vin * 1e3:.3f} {int(decision)} {residue * 1e3:.3f} "
-                             f"{ideal_residue(vin, decision) * 1e3:.3f}\n")
-    for name, value in evaluate(points).items():
+            handle.write("vin_mv decision residue_mv ideal_mv" + (" output_mv" if outputs else "") + "\n")
+            for index, (vin, decision, residue) in enumerate(points):
+                line = f"{vin * 1e3:.3f} {int(decision)} {residue * 1e3:.3f} {ideal_residue(vin, decision) * 1e3:.3f}"
+                if outputs:
+                    line += f" {outputs[index] * 1e3:.3f}"
+                handle.write(line + "\n")
+    figures = evaluate(points)
+    if outputs:
+        figures["output_error_peak_mv"] = output_error_peak(points, outputs) * 1e3
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

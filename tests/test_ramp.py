@@ -61,3 +61,45 @@ def test_command(capsys):
                  "--residue-delay", "60e-9"]
     assert ramp.main(arguments) == 0
     assert "bad_points = 3" in capsys.readouterr().out
+
+
+OUTPUT_DELAY = 47.4e-9
+
+
+def test_switch_loss_shows_in_the_held_value_only():
+    timing = dict(first=97e-9, period=100e-9, count=32)
+    points = ramp.read_points(CASES / "ramp_switch_loss.txt", decision_delay=50e-9, residue_delay=60e-9, **timing)
+    outputs = ramp.read_outputs(CASES / "ramp_switch_loss.txt", output_delay=OUTPUT_DELAY, **timing)
+    assert ramp.evaluate(points)["residue_error_peak_mv"] == pytest.approx(0.0025 * 456, abs=1e-3)
+    assert ramp.output_error_peak(points, outputs) < 1e-9
+
+
+def test_output_read_after_the_reset_is_caught():
+    timing = dict(first=97e-9, period=100e-9, count=32)
+    points = ramp.read_points(CASES / "ramp_good.txt", decision_delay=50e-9, residue_delay=60e-9, **timing)
+    outputs = ramp.read_outputs(CASES / "ramp_good.txt", output_delay=60e-9, **timing)
+    assert ramp.output_error_peak(points, outputs) == pytest.approx(0.456, rel=1e-6)
+
+
+@pytest.mark.parametrize("outputs", [(0.095 + 2e-3, 0.095 - 5e-4), (0.095 - 5e-4, 0.095 + 2e-3)])
+def test_output_peak_either_order(outputs):
+    points = [(0.3, True, 0.0), (0.3, True, 0.0)]
+    assert ramp.output_error_peak(points, list(outputs)) == pytest.approx(2e-3)
+
+
+def test_missing_output_vector_fails(tmp_path, capsys):
+    lines = (CASES / "ramp_good.txt").read_text().splitlines()
+    (tmp_path / "no_vout.txt").write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+    arguments = [str(tmp_path / "no_vout.txt"), "--first", "97e-9", "--decision-delay", "50e-9",
+                 "--residue-delay", "60e-9", "--output-delay", str(OUTPUT_DELAY)]
+    assert ramp.main(arguments) == 1
+    assert "no vector vout" in capsys.readouterr().err
+
+
+def test_command_prints_both_errors(capsys):
+    arguments = [str(CASES / "ramp_switch_loss.txt"), "--first", "97e-9", "--decision-delay", "50e-9",
+                 "--residue-delay", "60e-9", "--output-delay", str(OUTPUT_DELAY)]
+    assert ramp.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "residue_error_peak_mv = 1.1400" in out
+    assert "output_error_peak_mv = 0.0000" in out
