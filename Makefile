@@ -1,14 +1,23 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RAMP_RUN := build/signoff/mdac.sim.ramp/spec/ramp/tt
+# klayout.db: the EDA python where there is one, else the one that pip installed it into
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all test pytest signoff demo crossings clean
+.PHONY: all gds layout-plot test pytest signoff demo crossings clean
 
-all: build/mdac_seq.vvp
+all: build/mdac_seq.vvp gds
 
 build/mdac_seq.vvp: rtl/mdac_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -s mdac_seq -o $@ $<
+
+# the layout takes a second, so it is drawn anew every time (a planted fault patches the script)
+gds:
+	$(LAYOUT_PYTHON) layout/ota.py build/gds/ota.gds
+
+layout-plot: gds
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png
 
 test: all pytest signoff
 

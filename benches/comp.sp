@@ -1,4 +1,5 @@
 comparator threshold by bisection, with the real strobe and the stage's input network
+.include ../cells/testmux.spice
 
 .param test_diff=0 prime_diff=0
 

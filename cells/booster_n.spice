@@ -6,8 +6,8 @@
 * current, so it can absorb the mirror errors of the low-Vds sources.
 
 * differential pair, 5 uA a side, L 0.25 for ro at the folding nodes
-XMIA fa ina tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMIB fb inb tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIA fa ina tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMIB fb inb tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * common-mode sense pair, 20 uA tail

@@ -6,8 +6,8 @@
 
 * differential pair, 5 uA a side
 * L 0.15 for the lowest Vth: the sources must stay 0.3 V below VDD at ss_cold
-XMIA fa ina tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMIB fb inb tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMIA fa ina tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMIB fb inb tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * common-mode sense pair, 20 uA tail

@@ -32,6 +32,7 @@ XP a enb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16
 .ends benchtg
 
 * bias block and the CMBIAS pad (2 pF, estimate)
+.include ../../cells/bias.spice
 CPAD cmbias 0 2p
 xbias vddb 0 ibias cmbias vcmo vcmi pbc nbias pbias pfold nbot pcas ncas vrp vrn bias
 
