@@ -69,6 +69,26 @@ ff_cold.
 L 2 sinks moved their current away from the L 1 nbias diode, the CM loop saturated and the folding
 nodes fell to 1.1 V. Reverted to L 1.
 
+## OTA layout
+
+These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was
+drawn (layout/ota.py).
+
+### Extracted gain 82.6 dB against 89.0 dB on the schematic
+Some devices were first drawn in other finger widths than the schematic's nf, for example booster_p's
+sense pair in 1 um fingers against its 4 um reference. The models are binned by finger width, so
+booster_p's common-mode loop put the NMOS cascode sources at 0.365 V instead of about 0.19 V. The fingers
+now follow the schematic's nf, and the extracted gain is within 0.1 dB of the schematic's at tt. The
+booster input pairs, drawn ABBA in two 2.5 um fingers each, now say nf=2 in the schematic too.
+
+### nbias shorted to booster_n's outputs
+A metal4 trunk crossed the top plates of booster_n's compensation MIMs, and LVS found nbias on bnp and
+bnn. Trunks now avoid the capacitor blocks, and metal3 keeps 1.4 um from the MIM plates.
+
+### Magic's LU.3 on the folding sources
+The 15 um PMOS fingers of the folding sources were more than 15 um from their tap. Rows that tall get a
+second tap above them.
+
 ## Comparator and dacctl
 
 ### Preamplifier input pair had no headroom at L 1 um
@@ -109,5 +129,8 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
 - The comparator's mismatch check was first read while the latch was still resolving; it is now the
   operating point in the sampling phase.
 - Parallel `signoff sim` runs of one configuration share a folder unless each has its own `--out`.
+- When testmux stopped being a listed cell (it is now included by the stage, so that signoff netlists
+  tgate once), the comparator bench, which instantiates testmux, failed with an unknown subcircuit at the
+  crossings (runs/crossings.md). It includes cells/testmux.spice itself now.
 - Icarus 13 returns 1 from $isunknown on a concatenation of known bits, and a testbench that declares
   `logic rst_n = 1'b0` gives the asynchronous reset no edge; the coming reset test must avoid both.

@@ -1,0 +1,76 @@
+# Crossings of the ranges
+
+Each block's shortest bench was run once at the crossings of supply, temperature, process and passives
+that the four corners of the locked limits leave out. All figures are from the schematic (the OTA as in
+cells/, before it was drawn), run on 2026-12-20 with
+
+    make crossings JOBS=1
+
+which runs `signoff sim benches/crossings.toml ota_gain ota_loops comp dacctl tgsweep ramp` at the four
+corners below with `--samples 0`. benches/crossings.toml includes signoff/mdac.toml and adds the corners.
+
+| corner | process | supply | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| x_slow_cold | ss | 1.62 V | -40 C | high, high (the same as the locked ss_cold) |
+| x_fast_hot_low | ff | 1.62 V | 125 C | low, low |
+| x_slow_low_passives | ss | 1.62 V | 125 C | low, low |
+| x_fast_high_passives | ff | 1.98 V | -40 C | high, high |
+
+No block stopped working and no row was missed. The closest figure is the OTA's DC gain at ff, 1.62 V and
+125 C: 81.7 dB at the output common mode and 80.9 dB at the ends of a full-scale swing, against the row's
+80 dB. There the folding nodes sit 28 mV below VRP (1.374 V against 1.402 V), so the folding sources keep
+only 0.25 V.
+
+## Failures
+
+The first run of the comparator bench failed at all four corners with `unknown subckt: ... testmux`. The
+bench instantiates testmux, which had just stopped being a listed cell (it is included by the stage
+now). The bench includes cells/testmux.spice itself since then, and the comparator was run again with
+
+    signoff sim benches/crossings.toml comp --corner x_slow_cold,x_fast_hot_low,x_slow_low_passives,x_fast_high_passives -j 1 --samples 0
+
+## OTA (benches/block/ota_gain.sp and ota_loops.sp)
+
+| corner | DC gain (dB) | at +/-0.475 V (dB) | unity gain (MHz) | out CM - VCMO (mV) | main DM / CM margin (deg) | booster_n DM / CM (deg) | booster_p DM / CM (deg) |
+|---|---|---|---|---|---|---|---|
+| x_slow_cold | 91.2 | 90.9 | 219 | -18.2 | 87.4 / 85.8 | 70.2 / 87.3 | 66.5 / 87.1 |
+| x_fast_hot_low | 81.7 | 80.9 | 205 | 6.9 | 86.1 / 87.7 | 71.0 / 87.5 | 75.0 / 87.2 |
+| x_slow_low_passives | 85.0 | 84.3 | 211 | 0.3 | 85.6 / 86.2 | 66.4 / 86.9 | 71.7 / 87.0 |
+| x_fast_high_passives | 88.2 | 88.1 | 221 | -12.0 | 87.3 / 87.8 | 75.1 / 87.8 | 70.8 / 86.5 |
+
+## Comparator without mismatch (benches/comp.sp)
+
+| corner | threshold (mV) | decision at 1 mV (ns) | preamp gain | tail Vds (mV) |
+|---|---|---|---|---|
+| x_slow_cold | 0.024 | 1.40 | 11.8 | 218 |
+| x_fast_hot_low | -0.024 | 0.89 | 8.3 | 633 |
+| x_slow_low_passives | -0.024 | 1.05 | 9.8 | 570 |
+| x_fast_high_passives | 0.024 | 1.03 | 10.5 | 635 |
+
+## dacctl (benches/dacctl.sp)
+
+Late decisions reaching DOUT or the reference enables: 0 at every crossing. Slowest clock edge 187 ps
+(x_slow_cold), 161, 173 and 136 ps at the others.
+
+## Switches (benches/tgsweep.sp)
+
+| corner | sampling path (ohm) | sw_in at 0.65 V | sw_top at 1.25 V | Cs1 to REFP | Cs1 to REFN | sw_cm | sw_out clears 0.5 V (ns) |
+|---|---|---|---|---|---|---|---|
+| x_slow_cold | 867 | 270 | 326 | 256 | 147 | 171 | 1.82 |
+| x_fast_hot_low | 490 | 172 | 146 | 158 | 204 | 201 | 1.19 |
+| x_slow_low_passives | 667 | 236 | 194 | 218 | 224 | 243 | 1.59 |
+| x_fast_high_passives | 305 | 38 | 230 | 34 | 77 | 64 | 0.33 |
+
+Every path stays inside its budget (1 kohm for the sampling path, 300 ohm for the references and sw_cm).
+
+## Whole stage on the 32-point ramp (benches/ramp.sp)
+
+| corner | bad points | DOUT mismatches | stage output error (mV) | held value error (mV) | VCMO (V) | VCMI (V) |
+|---|---|---|---|---|---|---|
+| x_slow_cold | 0 | 0 | 0.083 | 1.10 | 0.698 to 0.701 | 1.42 to 1.45 |
+| x_fast_hot_low | 0 | 0 | 0.130 | 1.72 | 0.586 to 0.590 | 1.08 to 1.11 |
+| x_slow_low_passives | 0 | 0 | 0.087 | 1.51 | 0.616 to 0.620 | 1.20 to 1.23 |
+| x_fast_high_passives | 0 | 0 | 0.061 | 1.34 | 0.672 to 0.675 | 1.31 to 1.33 |
+
+The errors are peaks over the 32 points against 1.9 Vin -/+ 0.475 V: the stage's own output at the next
+stage's sampling instant, and the value held behind the bench's next-stage switch.
