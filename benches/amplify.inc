@@ -25,14 +25,37 @@ vrhb rhb 0 0
 vrl rl 0 0
 vrlb rlb 0 {vdd}
 
-* Bench-only DC paths. The top plates hold their charge on capacitors alone; 1 Tohm to VCMI sets their
-* level and is far above their 3 pF at 1 kHz and up (noiseless). The CMFB control node is set, as in
-* the transient benches, where the output CM sits at VCMO.
-rdcp xdut.xp xdut.vcmi 1e12 noisy=0
-rdcn xdut.xn xdut.vcmi 1e12 noisy=0
-eservo servo 0 vol='v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo)'
-rservo servo xdut.xota.ctl 1e9 noisy=0
+* Bench-only DC paths, each through an inductor that holds its node at DC and is open above a fraction of
+* a hertz. With 1 GH the paths resonated with the node capacitance near 10 Hz, where the gain is read, and
+* moved a mismatch sample's gain by 0.5 dB. The top plates sit at VCMI, trimmed so that the differential
+* output stays at zero whatever the OTA's offset.
+.param dc_path_henry=1e12
+etrimp trimp 0 vol='v(xdut.vcmi) + 0.5*(v(voutp)-v(voutn))'
+etrimn trimn 0 vol='v(xdut.vcmi) - 0.5*(v(voutp)-v(voutn))'
+ltrimp trimp xdut.xp {dc_path_henry}
+ltrimn trimn xdut.xn {dc_path_henry}
 
+* The CMFB control node is set where the switched capacitors leave it in a running stage: Cc charged to
+* nbot - VCMO plus the offset that the CMFB switches' charge builds up on it over many conversions, one
+* value for P2 and one for P1 and the gaps (c2 low). A resistor here loses to the switches' junction
+* leakage, some 50 pA at 125 C. The offsets come from whole-stage transients settled over 40 conversions
+* and are picked by supply and temperature, so they must be measured again when the OTA or its CMFB
+* changes.
+.param hold_amplify_tt=18.9m hold_amplify_ss_hot=10.6m hold_amplify_ss_cold=40.2m hold_amplify_ff_cold=22.0m
+.param hold_sampling_tt=8.8m hold_sampling_ss_hot=4.7m hold_sampling_ss_cold=35.8m hold_sampling_ff_cold=5.1m
+eservo servo 0 vol='v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo) + (v(c2) > 0.5*vdd
++ ? (temper > 75 ? hold_amplify_ss_hot : temper < -10 ? (vdd > 1.9 ? hold_amplify_ff_cold : hold_amplify_ss_cold) : hold_amplify_tt)
++ : (temper > 75 ? hold_sampling_ss_hot : temper < -10 ? (vdd > 1.9 ? hold_sampling_ff_cold : hold_sampling_ss_cold) : hold_sampling_tt))'
+lservo servo xdut.xota.ctl {dc_path_henry}
+
+* With both paths stiff at DC, the operating point from zero fails at ss_cold and falls back to a transient
+* one that has not settled. A first guess near the levels and more Newton steps avoid gmin stepping.
+.nodeset v(voutp)=0.62 v(voutn)=0.62 v(xdut.xp)=1.3 v(xdut.xn)=1.3
+.options itl1=500
+
+* next-stage sampling capacitance; the cmloop bench opens rloadp and rloadn where the next stage holds
 .include nextstage.inc
-xloadp voutp 0 nextstage
-xloadn voutn 0 nextstage
+rloadp voutp loadp 1m
+rloadn voutn loadn 1m
+xloadp loadp 0 nextstage
+xloadn loadn 0 nextstage

@@ -19,12 +19,17 @@ alter @iinjn[acphase] = 180
 
 * levels at the operating point
 op
+let unsettled = abs(v(servo) - v(xdut.xota.ctl)) + abs(v(trimp) - v(xdut.xp)) + abs(v(trimn) - v(xdut.xn))
+if unsettled gt 1e-6
+  echo Error: the operating point did not settle
+end
 let out_cm = (v(voutp) + v(voutn)) / 2
+let outcm_mv = (out_cm - v(xdut.vcmo)) * 1e3
 let fold_p = v(xdut.xota.fp)
 let source_p = v(xdut.xota.sp)
 let pgate_p = v(pgp)
 let ngate_p = v(ngp)
-print out_cm fold_p source_p pgate_p ngate_p
+print out_cm outcm_mv fold_p source_p pgate_p ngate_p
 
 alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1

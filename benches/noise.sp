@@ -13,8 +13,17 @@ bheld held 0 v = 0.95*(v(xdut.xp)-v(xdut.b1p)) + 0.95*(v(xdut.xp)-v(xdut.b2p)) +
 
 .control
 op
+let unsettled = abs(v(servo) - v(xdut.xota.ctl)) + abs(v(trimp) - v(xdut.xp)) + abs(v(trimn) - v(xdut.xn))
+if unsettled gt 1e-6
+  echo Error: the operating point did not settle
+end
 let vtop = v(VDD)
 set supply = $&vtop
+let outcm_mv = ((v(voutp) + v(voutn)) / 2 - v(xdut.vcmo)) * 1e3
+let fold_p = v(xdut.xota.fp)
+let pgate_p = v(pgp)
+let ngate_p = v(ngp)
+print outcm_mv fold_p pgate_p ngate_p
 
 * amplify: the output noise at the end of P2, over the closed loop's whole band
 noise v(voutp,voutn) vrefp dec 20 1k 20g
@@ -32,6 +41,13 @@ alter vc2 dc = 0
 alter vc2b dc = $supply
 alter vrh dc = 0
 alter vrhb dc = $supply
+op
+let unsettled = abs(v(servo) - v(xdut.xota.ctl)) + abs(v(trimp) - v(xdut.xp)) + abs(v(trimn) - v(xdut.xn))
+if unsettled gt 1e-6
+  echo Error: the operating point did not settle
+end
+let outcm_sampling_mv = ((v(voutp) + v(voutn)) / 2 - v(xdut.vcmo)) * 1e3
+print outcm_sampling_mv
 noise v(held) vrefp dec 20 1k 20g
 setplot noise4
 let sampling_out_uv = onoise_total * 1e6

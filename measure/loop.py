@@ -5,7 +5,8 @@ source into its load side.  Injected in antiphase the probes give the differenti
 the common-mode loop.  From the voltage run Tv = -va / vb, from the current run Ti = ia / ib, and
 the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook's double injection, as in Tian's
 method).  The vectors are ap an bp bn (node voltages) and iap ian (currents through the voltage
-probes from b to a).
+probes from b to a).  Several named probe pairs (one loop in several configurations, or a loop
+probed in both modes) print their own margins and, under --name, the least of them.
 """
 
 import argparse
@@ -99,24 +100,54 @@ def worst_margin(crossings):
     return min(crossings, key=lambda crossing: crossing[1])
 
 
+def probe_margin(name, mode, voltage_file, current_file):
+    """Worst crossing of one probe pair: (name, frequency, margin, low-frequency gain, crossings)."""
+    frequencies, gains = loop_gain(voltage_file, current_file, mode)
+    crossings = margins(frequencies, gains)
+    frequency, margin = worst_margin(crossings)
+    return name, frequency, margin, abs(gains[0]), len(crossings)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("voltage_file")
-    parser.add_argument("current_file")
-    parser.add_argument("--mode", choices=("dm", "cm"), required=True)
+    parser.add_argument("voltage_file", nargs="?")
+    parser.add_argument("current_file", nargs="?")
+    parser.add_argument("--mode", choices=("dm", "cm"))
+    parser.add_argument("--probe", nargs=4, action="append", default=[],
+                        metavar=("NAME", "MODE", "VOLTAGE_FILE", "CURRENT_FILE"),
+                        help="one probe pair of several; the worst margin is printed under --name")
     parser.add_argument("--name", default="phase_margin_deg", help="figure name to print")
     args = parser.parse_args(argv)
+
+    if args.probe and (args.voltage_file or args.mode):
+        parser.error("give either one pair of files with --mode or --probe pairs, not both")
+    if not args.probe and not (args.voltage_file and args.current_file and args.mode):
+        parser.error("a pair of files with --mode, or at least one --probe")
+    names = [probe[0] for probe in args.probe]
+    if len(set(names)) != len(names):
+        parser.error("two probes share a name")
+    for probe in args.probe:
+        if probe[1] not in ("dm", "cm"):
+            parser.error(f"probe {probe[0]}: unknown mode {probe[1]}")
+
     try:
-        frequencies, gains = loop_gain(args.voltage_file, args.current_file, args.mode)
-        crossings = margins(frequencies, gains)
+        if args.probe:
+            results = [probe_margin(*probe) for probe in args.probe]
+        else:
+            results = [probe_margin(args.mode, args.mode, args.voltage_file, args.current_file)]
     except (LoopError, wrdata.WaveformError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    frequency, margin = worst_margin(crossings)
-    print(f"{args.name} = {margin:.3f}")
-    print(f"{args.mode}_crossover_mhz = {frequency / 1e6:.4f}")
-    print(f"{args.mode}_low_frequency_gain_db = {20 * math.log10(abs(gains[0])):.3f}")
-    print(f"{args.mode}_crossings = {len(crossings)}")
+
+    # a single pair is named by its mode, as the differential loop bench has always printed it
+    for name, frequency, margin, low_gain, count in results:
+        if args.probe:
+            print(f"{name}_pm_deg = {margin:.3f}")
+        print(f"{name}_crossover_mhz = {frequency / 1e6:.4f}")
+        print(f"{name}_low_frequency_gain_db = {20 * math.log10(low_gain):.3f}")
+        print(f"{name}_crossings = {count}")
+    worst = min(results, key=lambda result: result[2])
+    print(f"{args.name} = {worst[2]:.3f}")
     return 0
 
 

@@ -87,3 +87,37 @@ def test_no_crossing_fails():
 @pytest.mark.parametrize("name", ["settle_garbled.txt", "settle_two_steps.txt", "no_such_file.txt"])
 def test_bad_inputs_fail(name, twopole_runs):
     assert loop.main([str(CASES / name), str(twopole_runs / "loop_dm_i.txt"), "--mode", "dm"]) == 1
+
+
+def _figures(output):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.splitlines() if "=" in line)}
+
+
+@pytest.mark.parametrize("order", [("dm", "cm"), ("cm", "dm")])
+def test_worst_of_probe_pairs_either_order(twopole_runs, capsys, order):
+    arguments = []
+    for mode in order:
+        arguments += ["--probe", f"loop_{mode}", mode,
+                      str(twopole_runs / f"loop_{mode}_v.txt"), str(twopole_runs / f"loop_{mode}_i.txt")]
+    assert loop.main(arguments + ["--name", "worst_deg"]) == 0
+    figures = _figures(capsys.readouterr().out)
+    dm_margin = exact_margin(1000.0, 10e3, 10e6)[1]
+    cm_margin = exact_margin(100.0, 10e3, 10e6)[1]
+    assert cm_margin - dm_margin > 20
+    assert figures["loop_dm_pm_deg"] == pytest.approx(dm_margin, abs=0.3)
+    assert figures["loop_cm_pm_deg"] == pytest.approx(cm_margin, abs=0.3)
+    assert figures["worst_deg"] == pytest.approx(dm_margin, abs=0.3)
+
+
+def test_missing_probe_file_fails(twopole_runs, capsys):
+    arguments = ["--probe", "present", "dm", str(twopole_runs / "loop_dm_v.txt"), str(twopole_runs / "loop_dm_i.txt"),
+                 "--probe", "absent", "cm", str(twopole_runs / "no_such_v.txt"), str(twopole_runs / "loop_cm_i.txt")]
+    assert loop.main(arguments) == 1
+    assert "phase_margin_deg" not in capsys.readouterr().out
+
+
+def test_probe_pairs_and_single_pair_do_not_mix(twopole_runs):
+    with pytest.raises(SystemExit):
+        loop.main([str(twopole_runs / "loop_dm_v.txt"), str(twopole_runs / "loop_dm_i.txt"), "--mode", "dm",
+                   "--probe", "other", "cm", str(twopole_runs / "loop_cm_v.txt"), str(twopole_runs / "loop_cm_i.txt")])
