@@ -17,15 +17,16 @@ XCSP tcp bcp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 XCSN tcn bcn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * precharge while c1 is high
-* small TGs: the caps are 25 fF and charge injection lands on ctl
-XM1N tcp c1 vcbias vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM1P tcp c1b vcbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2N bcp c1 vcmo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM2P bcp c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3N tcn c1 vcbias vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM3P tcn c1b vcbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4N bcn c1 vcmo vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM4P bcn c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/4 um like the P2 switches: at ss_cold VCMO and nbot sit where 0.5/1 um gates barely conduct, and
+* the caps never reached vcmo - vcbias, which left the output CM 56 mV below VCMO
+XM1N tcp c1 vcbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1P tcp c1b vcbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2N bcp c1 vcmo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2P bcp c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3N tcn c1 vcbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3P tcn c1b vcbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4N bcn c1 vcmo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4P bcn c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * in parallel with Cc while c2 is high
 * 2/4 um: at ss_cold the outputs and ctl sit where neither half conducts well,

@@ -261,3 +261,45 @@ Six further cases were found by reading the plan. Each held for the plan as it s
        margin reported. The block bench benches/block/ota_loops.sp shows 68 to 73 deg antiphase and 86 to
        87 deg in phase (schematic, runs/ota_block_runs.txt).
      - boost bench, not built yet (pending, with this rule)
+
+Review of the first landing (L)
+-------------------------------
+
+Found by reading the cells, benches and waveforms of the first landing's CI run and by two extra runs of
+the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - The ramp's residues are read behind the bench's next-stage switch, which takes about 0.25 % off
+       every residue (1.11 mV at a residue of 444 mV at tt, 2.07 mV at ff_cold), while the stage's own
+       output at 44.4 ns is within 0.056 mV of 1.9 Vin -/+ 0.475 V. Any figure held against an ideal or a
+       model would carry the switch's error.
+     - serious
+     - The ramp bench writes the stage's output beside the held value and prints the peak error of each
+       (output_error_peak_mv, residue_error_peak_mv); the plot shows both. The function rows still judge
+       the held value, which is what a next stage converts.
+     - ramp bench at every corner; tests/test_ramp.py (a switch that keeps 0.9975 of every residue)
+   * - L2
+     - The gain bench put the output CM 53 mV below VCMO at ss_hot, while the OTA block bench gave 0.615 V:
+       the row was measured off its operating point.
+     - minor
+     - The 1 Gohm path on the CMFB control node lost to 48 pA of junction leakage of the CMFB switches at
+       125 C, and the 1 Tohm top-plate paths lost to the open sw_top's leakage. Both paths are now 1 TH
+       inductors from controlled sources, and ctl is set where the running CMFB leaves Cc, measured over
+       40 conversions. The AC benches print outcm_mv (out CM minus VCMO).
+     - runs/ac_operating_point.md (every corner); block bench cm_hold for the offsets
+   * - L3
+     - The TG sizes were written twice (cells/mdac_stage.spice and benches/tgsweep.sp), and signoff warned
+       of a second .subckt tgate.
+     - minor
+     - The stage's switches are named subcircuits in cells/switches.spice, read by the stage and by the TG
+       sweep. testmux is included by the stage rather than listed, so the netlist holds tgate once.
+     - tgsweep bench; every stage bench

@@ -29,8 +29,7 @@ SIZES = {
     "xbp.XMKA": (10, 1, 1), "xbp.XMKB": (10, 1, 1), "xbp.XMCA": (5, 0.5, 1), "xbp.XMCB": (5, 0.5, 1),
     "xbp.XMLA": (10, 1, 1), "xbp.XMLB": (10, 1, 1),
     # cmfb switches
-    **{f"xcmfb.XM{n}N": (0.5, 0.15, 1) for n in range(1, 5)}, **{f"xcmfb.XM{n}P": (1, 0.15, 1) for n in range(1, 5)},
-    **{f"xcmfb.XM{n}N": (2, 0.15, 1) for n in range(5, 9)}, **{f"xcmfb.XM{n}P": (4, 0.15, 1) for n in range(5, 9)},
+    **{f"xcmfb.XM{n}N": (2, 0.15, 1) for n in range(1, 9)}, **{f"xcmfb.XM{n}P": (4, 0.15, 1) for n in range(1, 9)},
 }
 
 # MIM capacitors: side in um, top plate net, bottom plate net
