@@ -28,24 +28,23 @@ vrlb rlb 0 {vdd}
 * Bench-only DC paths, each through an inductor that holds its node at DC and is open above a fraction of
 * a hertz. With 1 GH the paths resonated with the node capacitance near 10 Hz, where the gain is read, and
 * moved a mismatch sample's gain by 0.5 dB. The top plates sit at VCMI, trimmed so that the differential
-* output stays at zero whatever the OTA's offset.
+* output stays at zero whatever the OTA's offset. vsplitp and vsplitn can pull them apart, as a residue
+* does when sw_out shorts the outputs at the end of P2.
 .param dc_path_henry=1e12
-etrimp trimp 0 vol='v(xdut.vcmi) + 0.5*(v(voutp)-v(voutn))'
-etrimn trimn 0 vol='v(xdut.vcmi) - 0.5*(v(voutp)-v(voutn))'
+etrimp trimsrcp 0 vol='v(xdut.vcmi) + 0.5*(v(voutp)-v(voutn))'
+etrimn trimsrcn 0 vol='v(xdut.vcmi) - 0.5*(v(voutp)-v(voutn))'
+vsplitp trimp trimsrcp dc 0
+vsplitn trimn trimsrcn dc 0
 ltrimp trimp xdut.xp {dc_path_henry}
 ltrimn trimn xdut.xn {dc_path_henry}
 
 * The CMFB control node is set where the switched capacitors leave it in a running stage: Cc charged to
-* nbot - VCMO plus the offset that the CMFB switches' charge builds up on it over many conversions, one
-* value for P2 and one for P1 and the gaps (c2 low). A resistor here loses to the switches' junction
-* leakage, some 50 pA at 125 C. The offsets come from whole-stage transients settled over 40 conversions
-* and are picked by supply and temperature, so they must be measured again when the OTA or its CMFB
-* changes.
-.param hold_amplify_tt=18.9m hold_amplify_ss_hot=10.6m hold_amplify_ss_cold=40.2m hold_amplify_ff_cold=22.0m
-.param hold_sampling_tt=8.8m hold_sampling_ss_hot=4.7m hold_sampling_ss_cold=35.8m hold_sampling_ff_cold=5.1m
-eservo servo 0 vol='v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo) + (v(c2) > 0.5*vdd
-+ ? (temper > 75 ? hold_amplify_ss_hot : temper < -10 ? (vdd > 1.9 ? hold_amplify_ff_cold : hold_amplify_ss_cold) : hold_amplify_tt)
-+ : (temper > 75 ? hold_sampling_ss_hot : temper < -10 ? (vdd > 1.9 ? hold_sampling_ff_cold : hold_sampling_ss_cold) : hold_sampling_tt))'
+* nbot - VCMO plus the offset that the CMFB switches build up on it over many conversions, one value for
+* P2 and one for P1 and the gaps (c2 low). A resistor here loses to the switches' junction leakage, some
+* 50 pA at 125 C.
+.include cm_hold.inc
+bservo servo 0 v=v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo)
++ + (v(c2) > 0.5*vdd ? hold_amplify() : hold_sampling())
 lservo servo xdut.xota.ctl {dc_path_henry}
 
 * With both paths stiff at DC, the operating point from zero fails at ss_cold and falls back to a transient

@@ -1,4 +1,4 @@
-output common-mode loop of the stage, two probes in phase at the OTA outputs, in P2, in P1 and in the gap
+output common-mode loop of the stage, two probes in phase at the OTA outputs, in P2, in P1 and in both gaps
 .include ../cells/mdac_stage.spice
 .include amplify.inc
 
@@ -20,7 +20,7 @@ set supply = $&vtop
 
 * Each configuration takes an operating point, its levels, then the two probe runs in phase. P1 and the
 * gap run without the next-stage load, because its sampling switch is open by then.
-foreach index 1 2 3
+foreach index 1 2 3 4
   if $index = 1
     set phase = p2
   end
@@ -43,6 +43,13 @@ foreach index 1 2 3
     alter vc1b dc = $supply
     alter vc1e dc = 0
     alter vc1eb dc = $supply
+  end
+  if $index = 4
+    * after P2 the shorted outputs pull the floating top plates apart through Cf: 0.18 V a side after a
+    * full-scale residue (Cf over Cf and 0.2 pF at X), which steers the input pair
+    set phase = gap_steered
+    alter vsplitp dc = -0.18
+    alter vsplitn dc = 0.18
   end
 
   op

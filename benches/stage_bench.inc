@@ -19,7 +19,9 @@ cdout DOUT 0 50f
 .include nextstage.inc
 
 * The CMFB control node is held only by capacitors, and .op would leave it at 0 V. This bench-only path
-* sets it where the output CM sits at VCMO; its time constant is about 0.3 ms, so it does not act
-* within a run.
-eservo servo 0 vol='v(xdut.xcore.nbot) + 0.5*(v(VOUTP)+v(VOUTN)) - v(xdut.xcore.vcmo)'
+* sets it where the running CMFB holds it (cm_hold.inc); its time constant is about 0.3 ms, so it does
+* not act within a run.
+.include cm_hold.inc
+bservo servo 0 v=v(xdut.xcore.nbot) + 0.5*(v(VOUTP)+v(VOUTN)) - v(xdut.xcore.vcmo)
++ + (v(xdut.c2) > 0.5*vdd ? hold_amplify() : hold_sampling())
 rservo servo xdut.xcore.xota.ctl 1e9

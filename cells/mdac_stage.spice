@@ -45,6 +45,11 @@ cwvin vin vss 20f
 cwvcmi vcmi vss 15f
 cwotap otap vss 10f
 cwotan otan vss 10f
+* the OTA's booster loops, closed at this level across the drawn cell, estimate: about 60 um each
+cwpgp pgp vss 5f
+cwpgn pgn vss 5f
+cwngp ngp vss 5f
+cwngn ngn vss 5f
 .ends mdac_core
 
 .subckt mdac_stage VDD VSS VINP VINN PADP PADN TEST REFP REFN IBIAS CMBIAS P1 P1E P2 FORCE FVAL
