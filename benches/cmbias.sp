@@ -51,7 +51,7 @@ set wr_vecnames
 set wr_singlescale
 
 * pin open
-tran 50p 2550n
+tran 200p 2550n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
 let vout = v(VOUTP) - v(VOUTN)
@@ -69,7 +69,7 @@ set drive_down = "$&drive_down_v"
 * driven 50 mV above
 alter rdrive = 50
 alter vdrive = $&drive_up_v
-tran 50p 2550n
+tran 200p 2550n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
 let vout = v(VOUTP) - v(VOUTN)
@@ -81,7 +81,7 @@ wrdata cmbias_up.txt vin dec vout outcm cmbias vcmo vcmi
 
 * driven 50 mV below
 alter vdrive = $drive_down
-tran 50p 2550n
+tran 200p 2550n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
 let vout = v(VOUTP) - v(VOUTN)

@@ -303,3 +303,82 @@ the landed design.
      - The stage's switches are named subcircuits in cells/switches.spice, read by the stage and by the TG
        sweep. testmux is included by the stage rather than listed, so the netlist holds tgate once.
      - tgsweep bench; every stage bench
+
+Revision for the drawn OTA (E)
+------------------------------
+
+The plan was revised for the drawn OTA, whose local loops are closed one level up so that benches can
+break them on the extracted netlist, and for the benches that close the schematic (cmloop, boost,
+startup, cmbias, mismatch, crossings). A reviewer with only the specification, the plan and the revision
+worked cases through it, with single-device and small-circuit runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - The CMFB control node has no DC path in any frozen configuration. In a toy of the same Cc and
+       switched caps, .op left it at VDD/2 by gmin and the output CM 0.56 V from VCMO; a fixed bench source
+       would have to hit its balancing value within about 0.14 mV.
+     - serious
+     - The node is labelled in the drawn cell and reached by its hierarchical name through a 1 TH inductor
+       from a source that follows the switched-capacitor relation plus the offset that the running CMFB
+       leaves on Cc (benches/cm_hold.inc). The transient benches start from the same level.
+     - AC benches, which refuse an operating point that has not settled and print outcm_mv;
+       runs/ac_operating_point.md
+   * - E2
+     - A start-up reference taken from such an operating point is still converging after 20 conversions,
+       and one input cannot catch a stuck decision.
+     - serious
+     - The reference starts from the measured CMFB level and must be flat within 0.05 mV over its last three
+       conversions, or the bench fails. A wrong decision moves the residue by 0.95 V and counts as not
+       settled; the decisions themselves are judged by the ramp rows.
+     - startup bench
+   * - E3
+     - The next-stage load left on in P1 and the gaps overstates the CM margin, and in the gap after P2 the
+       shorted outputs pull the floating top plates 0.18 V apart a side, which steers the input pair.
+     - serious
+     - cmloop lifts the next-stage load in P1 and the gaps, and probes a fourth configuration with the top
+       plates 0.18 V apart (gap_steered).
+     - cmloop bench
+   * - E4
+     - The passive crossings pair ss with low and ff with high passives, the mildest pairings, on the
+       reading that the CI corners run typical MIM.
+     - serious
+     - No fault: signoff's ss_hot and ss_cold decks include the kit's res_high__cap_high and ff_cold's
+       res_low__cap_low (read in the run decks), so the harsh pairings run in every row. The crossings add
+       the opposite pairings.
+     - CI corners; runs/crossings.md
+   * - E5
+     - The six straps that close the OTA's loops lie outside the drawn cell: its LVS cannot see a swapped
+       booster strap, which would latch the booster, and the straps carried no wire load.
+     - serious
+     - The straps are nets of the stage's schematic, which is the integrated unit, and carry 5 fF each
+       (about 60 um of metal). The README states that the level above the OTA closes them. A swapped strap
+       would fail the boost and function rows; that case was not run.
+     - stage benches
+   * - E6
+     - A 50 mV step of CMBIAS recovers by about 0.8 a conversion, so six conversions read a transient, and
+       a 0.5 mV window against the ideal residue stacks the settling and finite-gain errors.
+     - minor
+     - The cmbias bench runs 25 conversions a level and reads the last. The worst residue error is under
+       0.1 mV, well inside the window.
+     - cmbias rows
+   * - E7
+     - A device with nf=2 in the schematic simulates 4 to 6 % apart from the two separate fingers that the
+       extraction gives (the reviewer's runs at L 0.15 to 0.5).
+     - minor
+     - No change: every stage row runs on the extracted OTA, where each finger is its own device as drawn.
+       The block benches and crossings, on the schematic, carry the difference.
+     - every stage bench
+   * - E8
+     - The added transients (start-up, three ramp samples, cmbias) could bring CI to 15 to 29 minutes on
+       8 cores with perfect packing.
+     - minor
+     - Each corner and sample is its own job under signoff; per-bench times are recorded.
+     - runs/ci_times.md

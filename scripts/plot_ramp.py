@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(table, picture, title="32-point ramp, tt, schematic"):
+def main(table, picture, title="32-point ramp, tt, OTA extracted"):
     with open(table) as handle:
         header = handle.readline().split()
         rows = [dict(zip(header, map(float, line.split()))) for line in handle if line.strip()]

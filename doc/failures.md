@@ -69,6 +69,15 @@ ff_cold.
 L 2 sinks moved their current away from the L 1 nbias diode, the CM loop saturated and the folding
 nodes fell to 1.1 V. Reverted to L 1.
 
+### Output CM 56 mV below VCMO at ss_cold
+The CMFB's precharge switches were 0.5/1 um. At ss_cold VCMO (0.70 V) and nbot (0.76 V) sit where such
+gates barely conduct, so the switched caps never charged to VCMO - nbot, and the running stage held its
+output CM 56 mV below VCMO (startup and cmbias benches, whole stage without a servo). The CMBIAS override
+then moved the output CM 11 mV more than the pin (row cmbias_follow missed). Doubling the switched caps
+made it worse (-78 mV), which ruled out charge injection as the main cause. The precharge switches are now
+2/4 um like the P2 switches: the output CM sits 22 mV below VCMO at ss_cold (cm_hold, OTA extracted) and
+the follow error is -4.5 mV.
+
 ## OTA layout
 
 These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was
@@ -128,6 +137,18 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
   steps that held instead, so it fails closed.
 - The comparator's mismatch check was first read while the latch was still resolving; it is now the
   operating point in the sampling phase.
+- The AC benches held the CMFB control node through 1 Gohm, which lost to 48 pA of junction leakage of
+  the CMFB's switches at 125 C (output CM 53 mV low), and the top plates through 1 Tohm, which lost to
+  the open sw_top's leakage (input CM 0.2 to 0.4 V off). Both paths are inductors now.
+- A 1 GH path resonated with the node capacitance near 10 Hz, where the gain is read, and moved a
+  mismatch sample's gain by 0.5 dB. The paths are 1 TH.
+- With both DC paths stiff, the operating point from zero failed at ss_cold and fell back to an
+  unsettled transient one. A first guess near the levels and itl1=500 avoid it, and every AC bench
+  refuses an operating point whose paths have not settled.
+- The CMBIAS bench first read the output CM after six conversions from the servo's operating point,
+  which measured the CMFB still settling. It reads the 25th conversion of each level.
+- `ngspice` refuses an E source whose expression is a conditional between two calls of a .func without
+  arguments ('c ? f() : g()'); the same expression in a B source is accepted.
 - Parallel `signoff sim` runs of one configuration share a folder unless each has its own `--out`.
 - When testmux stopped being a listed cell (it is now included by the stage, so that signoff netlists
   tgate once), the comparator bench, which instantiates testmux, failed with an unknown subcircuit at the

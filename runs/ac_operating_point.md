@@ -5,8 +5,8 @@ capacitors that set its DC levels in a running stage hold no defined charge. Two
 those levels in benches/amplify.inc. The top plates go to VCMI, trimmed so that the differential output
 stays at zero, and the CMFB control node (ctl) goes where the switched capacitors leave it. Both paths
 run from controlled sources through 1 TH inductors, so they are shorts in the operating point and open
-above a fraction of a hertz. All figures below come from the schematic (working tree on commit
-da69e95).
+above a fraction of a hertz. The leakage figures and the levels come from the schematic (working tree
+on commit da69e95); the offsets in use come from the extracted OTA.
 
 ## What was wrong
 
@@ -30,34 +30,30 @@ the leakage of the open sw_top switches rather than by 1 Tohm, so the OTA's inpu
 
 With ctl set exactly by the switched-capacitor relation (Cc charged to nbot minus VCMO) the output CM
 still sits above what the whole stage shows in a transient. The CMFB's switches leave charge on ctl at
-every edge, and over many conversions Cc settles some 5 to 40 mV above nbot minus VCMO. The transient
-needs about 30 conversions to settle at ss_cold, so cmshift's five conversions stop short of it.
-benches/amplify.inc therefore adds a measured offset (hold_amplify_* while c2 is high, hold_sampling_*
-otherwise) to the relation, picked by supply and temperature. It must be measured again when the OTA or
-its CMFB changes.
+every edge, and over many conversions Cc settles some millivolts beyond nbot minus VCMO. The benches
+therefore add a measured offset to the relation (hold_amplify while c2 is high, hold_sampling otherwise),
+picked by supply and temperature in benches/cm_hold.inc. The block bench cm_hold measures it as Cc's
+voltage beyond nbot minus VCMO after 40 conversions of the whole stage, the mean of the last two (one of
+each input sign). The transient benches start from the same offsets through their servo.
 
-Output CM minus VCMO in mV:
+Measured on the OTA as extracted from layout/ota.py, with the CMFB's precharge switches at 2/4 um, in mV:
 
-| corner | phase | cmshift, 5 conversions | transient, 40 conversions | relation alone | AC benches |
-|---|---|---|---|---|---|
-| tt | P2 | -23.2 | -26.3 | -7.4 | -26.4 (gain), -26.3 (loop, noise, cmloop, boost) |
-| tt | P1 | -12.3 | -16.2 | -7.4 | -16.3 (cmloop P1 and gap, noise sampling) |
-| ss_hot | P2 | -17.2 | -12.9 | -2.3 | -12.9 |
-| ss_hot | P1 | -12.5 | -7.1 | -2.3 | -6.7 |
-| ss_cold | P2 | -40.7 | -58.4 | -18.2 | -58.4 |
-| ss_cold | P1 | -33.0 | -54.0 | -18.2 | -54.0 (P1), -53.7 (gap) |
-| ff_cold | P2 | -31.0 | -32.8 | -10.8 | -32.8 |
-| ff_cold | P1 | -13.7 | -15.9 | -10.8 | -15.9 |
+| corner | hold, P2 | hold, P1 | transient out CM - VCMO, P2 / P1 | AC benches out CM - VCMO, P2 / P1 |
+|---|---|---|---|---|
+| tt | 8.9 | 4.1 | -16.3 / -11.6 | -16.4 / -11.6 |
+| ss_hot | 3.3 | 1.0 | -3.8 / -1.3 | -3.7 / -1.4 |
+| ss_cold | 5.5 | 4.2 | -21.5 / -20.2 | -21.0 (gain), -21.6 (cmloop) / -20.3 |
+| ff_cold | 10.9 | 1.6 | -23.6 / -14.3 | -23.6 / -14.3 |
 
-Every AC bench sits within 0.4 mV of the settled transient. Against cmshift's own figures the difference
-is 6 mV or less at tt, ss_hot and ff_cold and 21 mV at ss_cold, where cmshift has not settled. At ff_cold
-the transient alternates by 0.3 mV between the two input signs, and the table gives the mean of the last
-two conversions.
+Every AC bench sits within 0.6 mV of the settled transient. The output CM follows the offset about one
+for one (schematic runs with the offsets at zero), so without them the gap would be up to about 11 mV
+(ff_cold, P2).
 
-The DC paths do not act at the frequencies the figures are read at. With the inductors at 1e15 H in
-place of 1e12 H, every figure of the five benches at the four corners is unchanged to the printed digits.
-With 1 GH the paths resonated near 10 Hz with the node capacitance and moved the gain of one tt mismatch
-sample by 0.5 dB, so 1 TH is used.
+Before the precharge switches were widened (0.5/1 um), they barely conducted at VCMO and nbot at ss_cold,
+and the switched caps never reached nbot minus VCMO. On the schematic the running stage then held its
+output CM 26, 13, 58 and 33 mV below VCMO at tt, ss_hot, ss_cold and ff_cold in P2, and the offsets were
+19, 11, 40 and 22 mV. cmshift's five conversions fell short of the settled level by up to 18 mV at
+ss_cold.
 
 ## Levels
 
@@ -81,7 +77,17 @@ The same with the inductors a thousand times larger:
     signoff sim signoff/mdac.toml gain loop noise cmloop boost --corner C --samples 0 -j 1 \
       --at dc_path_henry=1e15 --out build/ac/henry15_C
 
-The transient at five conversions, then the same deck run over 40 conversions:
+The offsets, on the extracted OTA:
+
+    signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/cmhold
+
+and the AC benches' levels with them (outcm_mv, outcm_p2_mv, outcm_p1_mv):
+
+    signoff sim signoff/mdac.toml gain loop noise cmloop boost --corner tt,ss_hot,ss_cold,ff_cold \
+      --samples 0 -j 6 --out build/ac
+
+The first schematic comparison used cmshift at five conversions, then the same deck run over 40
+conversions:
 
     signoff sim signoff/mdac.toml cmshift --corner C --samples 0 -j 1 --out build/ac_op/cmshift_C
     cd build/ac_op/cmshift_C/spec/cmshift/C
@@ -94,6 +100,5 @@ The transient at five conversions, then the same deck run over 40 conversions:
         run.sp > settled.sp
     ngspice -b settled.sp
 
-The column for the relation alone comes from the gain bench's deck with every hold_* parameter set to 0,
-run the same way. The leakage and top-plate figures come from the former benches' gain deck with the
+The leakage and top-plate figures come from the former benches' gain deck with the
 current through the servo resistor and the top plates' level printed after its operating point.
