@@ -41,10 +41,11 @@ ltrimn trimn xdut.xn {dc_path_henry}
 * The CMFB control node is set where the switched capacitors leave it in a running stage: Cc charged to
 * nbot - VCMO plus the offset that the CMFB switches build up on it over many conversions, one value for
 * P2 and one for P1 and the gaps (c2 low). A resistor here loses to the switches' junction leakage, some
-* 50 pA at 125 C.
+* 50 pA at 125 C. The source stays inside the supply: above VDD it opened the precharge PMOS onto nbot,
+* whose rise raised the source again, and one mismatch sample found that latched operating point.
 .include cm_hold.inc
-bservo servo 0 v=v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo)
-+ + (v(c2) > 0.5*vdd ? hold_amplify() : hold_sampling())
+bservo servo 0 v=min(max(v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo)
++ + (v(c2) > 0.5*vdd ? hold_amplify() : hold_sampling()), 0), vdd)
 lservo servo xdut.xota.ctl {dc_path_henry}
 
 * With both paths stiff at DC, the operating point from zero fails at ss_cold and falls back to a transient

@@ -22,6 +22,6 @@ cdout DOUT 0 50f
 * sets it where the running CMFB holds it (cm_hold.inc); its time constant is about 0.3 ms, so it does
 * not act within a run.
 .include cm_hold.inc
-bservo servo 0 v=v(xdut.xcore.nbot) + 0.5*(v(VOUTP)+v(VOUTN)) - v(xdut.xcore.vcmo)
-+ + (v(xdut.c2) > 0.5*vdd ? hold_amplify() : hold_sampling())
+bservo servo 0 v=min(max(v(xdut.xcore.nbot) + 0.5*(v(VOUTP)+v(VOUTN)) - v(xdut.xcore.vcmo)
++ + (v(xdut.c2) > 0.5*vdd ? hold_amplify() : hold_sampling()), 0), vdd)
 rservo servo xdut.xcore.xota.ctl 1e9

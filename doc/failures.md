@@ -145,6 +145,10 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
 - With both DC paths stiff, the operating point from zero failed at ss_cold and fell back to an
   unsettled transient one. A first guess near the levels and itl1=500 avoid it, and every AC bench
   refuses an operating point whose paths have not settled.
+- In the first CI run with the OTA extracted, one mismatch sample of the gain bench at ff_cold read
+  47.7 dB. Its operating point had the bench's CMFB source at 2.75 V, above VDD, where it opened the
+  precharge PMOS onto nbot; nbot rose to 1.82 V and raised the source further, a latch of the bench
+  alone. The source is clamped to the supply now, and every sample reads 84.9 dB or more there.
 - The CMBIAS bench first read the output CM after six conversions from the servo's operating point,
   which measured the CMFB still settling. It reads the 25th conversion of each level.
 - `ngspice` refuses an E source whose expression is a conditional between two calls of a .func without

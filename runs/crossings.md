@@ -1,13 +1,15 @@
 # Crossings of the ranges
 
 Each block's shortest bench was run once at the crossings of supply, temperature, process and passives
-that the four corners of the locked limits leave out. All figures are from the schematic (the OTA as in
-cells/, before it was drawn), run on 2026-12-20 with
+that the four corners of the locked limits leave out, on commit COMMIT (the design as signed off, with the
+CMFB's precharge switches at 2/4 um), with
 
-    make crossings JOBS=1
+    make crossings JOBS=4
 
 which runs `signoff sim benches/crossings.toml ota_gain ota_loops comp dacctl tgsweep ramp` at the four
 corners below with `--samples 0`. benches/crossings.toml includes signoff/mdac.toml and adds the corners.
+The ramp and ota_gain simulate the extracted OTA. ota_loops builds the OTA from its schematic parts so
+that its probes can sit between them, and comp, dacctl and tgsweep contain no OTA.
 
 | corner | process | supply | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -17,26 +19,26 @@ corners below with `--samples 0`. benches/crossings.toml includes signoff/mdac.t
 | x_fast_high_passives | ff | 1.98 V | -40 C | high, high |
 
 No block stopped working and no row was missed. The closest figure is the OTA's DC gain at ff, 1.62 V and
-125 C: 81.7 dB at the output common mode and 80.9 dB at the ends of a full-scale swing, against the row's
-80 dB. There the folding nodes sit 28 mV below VRP (1.374 V against 1.402 V), so the folding sources keep
+125 C: 81.8 dB at the output common mode and 81.0 dB at the ends of a full-scale swing, against the row's
+80 dB. There the folding nodes sit 27 mV below VRP (1.375 V against 1.402 V), so the folding sources keep
 only 0.25 V.
 
 ## Failures
 
-The first run of the comparator bench failed at all four corners with `unknown subckt: ... testmux`. The
-bench instantiates testmux, which had just stopped being a listed cell (it is included by the stage
-now). The bench includes cells/testmux.spice itself since then, and the comparator was run again with
+The first run, on the schematic before the OTA was drawn and with the earlier 0.5/1 um precharge
+switches, found no block failing either (the same figures to within 0.3 dB and 0.6 deg). Its comparator
+bench failed at all four corners with `unknown subckt: ... testmux`: the bench instantiates testmux,
+which had just stopped being a listed cell (the stage includes it now). The bench includes
+cells/testmux.spice itself since then.
 
-    signoff sim benches/crossings.toml comp --corner x_slow_cold,x_fast_hot_low,x_slow_low_passives,x_fast_high_passives -j 1 --samples 0
-
-## OTA (benches/block/ota_gain.sp and ota_loops.sp)
+## OTA (benches/block/ota_gain.sp, extracted, and ota_loops.sp, schematic)
 
 | corner | DC gain (dB) | at +/-0.475 V (dB) | unity gain (MHz) | out CM - VCMO (mV) | main DM / CM margin (deg) | booster_n DM / CM (deg) | booster_p DM / CM (deg) |
 |---|---|---|---|---|---|---|---|
-| x_slow_cold | 91.2 | 90.9 | 219 | -18.2 | 87.4 / 85.8 | 70.2 / 87.3 | 66.5 / 87.1 |
-| x_fast_hot_low | 81.7 | 80.9 | 205 | 6.9 | 86.1 / 87.7 | 71.0 / 87.5 | 75.0 / 87.2 |
-| x_slow_low_passives | 85.0 | 84.3 | 211 | 0.3 | 85.6 / 86.2 | 66.4 / 86.9 | 71.7 / 87.0 |
-| x_fast_high_passives | 88.2 | 88.1 | 221 | -12.0 | 87.3 / 87.8 | 75.1 / 87.8 | 70.8 / 86.5 |
+| x_slow_cold | 91.0 | 90.8 | 216 | -16.1 | 87.4 / 85.8 | 70.7 / 87.4 | 67.2 / 87.0 |
+| x_fast_hot_low | 81.8 | 81.0 | 197 | 5.1 | 86.1 / 87.7 | 71.2 / 87.6 | 75.5 / 87.2 |
+| x_slow_low_passives | 84.9 | 84.2 | 196 | 2.2 | 85.6 / 86.2 | 66.8 / 87.1 | 72.3 / 87.0 |
+| x_fast_high_passives | 88.2 | 88.1 | 222 | -14.0 | 87.3 / 87.8 | 75.4 / 87.9 | 71.4 / 86.5 |
 
 ## Comparator without mismatch (benches/comp.sp)
 
@@ -63,14 +65,14 @@ Late decisions reaching DOUT or the reference enables: 0 at every crossing. Slow
 
 Every path stays inside its budget (1 kohm for the sampling path, 300 ohm for the references and sw_cm).
 
-## Whole stage on the 32-point ramp (benches/ramp.sp)
+## Whole stage on the 32-point ramp (benches/ramp.sp, OTA extracted)
 
 | corner | bad points | DOUT mismatches | stage output error (mV) | held value error (mV) | VCMO (V) | VCMI (V) |
 |---|---|---|---|---|---|---|
-| x_slow_cold | 0 | 0 | 0.083 | 1.10 | 0.698 to 0.701 | 1.42 to 1.45 |
-| x_fast_hot_low | 0 | 0 | 0.130 | 1.72 | 0.586 to 0.590 | 1.08 to 1.11 |
-| x_slow_low_passives | 0 | 0 | 0.087 | 1.51 | 0.616 to 0.620 | 1.20 to 1.23 |
-| x_fast_high_passives | 0 | 0 | 0.061 | 1.34 | 0.672 to 0.675 | 1.31 to 1.33 |
+| x_slow_cold | 0 | 0 | 0.123 | 1.18 | 0.695 to 0.702 | 1.42 to 1.45 |
+| x_fast_hot_low | 0 | 0 | 0.125 | 1.69 | 0.585 to 0.589 | 1.08 to 1.11 |
+| x_slow_low_passives | 0 | 0 | 0.087 | 1.25 | 0.615 to 0.620 | 1.20 to 1.23 |
+| x_fast_high_passives | 0 | 0 | 0.066 | 1.38 | 0.670 to 0.675 | 1.31 to 1.33 |
 
 The errors are peaks over the 32 points against 1.9 Vin -/+ 0.475 V: the stage's own output at the next
 stage's sampling instant, and the value held behind the bench's next-stage switch.
