@@ -33,8 +33,9 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1, with a SystemVerilog test-mode sequencer.
 The OTA, with both boosters and its CMFB, is drawn (layout/ota.py) and every stage bench simulates its
 extracted netlist (capacitance only). The capacitor array, bias, switches, comparator and dacctl stay
 schematic, with junction areas and estimated wire loads. The comparator and dacctl benches contain no
-OTA, so their figures are schematic alone. All figures come from the CI run of `signoff run
-signoff/mdac.toml` on commit COMMIT (2026-12-20), with per-bench times in runs/ci_times.md. The worst
+OTA, so their figures are schematic alone. signoff's own table says "on the schematic" for every row of
+this mixed netlist; its notes name the cells simulated without a layout. All figures come from the CI run of `signoff run
+signoff/mdac.toml` on commit 4f87c5a (2026-12-20), with per-bench times in runs/ci_times.md. The worst
 corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R
 and C) and ff_cold (ff, 1.98 V, -40 C, low R and C).
 

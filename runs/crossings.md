@@ -1,8 +1,8 @@
 # Crossings of the ranges
 
 Each block's shortest bench was run once at the crossings of supply, temperature, process and passives
-that the four corners of the locked limits leave out, on commit COMMIT (the design as signed off, with the
-CMFB's precharge switches at 2/4 um), with
+that the four corners of the locked limits leave out, on the code of commit 4f87c5a (the design of the
+CI run, with the CMFB's precharge switches at 2/4 um), with
 
     make crossings JOBS=4
 
