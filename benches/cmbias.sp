@@ -11,7 +11,7 @@ xloadn VOUTN 0 nextstage
 * The source is held off the pin by 1e12 ohm for the open run. The control section then sets its level
 * and 50 ohm of source impedance, as for the other bench sources. The drive is on from the operating
 * point, as a tester sets it before converting, and the servo of the surroundings puts the CMFB control
-* node where an ideal switched-capacitor CMFB would hold it. The real CMFB then takes about 20
+* node where the running CMFB holds it with the pin open. With the pin driven the CMFB takes many
 * conversions to its own level at ss_cold, so each run has 25 and the output CM is read in the last.
 vdrive drive_src 0 0.65
 rdrive drive_src CMBIAS 1e12
