@@ -8,41 +8,10 @@ sequencer, and the conversion deck with the sequencer runs once with the thresho
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
+from benches.decks import simulate
 from measure import teststep
-
-ROOT = pathlib.Path.cwd()
-BENCHES = ROOT / "benches"
-
-
-def assemble(name, extra=""):
-    """The deck with signoff's header and cells, and absolute paths for its includes."""
-    lines = (BENCHES / name).read_text().splitlines()
-    body = "\n".join(lines[1:])
-    body = body.replace(".include ../cells/", f".include {ROOT}/cells/")
-    body = body.replace(".include stage_bench.inc", f".include {BENCHES}/stage_bench.inc")
-    body = body.replace("$ROOT", str(ROOT))
-    return (f"{lines[0]}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-            f".include {os.environ['SIGNOFF_NETLIST']}\n{extra}\n{body}\n")
-
-
-def simulate(folder, name, extra=""):
-    deck = folder / name
-    deck.write_text(assemble(name, extra))
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if line.startswith("Error")]
-    if result.returncode != 0 or errors:
-        sys.stderr.write(f"teststep: {name} failed (exit {result.returncode}); see {log}\n")
-        for line in errors[:5]:
-            sys.stderr.write(f"  {line}\n")
-        sys.exit(1)
-    return text
 
 
 def main():
