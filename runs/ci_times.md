@@ -23,6 +23,10 @@ last); mismatch rows add up their samples.
 The layout checks of signoff/ota.toml (DRC in both decks, LVS, extraction, its gain row and its fault)
 take under half a minute.
 
+A second `.ci/run` on commit 614e50c, where the two command benches share one module for their decks,
+took 20.6 minutes of wall time and 149 minutes of CPU and gave the same figures to the last digit of
+spec/values.csv.
+
 ## Shortened benches
 
 Three benches take a longer maximum time step than the 50 ps they had, where no figure moved. Each was
