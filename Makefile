@@ -4,7 +4,7 @@ RAMP_RUN := build/signoff/mdac.sim.ramp/spec/ramp/tt
 # klayout.db: the EDA python where there is one, else the one that pip installed it into
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all gds layout-plot test pytest signoff demo crossings clean
+.PHONY: all gds layout-plot test pytest signoff demo datasheet linearity crossings flow clean
 
 all: build/mdac_seq.vvp gds
 
@@ -34,12 +34,31 @@ demo: all
 	signoff sim signoff/mdac.toml ramp --corner tt --samples 0
 	$(PYTHON) scripts/plot_ramp.py $(RAMP_RUN)/points.txt doc/ramp_tt.png
 
+# doc/datasheet.md and its curves, from a whole signoff run of both configurations
+BUILD ?= build/signoff
+datasheet:
+	$(PYTHON) scripts/plot_settle.py $(BUILD)/mdac doc/settle_step.png
+	$(PYTHON) scripts/plot_loop.py $(BUILD)/mdac doc/loop_gain.png
+	$(PYTHON) scripts/plot_comp.py $(BUILD)/mdac doc/comp_thresholds.png
+	$(PYTHON) scripts/plot_ramp.py $(BUILD)/mdac/spec/ramp/tt/points.txt doc/ramp_tt.png
+	$(PYTHON) scripts/datasheet.py $(BUILD)/mdac $(BUILD)/ota
+
+# the model over a dense ramp with each corner's parameters from the model bench of a whole signoff run
+linearity:
+	@mkdir -p build
+	$(PYTHON) scripts/linearity.py $(BUILD)/mdac --points 4096 > build/linearity.md
+	mv build/linearity.md runs/linearity.md
+
 # each block's shortest bench at the crossings of the ranges, outside CI (results in runs/crossings.md)
 CROSSINGS := x_slow_cold,x_fast_hot_low,x_slow_low_passives,x_fast_high_passives
 JOBS ?= 2
 crossings: all
 	signoff sim benches/crossings.toml ota_gain ota_loops comp dacctl tgsweep ramp --corner $(CROSSINGS) -j $(JOBS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log
+
+# the sequencer through the kit's OpenROAD flow, outside CI (signoff runs the same bench)
+flow:
+	PYTHONPATH=. $(PYTHON) benches/flow.py --out build/flow
 
 clean:
 	rm -rf build

@@ -1,18 +1,7 @@
 32-point ramp through the whole stage: decisions, the stage's output and the residue held by a next-stage switch
 .include ../cells/mdac_stage.spice
 .include stage_bench.inc
-
-xdut VDD 0 VINP VINN PADP PADN TEST REFP REFN IBIAS CMBIAS P1 P1E P2 FORCE FVAL VOUTP VOUTN DOUT mdac_stage
-
-* next stage: a bootstrapped sampling switch (gate at the input plus VDD while on) and 1 pF per side;
-* it samples on its own early clock, opening at 44.5 ns of each amplify phase
-bgatep gatep 0 v = v(ns) / {vdd} * (v(VOUTP) + {vdd})
-bgaten gaten 0 v = v(ns) / {vdd} * (v(VOUTN) + {vdd})
-xnsp VOUTP gatep LOADP 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xnsn VOUTN gaten LOADN 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xloadp LOADP 0 nextstage
-xloadn LOADN 0 nextstage
-vns ns 0 pulse(0 {vdd} 99.9n 0.2n 0.2n 44.3n 100n)
+.include ramp_stage.inc
 
 * a warm-up conversion at +0.2 V, then 16 points a side from -490 to -16 mV and from +16 to +490 mV
 * (steps of 31.6 mV), around 0.4 V; each changes 20 ns into its period, while the switches are open
@@ -82,27 +71,6 @@ vinn vinn_src 0 pwl(0 0.3000
 + 3020n 0.2024 3020.2n 0.1866
 + 3120n 0.1866 3120.2n 0.1708
 + 3220n 0.1708 3220.2n 0.1550)
-rinp vinp_src VINP 50
-rinn vinn_src VINN 50
-vpadp padp_src 0 0.4
-rpadp padp_src PADP 50
-vpadn padn_src 0 0.4
-rpadn padn_src PADN 50
-vtest test_src 0 0
-rtest test_src TEST 50
-vforce force_src 0 0
-rforce force_src FORCE 50
-vfval fval_src 0 0
-rfval fval_src FVAL 50
-
-* clocks through 50 ohm, 200 ps edges, 100 ns conversions: P2 0 to 45 ns, P1 47.5 to 97.5 ns, P1E falls at
-* 97 ns. The run starts in the sampling phase, so that the operating point puts the top plates at VCMI.
-vp1 p1_src 0 pulse({vdd} 0 97.4n 0.2n 0.2n 49.8n 100n)
-rp1 p1_src P1 50
-vp1e p1e_src 0 pulse({vdd} 0 96.9n 0.2n 0.2n 50.3n 100n)
-rp1e p1e_src P1E 50
-vp2 p2_src 0 pulse(0 {vdd} 99.9n 0.2n 0.2n 44.8n 100n)
-rp2 p2_src P2 50
 
 .control
 save v(VINP) v(VINN) v(DOUT) v(VDD) v(LOADP) v(LOADN) v(VOUTP) v(VOUTN) v(xdut.xcore.xota.fp)

@@ -1,0 +1,21 @@
+model bench: the stage on the model's inputs, a warm-up conversion, the two step conversions and the 32-point ramp
+.include ../cells/mdac_stage.spice
+.include stage_bench.inc
+.include ramp_stage.inc
+
+* the input sources vinp and vinn come from the model bench, one level a conversion
+
+* The model is compared with the stage's own output, which moves by under 2 uV between steps of 50 and
+* 100 ps, so this run takes the longer step.
+.control
+save v(VINP) v(VINN) v(DOUT) v(VDD) v(LOADP) v(LOADN) v(VOUTP) v(VOUTN)
+tran 100p 3560n
+let vin = v(VINP) - v(VINN)
+let dec = v(DOUT) / v(VDD)
+let vres = v(LOADP) - v(LOADN)
+let vout = v(VOUTP) - v(VOUTN)
+set wr_vecnames
+set wr_singlescale
+wrdata model_ramp.txt vin dec vres vout
+.endc
+.end

@@ -27,6 +27,22 @@ ports and ngspice hangs. The teststep bench therefore runs its threshold search 
 steps) as a deck of its own without the sequencer, and the conversions with the sequencer as a second
 deck, both from benches/teststep.py.
 
+### Sequencer forced one conversion after TEST fell
+The logic bench (benches/logic/seq_tb.sv around the model) found FORCE still high, with a window marked,
+in the first conversion after TEST fell: 4 of its test-low checks and 1 straddle check failed. test
+passes one synchronising flop, and the state registers took their next value from the old test_sync, so
+they fell one P1 edge after it. In that conversion the testmux already passes VINP and VINN, so a
+normal conversion would have had its decision forced. The outputs are now the state registers masked by
+test_sync, and the bench counts no failure.
+
+### Reset test blind with P1 running
+Icarus treats an unknown `if` condition as false, so with P1 running before reset, the clock edges
+cleared a register that the reset had left out, and the reset test saw no X. The reset test also runs
+with P1 stopped during reset, where a register left out of reset does show. On copies of the sequencer
+before the fix above, leaving fval, forced or win out of reset gave 4, 4 and 8 unknown output bits. Since
+the fix, test_sync masks every output, so a copy must leave both fval_q and test_sync out to show an X
+(4 bits, tests/test_logic.py).
+
 ## OTA, boosters, CMFB and bias
 
 ### Output common mode collapsed to 0.04 V in the first operating point
@@ -158,4 +174,13 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
   tgate once), the comparator bench, which instantiates testmux, failed with an unknown subcircuit at the
   crossings (runs/crossings.md). It includes cells/testmux.spice itself now.
 - Icarus 13 returns 1 from $isunknown on a concatenation of known bits, and a testbench that declares
-  `logic rst_n = 1'b0` gives the asynchronous reset no edge; the coming reset test must avoid both.
+  `logic rst_n = 1'b0` gives the asynchronous reset no edge. The reset test (benches/logic/reset_tb.sv)
+  tests each output bit on its own with === and starts rst_n high or unknown before it falls.
+
+## Sequencer flow
+
+- The stock flow reads the clock period from the SDC and handed 100 to ABC, which takes picoseconds, so
+  synthesis aimed at 10 GHz. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 100000.
+- The flow's setup check first warned that test and rst_n had no input delay, which left the
+  synchroniser's D input unchecked. Both inputs now have an input delay of 0 on P1 as a launching clock,
+  and their max-delay bounds replace the relation to P1.

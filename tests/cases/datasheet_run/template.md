@@ -1,0 +1,5 @@
+# Demo datasheet
+
+<!-- results -->
+
+End.
