@@ -68,7 +68,7 @@ def main():
     gain_db = printed(simulate(folder, "gain.sp"), "dc_gain_db")
     simulate(folder, "model_step.sp")
     scale, vout = wrdata.vector(folder / "model_step.txt", "vout")
-    tau = settle.time_constant(scale, vout, 100e-9)
+    tau = settle.time_constant(scale, vout, 100e-9, final=250e-9)
     threshold = printed(simulate(folder, "comp.sp"), "threshold_mv") * 1e-3
 
     # the stage: warm-up, the two step conversions, then the ramp

@@ -5,11 +5,11 @@ model bench: the stage on the model's inputs, a warm-up conversion, the two step
 
 * the input sources vinp and vinn come from the model bench, one level a conversion
 
-* The model is compared with the stage's own output, which moves by under 2 uV between steps of 50 and
-* 100 ps, so this run takes the longer step.
+* The model is compared with the stage's own output, which moves by 10 uV or less between steps of 100
+* and 200 ps at tt, so this run takes the longer step.
 .control
 save v(VINP) v(VINN) v(DOUT) v(VDD) v(LOADP) v(LOADN) v(VOUTP) v(VOUTN)
-tran 100p 3560n
+tran 200p 3560n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
 let vres = v(LOADP) - v(LOADN)

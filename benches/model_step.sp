@@ -1,4 +1,4 @@
-model bench: one full-scale residue step, P2 held 500 ns
+model bench: one full-scale residue step, P2 held 250 ns
 .include ../cells/mdac_stage.spice
 .include stage_bench.inc
 .options reltol=1e-5 vntol=1e-7 method=gear
@@ -23,7 +23,7 @@ rforce force_src FORCE 50
 vfval fval_src 0 0
 rfval fval_src FVAL 50
 
-* clocks through 50 ohm, 200 ps edges: sample until 97.5 ns, amplify from 100 ns to 610 ns
+* clocks through 50 ohm, 200 ps edges: sample until 97.5 ns, then amplify from 100 ns
 vp1 p1_src 0 pwl(0 {vdd} 97.4n {vdd} 97.6n 0)
 rp1 p1_src P1 50
 vp1e p1e_src 0 pwl(0 {vdd} 96.9n {vdd} 97.1n 0)
@@ -33,7 +33,7 @@ rp2 p2_src P2 50
 
 .control
 save v(VOUTP) v(VOUTN)
-tran 20p 600n
+tran 50p 350n
 let vout = v(VOUTP) - v(VOUTN)
 set wr_vecnames
 set wr_singlescale
