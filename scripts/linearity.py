@@ -87,7 +87,9 @@ def main(argv=None):
           f"from the model bench's parameters in {args.build}. The model is rtl/mdac_model.sv in Icarus, "
           "and each corner's parameters come from that corner's block runs on the stage with the OTA "
           "extracted. The deviation is the residue at the next stage's sampling instant against the "
-          "ideal line 1.9 Vin -/+ 0.475 V and against the best line through each decision's points.\n")
+          "ideal line 1.9 Vin -/+ 0.475 V and against the best line through each decision's points. The "
+          "model is linear on each side of the threshold, so the second is rounding alone, and the first "
+          "is the gain and DAC step error that the digital calibration takes out.\n")
     print("| corner | gain (dB) | tau (ns) | threshold (mV) | DAC step (mV) | from ideal line (mV) "
           "| from fitted lines (uV) | output range (mV) |")
     print("|---|---|---|---|---|---|---|---|")

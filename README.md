@@ -6,7 +6,8 @@ Vout = 1.9 Vin - 0.475 V when the decision D is 1 and 1.9 Vin + 0.475 V when it 
 differential). The amplifier is a gain-boosted, fully differential folded cascode, settling to 11 bits
 well inside the phase. A test mode lets a production tester force the decision low and then high and read
 the stage's calibration constant S1 - S2 from the residue. Everything is hand-written SPICE on the kit's
-nfet_01v8, pfet_01v8 and cap_mim_m3_1, with a SystemVerilog test-mode sequencer.
+nfet_01v8, pfet_01v8 and cap_mim_m3_1, with a SystemVerilog test-mode sequencer and a real-number
+SystemVerilog model of the stage for system runs. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -27,6 +28,7 @@ nfet_01v8, pfet_01v8 and cap_mim_m3_1, with a SystemVerilog test-mode sequencer.
     IBIAS (20 uA) --> bias: master mirror, OTA and booster biases, VRN, VRP, VCMI, VCMO (CMBIAS pin)
     P1, P1E, P2 --> dacctl: clock buffers, D_eff = FORCE ? FVAL : D captured at P2's rising edge
     mdac_seq (SystemVerilog, clocked by P1): TEST --> FORCE, FVAL, WIN[1:0]
+    mdac_model (SystemVerilog, real-valued pins): the whole stage as equations, for system runs
 
 ## Results
 
@@ -34,10 +36,11 @@ The OTA, with both boosters and its CMFB, is drawn (layout/ota.py) and every sta
 extracted netlist (capacitance only). The capacitor array, bias, switches, comparator and dacctl stay
 schematic, with junction areas and estimated wire loads. The comparator and dacctl benches contain no
 OTA, so their figures are schematic alone. signoff's own table says "on the schematic" for every row of
-this mixed netlist; its notes name the cells simulated without a layout. All figures come from the CI run of `signoff run
-signoff/mdac.toml` on commit 4f87c5a (2026-12-20), with per-bench times in runs/ci_times.md. The worst
-corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold (ss, 1.62 V, -40 C, high R
-and C) and ff_cold (ff, 1.98 V, -40 C, low R and C).
+this mixed netlist; its notes name the cells simulated without a layout. All figures come from the CI run
+of `signoff run signoff/mdac.toml` on commit 5926df2 (2026-12-21), with per-bench times in
+runs/ci_times.md. The worst corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold
+(ss, 1.62 V, -40 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). doc/datasheet.md has
+the same table for every row, generated from that run.
 
 | row | limit | tt | worst, corner | from | status |
 |---|---|---|---|---|---|
@@ -47,19 +50,25 @@ and C) and ff_cold (ff, 1.98 V, -40 C, low R and C).
 | comparator threshold, mean +/- 3 sigma of 30 samples (comp) | within +/-12 mV | -7.0 / +5.8 mV | -7.0 mV, tt | schematic | met |
 | S1 - S2 against the normal step (teststep) | within +/-0.25 mV | -0.002 mV | -0.018 mV, ss_cold | OTA extracted | met |
 | power at tt (power) | 3.5 mW or less | 1.57 mW | tt only | OTA extracted | met |
+| model against transistors, 32 points (model) | 1 mV or less | 0.023 mV | 0.081 mV, ss_cold | model and OTA extracted | met |
 | ramp: bad points (ramp), tt alone and every corner | 0 | 0 | 0 at every corner | OTA extracted | met |
 | output CM loop, worst of P2, P1, gap and steered gap (cmloop) | 45 deg or more | 90.1 deg | 88.2 deg, ss_cold | OTA extracted | met |
 | booster_n loop, lower of antiphase and in phase (boost) | 45 deg or more | 69.5 deg | 69.3 deg, ss_cold | OTA extracted | met |
 | booster_p loop, lower of antiphase and in phase (boost) | 45 deg or more | 66.9 deg | 63.1 deg, ss_cold | OTA extracted | met |
 | start-up: conversions until within 0.5 mV (startup) | 20 or fewer | 1 | 6, ss_cold | OTA extracted | met |
-| model against transistors (model) | 1 mV or less | | | | open: no model yet |
-| sequencer bench, reset test, flow (logic, flow) | 0 failures, 0 slack | | | | open: not built |
+| sequencer's self-checking bench (logic) | 0 failures | 0 | once | RTL in Icarus | met |
+| sequencer's reset test (logic) | 0 unknown outputs | 0 | once | RTL in Icarus | met |
+| routing, DRC and antenna violations (flow) | 0 | 0 | once | routed sequencer | met |
+| setup slack, slow and fast, 5 % derate (flow) | 0 ns or more | | 9.37 ns slow, 9.81 ns fast | routed sequencer | met |
+| hold slack, slow and fast, 5 % derate (flow) | 0 ns or more | | 0.83 ns slow, 0.27 ns fast | routed sequencer | met |
 | OTA DC gain, stretch (gain) | 90 dB or more | 89.0 dB | 86.2 dB, ff_cold | OTA extracted | missed (stretch) |
 | input-referred noise, estimate from .noise (noise) | 150 uV or less | 187 uV | 206 uV, ss_hot | OTA extracted | missed (stretch) |
 
-On the ramp the stage's own output at the next stage's sampling instant lies within 0.12 mV of
-1.9 Vin -/+ 0.475 V at every corner (0.055 mV at tt), while the value held behind the bench's next-stage
-switch is up to 2.1 mV off (ff_cold), the switch's own error.
+On the ramp the stage's own output at the next stage's sampling instant lies within 0.13 mV of
+1.9 Vin -/+ 0.475 V at every corner (0.054 mV at tt), while the value held behind the bench's next-stage
+switch is up to 2.0 mV off (ff_cold), the switch's own error. The model bench's parameters at each corner
+and the model's deviation over a 4096-point ramp are in runs/linearity.md (`make linearity`, from the same
+run): 0.055 to 0.149 mV from the ideal lines, almost all of it the DAC step's deviation from 0.95 V.
 
 The project's own rows, from the reviews of the plan and of the first landing:
 
@@ -77,15 +86,23 @@ The project's own rows, from the reviews of the plan and of the first landing:
 The drawn OTA has a configuration of its own, signoff/ota.toml (kind analog): zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match of its 55 MOSFETs, 8 MIM capacitors and 29
 ports, and the row ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's
-feedback factor and load): 89.0 dB at tt and 86.3 dB at ff_cold. Its verdict in the same CI run is
-SIGNOFF PASS. The cell is 99 x 60 um (doc/ota_layout.png).
+feedback factor and load): 89.0 dB at tt and 86.3 dB at ff_cold. The cell is 99 x 60 um
+(doc/ota_layout.png).
 
-The verdict of signoff/mdac.toml is SIGNOFF OPEN: every row that is not met is a part not built yet, on
-the list in signoff/pending, and both planted faults (booster_n without its compensation capacitors,
-caught by the booster_n loop row; the PMOS cascodes' n-wells on VDD, caught by LVS) are caught. Residue
-and residue error against input at tt are plotted in doc/ramp_tt.png (ramp bench, OTA extracted). The
-crossings of the ranges are recorded in runs/crossings.md, and the AC benches' operating point against
-the running stage's in runs/ac_operating_point.md.
+Both configurations end in SIGNOFF PASS in that run, and signoff/pending is empty. The four planted
+faults are caught:
+
+| fault (tests/faults/) | slip | caught by |
+|---|---|---|
+| booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, 24.2 deg at ss_cold |
+| vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | OTA DC gain, 77.6 dB at ss_hot (77.6 to 79.9 dB) |
+| seq_window_first_conversion | the sequencer marks the first conversion of every run for reading | the logic bench, 7 failures |
+| cascode_wells_on_vdd | the PMOS cascodes' n-wells on VDD in the layout | LVS of signoff/ota.toml |
+
+The sequencer has 7 flip-flops and 61 cells in the stock OpenROAD flow on sky130hd (slow
+ss_100C_1v60 and fast ff_n40C_1v95 Liberty, P1 at 100 ns, outputs valid within 50 ns of its rising
+edge). The crossings of the ranges are recorded in runs/crossings.md, and the AC benches' operating
+point against the running stage's in runs/ac_operating_point.md.
 
 ## Using it
 
@@ -99,9 +116,40 @@ run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 the list of open items, signoff/pending, which CI prints. `.ci/run` installs pytest, matplotlib and klayout
 from PyPI and calls `make test`.
 
-Other targets: `make gds` draws the OTA into build/gds/ota.gds (the klayout.db of $PYTHON_EXE where it is
-set, else of python3), `make layout-plot` renders doc/ota_layout.png, and `make crossings` runs each
-block's shortest bench at the crossings of the ranges (outside CI, about 15 minutes on 4 cores).
+The flow bench also needs Yosys, OpenROAD and KLayout, and the stock OpenROAD-flow-scripts in
+$FLOW_HOME. .ci/run stops at once if a tool is missing.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make gds` | draws the OTA into build/gds/ota.gds (the klayout.db of $PYTHON_EXE where it is set, else of python3) |
+| `make layout-plot` | renders doc/ota_layout.png |
+| `make datasheet` | writes doc/datasheet.md and its curves from a whole signoff run (BUILD, default build/signoff) |
+| `make linearity` | runs the model over 4096 points with each corner's parameters from the same run, into runs/linearity.md |
+| `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (outside CI, about 15 minutes on 4 cores) |
+
+## The model
+
+rtl/mdac_model.sv has the stage's pins, with the analog ones as real values. It samples the input (or
+the pads in test mode) when P1E falls, compares it with the comparator's threshold, and registers the
+decision (or FVAL while FORCE is high) at P2's rising edge. During P2 the differential output settles
+with one pole towards
+
+    VOUT = 1.9 VIN / (1 + 1 / (A beta)) -/+ S / 2,   beta = Cf / (Cs1 + Cs2 + Cf + Cx)
+
+where A is the OTA's DC gain, S the DAC step and Cx the estimated 0.18 pF on the top plates. Its four
+parameters are the OTA gain, the settling time constant, the comparator threshold and the DAC step.
+
+The model bench (benches/model.py) finds them at its own corner from block runs on the stage with the OTA
+extracted: the gain from the gain bench's AC run, the time constant from one full-scale step (a fit of
+the error between 20 mV and 0.2 mV, as in the settle bench), the threshold from the comparator bench
+without mismatch, and the DAC step from two conversions 1 mV either side of that threshold. It then runs
+the stage on 32 points from 16 mV to 490 mV either side of the threshold, runs the model in Icarus on the
+same inputs, and prints the largest difference between the stage's own output and the model's at the next
+stage's sampling instant. The model's settling starts at P2's rising edge, so it leaves out the slewing at
+the start of the phase and is optimistic about the settling error where that matters.
 
 ## Pins
 
@@ -118,6 +166,10 @@ block's shortest bench at the crossings of the ranges (outside CI, about 15 minu
 | FORCE, FVAL | in | forced decision from the sequencer |
 | VOUTP, VOUTN | out | residue, around VCMO (0.65 V) |
 | DOUT | out | the decision used in the conversion (D_eff), held for the whole conversion |
+
+The sequencer mdac_seq is clocked by P1 (clk) and drives FORCE (forced) and FVAL (fval); win[1:0] tells
+the tester which conversions to read (01 forced low, 10 forced high, 00 discard). Its reset rst_n is
+asynchronous and must be released while TEST is low. The test-mode procedure is in doc/datasheet.md.
 
 ## Timing of one conversion (100 ns)
 
@@ -162,8 +214,10 @@ turns the booster's loop positive, so keep each pair on its own side.
 |---|---|
 | cells/ | one block a file: ota (with ota_core, booster_p, booster_n, cmfb), bias, comp, dacctl, capdac, tgate, testmux, the stage's switches, and mdac_stage, which wires them |
 | layout/ | the OTA's layout script and its device generator |
-| rtl/ | mdac_seq.sv, the test-mode sequencer |
-| benches/ | ngspice decks of the rows, block benches under benches/block/ |
+| rtl/ | mdac_seq.sv, the test-mode sequencer, and mdac_model.sv, the stage's real-number model |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| scripts/ | the datasheet's generator, its plots, and the model's linearity record |
+| benches/ | ngspice decks of the rows, block benches under benches/block/, the command benches (model, logic, flow, teststep, startup) and the logic testbenches under benches/logic/ |
 | measure/ | the measurements that read the benches' waveforms (settling error, two-probe loop gain, ramp, DAC step, start-up, CMBIAS) |
 | tests/ | their tests; tests/cases holds the inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations of the stage and of the drawn OTA, the locked limits and the open items |

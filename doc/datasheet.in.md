@@ -40,7 +40,7 @@ The test-mode sequencer mdac_seq (rtl/mdac_seq.sv) is a separate logic block clo
 | port | direction | function |
 |---|---|---|
 | clk | in | P1 |
-| rst_n | in | asynchronous reset, low active |
+| rst_n | in | asynchronous reset, low active, to be released while TEST is low |
 | test | in | TEST, synchronised by one flop |
 | forced, fval | out | to FORCE and FVAL |
 | win[1:0] | out | which conversion to read: 01 forced low, 10 forced high, 00 discard |

@@ -1,36 +1,52 @@
 # CPU time of the benches in CI
 
-One whole `.ci/run` in a fresh clone (empty HOME, no $PYTHON_EXE, commit 4f87c5a, 2026-12-20) on 8 cores:
-18.2 minutes of wall time and 129 minutes of CPU, ending in SIGNOFF OPEN for signoff/mdac.toml (its spec
-check took 1064 s) and SIGNOFF PASS for signoff/ota.toml. Every stage bench simulates the extracted OTA.
-Times below are per bench and corner, in seconds, taken from the run folders (first file written to
-last); mismatch rows add up their samples.
+One whole `.ci/run` in a fresh clone (empty HOME, no $PYTHON_EXE, commit 5926df2, 2026-12-21) on 8 cores:
+25.9 minutes of wall time, ending in SIGNOFF PASS for signoff/mdac.toml (its spec check took 1504 s,
+its three faults 30 s) and SIGNOFF PASS for signoff/ota.toml. Every stage bench simulates the extracted
+OTA. Times below are per bench and corner, in seconds, taken from the run folders (first file written to
+last); mismatch rows add up their samples. Together they come to 181 minutes of CPU.
 
 | bench | runs at each corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| comp | 30 samples | 484 | 437 | 436 | 579 |
-| ramp | 1, and 3 samples at tt | 233 + 725 | 226 | 225 | 237 |
-| cmbias | 1 (three drive levels) | 285 | 261 | 280 | 290 |
-| teststep | 1 (two decks) | 213 | 212 | 206 | 218 |
-| startup | 1 (two decks) | 211 | 208 | 212 | 221 |
-| settle | 1 | 184 | 182 | 171 | 184 |
-| cmshift | 5 samples, tt only | 184 | | | |
-| power | 1, tt only | 95 | | | |
-| gain, loop | 1 and 10 samples each | 44 | 49 | 50 | 74 |
-| dacctl | 1 | 11 | 12 | 15 | 12 |
-| cmloop, boost, noise | 1 each | 10 | 18 | 22 | 27 |
+| comp | 30 samples | 536 | 637 | 624 | 740 |
+| ramp | 1, and 3 samples at tt | 896 (all four) | 187 | 197 | 247 |
+| cmbias | 1 (three drive levels) | 398 | 369 | 392 | 396 |
+| startup | 1 (two decks) | 346 | 336 | 349 | 359 |
+| teststep | 1 (two decks) | 286 | 290 | 281 | 285 |
+| settle | 1 | 245 | 248 | 215 | 245 |
+| model | 1 (four decks and Icarus) | 165 | 155 | 163 | 196 |
+| cmshift | 5 samples, tt only | 341 | | | |
+| power | 1, tt only | 133 | | | |
+| flow | once (OpenROAD, 2 threads) | 100 | | | |
+| gain, loop | 1 and 10 samples each | 61 | 66 | 71 | 94 |
+| dacctl | 1 | 21 | 22 | 20 | 20 |
+| cmloop, boost, noise | 1 each | 16 | 24 | 32 | 39 |
+| logic | once (Icarus) | under 1 | | | |
 
 The layout checks of signoff/ota.toml (DRC in both decks, LVS, extraction, its gain row and its fault)
 take under half a minute.
 
-A second `.ci/run` on commit 614e50c, where the two command benches share one module for their decks,
-took 20.6 minutes of wall time and 149 minutes of CPU and gave the same figures to the last digit of
-spec/values.csv.
-
 ## Shortened benches
 
-Three benches take a longer maximum time step than the 50 ps they had, where no figure moved. Each was
-compared on the same commit at tt, ss_cold and ff_cold (`signoff sim` of copies of the decks):
+The same machine runs the same benches at different speeds from one run to the next: the first run with
+the model bench, on commit 604db33, took 31.9 minutes (222 minutes of CPU), and its comp and cmbias runs
+took 17 to 85 % longer than in the run of 4f87c5a. Three time steps were then lengthened where no row
+moved, each compared at tt with `signoff sim` against the run at the shorter step:
+
+| bench | change | what moved at tt |
+|---|---|---|
+| model, step run | 20 ps to 600 ns, to 50 ps to 350 ns; final value 250 ns into the phase | tau 2.5272 to 2.5269 ns |
+| model, ramp run | 100 ps to 200 ps | the stage's output by 10 uV or less, no decision |
+| ramp | 50 ps to 100 ps | decisions and the stage's output by under 2 uV; the held value by 0.3 mV (1.17 to 1.48 mV) |
+
+In CI the model bench went from 350 to 397 s a corner (604db33) to 155 to 196 s (5926df2), and the ramp
+at the three other corners from 365 to 378 s to 187 to 247 s.
+
+The held value behind the bench's next-stage switch depends on the step, because the switch's charge
+injection does. It is printed (residue_error_peak_mv) but judges nothing. The model row compares with the
+stage's own output, and the ramp's rows count wrong decisions and residues outside +/-500 mV.
+
+Three benches had been lengthened earlier in the same way (commit 614e50c and before):
 
 | bench | step | figures at 50 ps | the same at the longer step | time a corner |
 |---|---|---|---|---|
@@ -38,16 +54,12 @@ compared on the same commit at tt, ss_cold and ff_cold (`signoff sim` of copies 
 | startup | 100 ps | 1, 6, 1 conversions; first error -10.954 mV at tt | 1, 6, 1; -10.959 mV | 430 to 270 s |
 | teststep | 100 ps | step difference -0.00175, -0.01801, -0.00249 mV | -0.0017, -0.01804, -0.00249 mV | 350 to 265 s |
 
-The ramp stays at 50 ps: at 100 ps its decisions and the stage's output moved by under 2 uV, but the
-value held behind the bench's next-stage switch moved by 0.3 mV at tt (1.17 to 1.48 mV), because the
-switch's charge injection depends on the step.
-
 ## Earlier runs
 
-A first `.ci/run` of the drawn OTA, on commit 9015576, took 22.0 minutes (157 minutes of CPU, before the
-time steps above were lengthened) and ended in SIGNOFF FAIL: one mismatch sample of the gain bench at
-ff_cold latched in a false operating point of the bench (doc/failures.md). The bench's source on the CMFB
-control node is clamped to the supply since then.
-
-Before the OTA was drawn, a whole run on commit a3054be took 15.5 minutes of wall time and 115 minutes of
-CPU, with fewer benches.
+| commit | wall time | CPU | verdict of signoff/mdac.toml |
+|---|---|---|---|
+| 604db33 | 31.9 min | 222 min | PASS, over the 30 minute aim |
+| 614e50c | 20.6 min | 149 min | OPEN (model, logic and flow not built) |
+| 4f87c5a | 18.2 min | 129 min | OPEN (the same) |
+| 9015576 | 22.0 min | 157 min | FAIL: one gain mismatch sample at ff_cold in a false operating point of the bench (doc/failures.md) |
+| a3054be | 15.5 min | 115 min | before the OTA was drawn, with fewer benches |
