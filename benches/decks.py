@@ -37,3 +37,12 @@ def simulate(folder, name, extra=""):
             sys.stderr.write(f"  {line}\n")
         sys.exit(1)
     return text
+
+
+def printed(text, name):
+    """The one value that a deck's log prints under name; none or several ends the bench."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        sys.stderr.write(f"expected one {name} in the log, found {len(found)}\n")
+        sys.exit(1)
+    return float(found[0])

@@ -7,11 +7,10 @@ from the first two conversions of the ramp run, 1 mV either side of that thresho
 
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
-from benches.decks import ROOT, simulate
+from benches.decks import ROOT, printed, simulate
 from measure import model, ramp, settle, wrdata
 
 PERIOD = 100e-9
@@ -19,13 +18,6 @@ FIRST_SAMPLE = 97e-9
 OUTPUT_DELAY = 47.4e-9
 INPUT_CM = 0.4
 WARM_UP = 0.2
-
-
-def printed(text, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"expected one {name} in the log, found {len(found)}")
-    return float(found[0])
 
 
 def input_sources(inputs):

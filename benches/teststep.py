@@ -7,21 +7,16 @@ sequencer, and the conversion deck with the sequencer runs once with the thresho
 
 import os
 import pathlib
-import re
 import sys
 
-from benches.decks import simulate
+from benches.decks import printed, simulate
 from measure import teststep
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     text = simulate(folder, "teststep_search.sp")
-    found = re.findall(r"^threshold_found_mv\s*=\s*(\S+)", text, re.MULTILINE)
-    if len(found) != 1:
-        sys.stderr.write("teststep: the search deck printed no threshold\n")
-        return 1
-    threshold = float(found[0])
+    threshold = printed(text, "threshold_found_mv")
     print(f"threshold_found_mv = {threshold:.4f}")
 
     simulate(folder, "teststep.sp", f".param vth={threshold * 1e-3:.7e}")

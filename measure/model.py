@@ -1,6 +1,7 @@
 """Parameters of the real-number model from block runs, and its agreement with the transistors."""
 
-GAIN = 1.9
+from measure.ramp import GAIN
+
 NEAREST_MV = 16.0
 STRIDE_MV = 31.6
 SIDE_POINTS = 16

@@ -56,24 +56,6 @@ def read_config(path, root):
     return config
 
 
-def margin(value, low, high):
-    """How far a value lies inside its limits; negative outside."""
-    return min([sign * (value - bar) for sign, bar in ((1, low), (-1, high)) if bar is not None], default=0)
-
-
-def worst(values, low, high):
-    """The (value, where) pair nearest to or furthest past a limit, the first of equals."""
-    if not values:
-        raise DatasheetError("no values to pick the worst from")
-    return min(values, key=lambda pair: margin(pair[0], low, high))
-
-
-def limit_words(low, high):
-    """The limit as signoff's own table writes it."""
-    return ", ".join(f"at {word} {bar:.7g}" for word, bar in (("least", low), ("most", high))
-                     if bar is not None) or "no limit"
-
-
 def limit_text(low, high, unit):
     unit = f" {unit}" if unit else ""
     if low is not None and high is not None:
@@ -169,26 +151,25 @@ def status_word(text, name, pending):
 
 
 def collect(folder, config_path, root):
-    """The datasheet's rows of one run: name, limit, worst, where, status, source."""
+    """The datasheet's rows of one run: name, limit, worst, where, status, source.
+
+    Worst, Where and Status are signoff's own, from spec/table.md; the configuration gives each row's
+    name, limit and bench.
+    """
     folder = Path(folder)
     config = read_config(config_path, root)
     specs = config.get("spec", [])
     table = read_table(folder / "spec" / "table.md")
-    values = read_values(folder / "spec" / "values.csv")
     pending = pending_rows(folder)
     drawn = {cell.get("name") for cell in config.get("cell", []) if cell.get("layout")}
 
     if len(table) != len(specs):
         raise DatasheetError(f"{folder}: {len(table)} rows in the table, {len(specs)} in {config_path}")
-    unknown = set(values) - {spec["name"] for spec in specs}
-    if unknown:
-        raise DatasheetError(f"{folder}: values of rows not in {config_path}: {', '.join(sorted(unknown))}")
 
     rows = []
     for spec, line in zip(specs, table):
         name, low, high = spec["name"], spec.get("min"), spec.get("max")
-        unit = spec.get("unit", "")
-        if line["Row"] != (spec.get("about") or name) or line["Limit"] != limit_words(low, high):
+        if line["Row"] != (spec.get("about") or name):
             raise DatasheetError(f"{folder}: table row {line['Row'][:40]!r} is not row {name} of {config_path}")
         bench = spec["figure"].split(".")[0]
         if bench not in SOURCES:
@@ -198,27 +179,27 @@ def collect(folder, config_path, root):
         # the stage config simulates the OTA extracted only while its layout key is set
         if "extracted" in source and config.get("kind") == "models" and "ota" not in drawn:
             raise DatasheetError(f"row {name}: {source}, but {config_path} gives the OTA no layout")
-        if config.get("kind") == "analog" and any(value[3] != "layout" for value in values.get(name, [])):
-            raise DatasheetError(f"row {name}: {source}, but values.csv has it off the layout")
 
         status = status_word(line["Status"], name, pending)
-        found = values.get(name, [])
-        if any(value[2] != unit for value in found):
-            raise DatasheetError(f"row {name}: values.csv gives another unit than {unit!r}")
         if status in ("pending", "not measured"):
-            if found:
-                raise DatasheetError(f"row {name}: values.csv has values of a row not measured")
             value = where = ""
         else:
-            number, where = worst([(value[0], value[1]) for value in found], low, high)
-            value = f"{number:.5g}"
-            if (value, where) != (line["Worst"], line["Where"]):
-                raise DatasheetError(f"row {name}: worst {value} at {where}, the table says "
-                                     f"{line['Worst']} at {line['Where']}")
-            value = f"{value} {unit}".strip()
-        rows.append({"name": name, "limit": limit_text(low, high, unit), "worst": value, "where": where,
-                     "status": status, "source": source})
+            if not line["Worst"] or not line["Where"]:
+                raise DatasheetError(f"row {name}: {status}, but the table gives no worst value")
+            value, where = f"{line['Worst']} {line['Unit']}".strip(), line["Where"]
+        rows.append({"name": name, "limit": limit_text(low, high, spec.get("unit", "")), "worst": value,
+                     "where": where, "status": status, "source": source})
     return rows
+
+
+def table_line(folder, name, root=None):
+    """signoff's table line of one row of the configuration that a build folder ran."""
+    config = read_config(*run_config(folder, root))
+    table = read_table(Path(folder) / "spec" / "table.md")
+    names = [spec["name"] for spec in config.get("spec", [])]
+    if name not in names or len(names) != len(table):
+        raise DatasheetError(f"{folder}: no table line for row {name}")
+    return table[names.index(name)]
 
 
 def run_config(folder, root=None):

@@ -1,7 +1,6 @@
 """Plots the comparator thresholds of the comp bench's mismatch samples at each corner."""
 
 import re
-import statistics
 import sys
 from pathlib import Path
 
@@ -48,12 +47,16 @@ def thresholds(bench):
     return {corner: [found[number] for number in sorted(found)] for corner, found in samples.items()}
 
 
-def spread(values):
-    """Mean minus and plus 3 sigma (sample standard deviation), as the row's statistic takes them."""
-    if len(values) < 2:
-        raise datasheet.DatasheetError("3 sigma needs two samples or more")
-    mean, sigma = statistics.fmean(values), statistics.stdev(values)
-    return mean - 3 * sigma, mean + 3 * sigma
+def spreads(values):
+    """Each corner's (mean - 3 sigma, mean + 3 sigma) as signoff gives them for the row, in values.csv."""
+    found = {}
+    for value, where, _, _ in values:
+        corner = where.split(",")[0].strip()
+        found.setdefault(corner, []).append(value)
+    for corner, pair in found.items():
+        if len(pair) != 2:
+            raise datasheet.DatasheetError(f"{corner}: {len(pair)} values of the row, not a low and a high")
+    return {corner: (min(pair), max(pair)) for corner, pair in found.items()}
 
 
 def main(folder, picture):
@@ -61,6 +64,11 @@ def main(folder, picture):
         row = datasheet.spec_row(folder, "comparator_threshold")
         config = datasheet.read_config(*datasheet.run_config(folder))
         found = thresholds(Path(folder) / "spec" / "comp")
+        values = datasheet.read_values(Path(folder) / "spec" / "values.csv").get(row["name"], [])
+        bounds = spreads(values)
+        if set(bounds) != set(found):
+            raise datasheet.DatasheetError(f"{folder}: values.csv has the row at {sorted(bounds)}, "
+                                           f"the samples at {sorted(found)}")
     except datasheet.DatasheetError as error:
         print(f"plot_comp: {error}", file=sys.stderr)
         return 1
@@ -71,8 +79,8 @@ def main(folder, picture):
     figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
     for position, corner in enumerate(corners):
         values = found[corner]
-        low, high = spread(values)
-        mean = statistics.fmean(values)
+        low, high = bounds[corner]
+        mean = (low + high) / 2
         # a fixed spread across the strip, so that equal thresholds stay apart
         offsets = [position + 0.25 * ((index % 7) / 6 - 0.5) for index in range(len(values))]
         axes.plot(offsets, values, "o", color="tab:blue", markersize=3, alpha=0.7,

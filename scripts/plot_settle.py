@@ -19,18 +19,11 @@ AMPLIFY = 45e-9
 FINAL = 500e-9
 
 
-def slowest_corner(values, high):
-    """The corner of the largest settling error, from the settle row's values."""
-    return datasheet.worst([(value[0], value[1]) for value in values], None, high)[1]
-
-
 def main(folder, picture):
     try:
         row = datasheet.spec_row(folder, "settling_error")
-        values = datasheet.read_values(Path(folder) / "spec" / "values.csv").get(row["name"])
-        if not values:
-            raise datasheet.DatasheetError(f"{folder}: no values of {row['name']}")
-        corners = ["tt"] + [corner for corner in [slowest_corner(values, row["max"])] if corner != "tt"]
+        slowest = datasheet.table_line(folder, "settling_error")["Where"]
+        corners = ["tt"] + [corner for corner in [slowest] if corner != "tt"]
         waves = {}
         for corner in corners:
             scale, vout = wrdata.vector(Path(folder) / "spec" / "settle" / corner / "settle.txt", "vout")

@@ -1,10 +1,9 @@
-import math
 import pathlib
 import shutil
 
 import pytest
 
-from scripts import datasheet, plot_comp, plot_settle
+from scripts import datasheet, plot_comp
 
 CASES = pathlib.Path(__file__).parent / "cases"
 RUN = CASES / "datasheet_run"
@@ -58,32 +57,17 @@ def test_without_commit_names_folder_only(tmp_path):
     assert "run/demo (no commit recorded)" in output.read_text().splitlines()[0]
 
 
-# worst value
+# signoff's own table lines
 
-def test_worst_of_max_row_in_both_orders():
-    assert datasheet.worst([(0.1, "tt"), (0.3, "ss_cold")], None, 0.5) == (0.3, "ss_cold")
-    assert datasheet.worst([(0.3, "ss_cold"), (0.1, "tt")], None, 0.5) == (0.3, "ss_cold")
-
-
-def test_worst_of_min_row_in_both_orders():
-    assert datasheet.worst([(88.0, "tt"), (86.0, "ff_cold")], 80, None) == (86.0, "ff_cold")
-    assert datasheet.worst([(86.0, "ff_cold"), (88.0, "tt")], 80, None) == (86.0, "ff_cold")
+def test_table_line_of_a_row():
+    line = datasheet.table_line(RUN / "run" / "demo", "settling_error", RUN)
+    assert (line["Worst"], line["Unit"], line["Where"]) == ("0.3", "mV", "ss_cold")
+    assert datasheet.table_line(RUN / "run" / "demo", "ota_dc_gain", RUN)["Where"] == "ss_cold"
 
 
-def test_worst_of_two_sided_row_is_nearest_bound():
-    assert datasheet.worst([(-7.0, "tt"), (5.8, "tt")], -12, 12) == (-7.0, "tt")
-    assert datasheet.worst([(7.0, "ss"), (-5.8, "ss")], -12, 12) == (7.0, "ss")
-
-
-def test_worst_past_a_limit_beats_inside():
-    assert datasheet.worst([(0.4, "tt"), (0.6, "ss_hot")], None, 0.5) == (0.6, "ss_hot")
-
-
-def test_slowest_corner_in_both_orders():
-    values = [(0.0002, "tt", "mV", "schematic"), (0.084, "ss_cold", "mV", "schematic"),
-              (0.0027, "ss_hot", "mV", "schematic")]
-    assert plot_settle.slowest_corner(values, 0.5) == "ss_cold"
-    assert plot_settle.slowest_corner(values[::-1], 0.5) == "ss_cold"
+def test_table_line_of_an_unknown_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no_such_row"):
+        datasheet.table_line(RUN / "run" / "demo", "no_such_row", RUN)
 
 
 # failures
@@ -97,7 +81,7 @@ def test_unknown_bench_fails(tmp_path):
     assert generate(project, tmp_path)[0] == 1
 
 
-@pytest.mark.parametrize("name", ["spec/values.csv", "spec/table.md", "report.json"])
+@pytest.mark.parametrize("name", ["spec/table.md", "report.json"])
 def test_missing_file_fails(tmp_path, name):
     project = copy_run(tmp_path)
     (project / "run" / "demo" / name).unlink()
@@ -115,13 +99,14 @@ def test_garbled_values_fail(tmp_path, old, new):
     project = copy_run(tmp_path)
     values = project / "run" / "demo" / "spec" / "values.csv"
     values.write_text(values.read_text().replace(old, new))
-    assert generate(project, tmp_path)[0] == 1
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(values)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("| 0.3 | mV | ss_cold |", "| 0.1 | mV | tt |"),
     ("met on the schematic |\n| ota_dc_gain", "fine |\n| ota_dc_gain"),
-    ("| ota_dc_gain | at least 80 |", "| ota_dc_gain | at least 70 |"),
+    ("| ota_dc_gain | at least 80 | 86 |", "| ota_dc_gain | at least 80 |  |"),
+    ("| ota_dc_gain |", "| gain |"),
     ("| late_decision | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |\n", ""),
 ])
 def test_garbled_table_fails(tmp_path, old, new):
@@ -153,10 +138,14 @@ def test_thresholds_by_corner_and_sample():
     assert found == {"tt": [1.5, -2.5, 4.0], "ss_cold": [0.25, -0.75]}
 
 
-def test_spread_is_mean_and_three_sample_sigmas():
-    low, high = plot_comp.spread([1.5, -2.5, 4.0])
-    assert low == pytest.approx(1.0 - 3 * math.sqrt(10.75))
-    assert high == pytest.approx(1.0 + 3 * math.sqrt(10.75))
+def test_spreads_take_signoff_values_in_either_order():
+    values = [(-7.0, "tt, 3sigma of 30 samples", "mV", "schematic"),
+              (5.8, "tt, 3sigma of 30 samples", "mV", "schematic"),
+              (6.1, "ss_cold, 3sigma of 30 samples", "mV", "schematic"),
+              (-6.4, "ss_cold, 3sigma of 30 samples", "mV", "schematic")]
+    assert plot_comp.spreads(values) == {"tt": (-7.0, 5.8), "ss_cold": (-6.4, 6.1)}
+    with pytest.raises(datasheet.DatasheetError, match="tt"):
+        plot_comp.spreads(values[1:])
 
 
 def test_sample_without_threshold_fails():

@@ -88,3 +88,13 @@ def test_model_bench_fails_on_a_garbled_input(tmp_path):
     result = subprocess.run(["vvp", "-n", str(tmp_path / "m.vvp"), f"+points={tmp_path}/points.txt",
                              f"+out={tmp_path}/out.txt"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_printed_reads_one_value_and_fails_otherwise():
+    from benches.decks import printed
+    log = "dc_gain_db = 8.6226e+01\ngain_phase_deg = -0.03\n"
+    assert printed(log, "dc_gain_db") == pytest.approx(86.226)
+    with pytest.raises(SystemExit):
+        printed(log, "threshold_mv")
+    with pytest.raises(SystemExit):
+        printed(log + "dc_gain_db = 80\n", "dc_gain_db")
