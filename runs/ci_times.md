@@ -58,6 +58,7 @@ Three benches had been lengthened earlier in the same way (commit 614e50c and be
 
 | commit | wall time | CPU | verdict of signoff/mdac.toml |
 |---|---|---|---|
+| 1b1da8c | 23.4 min | | PASS; spec/values.csv identical to the run of 5926df2 (the datasheet's reader and the command benches' figure reader changed) |
 | 604db33 | 31.9 min | 222 min | PASS, over the 30 minute aim |
 | 614e50c | 20.6 min | 149 min | OPEN (model, logic and flow not built) |
 | 4f87c5a | 18.2 min | 129 min | OPEN (the same) |
