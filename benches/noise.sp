@@ -6,10 +6,12 @@ xdut VDD 0 vip vin REFP REFN IBIAS CMBIAS c1 c1b c1e c1eb c2 c2b rh rhb rl rlb v
 + pgp pgn pgp pgn ngp ngn ngp ngn mdac_core
 
 * Charge held on the top plates when P1E falls, over Cf: the residue it leaves after the amplify phase.
-* Cs1 = Cs2 = 0.95 pF, Cf = 1 pF; 0.2 pF at each X (input pair and wiring) is an estimate.
+* Cs1 = Cs2 = 0.95 pF, Cf = 1 pF. The 0.43 pF at each X is an estimate from the sampling operating point
+* at tt: the input device's gate (0.38 pF, 0.37 to 0.40 pF over the corners), sw_top's junction and
+* overlap (32 fF) and the wiring (15 fF).
 bheld held 0 v = 0.95*(v(xdut.xp)-v(xdut.b1p)) + 0.95*(v(xdut.xp)-v(xdut.b2p)) + (v(xdut.xp)-v(voutp))
-+ + 0.2*v(xdut.xp) - 0.95*(v(xdut.xn)-v(xdut.b1n)) - 0.95*(v(xdut.xn)-v(xdut.b2n)) - (v(xdut.xn)-v(voutn))
-+ - 0.2*v(xdut.xn)
++ + 0.43*v(xdut.xp) - 0.95*(v(xdut.xn)-v(xdut.b1n)) - 0.95*(v(xdut.xn)-v(xdut.b2n)) - (v(xdut.xn)-v(voutn))
++ - 0.43*v(xdut.xn)
 
 .control
 op

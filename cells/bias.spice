@@ -28,18 +28,35 @@ XMQ5 vcmi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=2
 XMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * folding-source replica
-* The replica runs at the main density with its drain held at VRP by a
-* low-voltage cascode, so pfold sets 300 uA at the folding nodes' own Vds.
-* VRP = VDD - 10 uA * 20 kohm.
-XRP vdd pr1 vss sky130_fd_pr__res_high_po w=0.69 l=41
+* One finger of the main source over eight of its six parallel resistor units, with its drain held at
+* VRP by a low-voltage cascode, so pfold sets 48 times 10 uA at the folding nodes' own Vds.
+* VRP = VDD - 10 uA * 26 kohm: 89 mV across the degeneration and about 0.17 V across the source.
+XRP vdd pr1 vss sky130_fd_pr__res_high_po w=0.69 l=54.1
 XMPD pcr pcr pr1 pr1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRP vrp pfold vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRPS1 vdd prs1 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRPS2 prs1 prs2 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRPS3 prs2 prs3 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRPS4 prs3 prs4 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRPS5 prs4 prs5 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRPS6 prs5 prs6 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRPS7 prs6 prs7 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRPS8 prs7 prs8 vss sky130_fd_pr__res_high_po w=2 l=5.69
+XMRP vrp pfold prs8 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMRC pfold pcr vrp vrp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bottom-source replica, VRN = 10 uA * 20 kohm
-XRN nr1 vss vss sky130_fd_pr__res_high_po w=0.69 l=41
+* bottom-source replica
+* One 7 um finger of the main sources over seven of their four parallel resistor units.
+* VRN = 10 uA * 23 kohm: 85 mV across the degeneration and 0.14 V across the source.
+XRN nr1 vss vss sky130_fd_pr__res_high_po w=0.69 l=47.8
 XMND ncr ncr nr1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRN vrn nbot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRN vrn nbot nrs1 vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRNS1 nrs1 nrs2 vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRNS2 nrs2 nrs3 vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRNS3 nrs3 nrs4 vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRNS4 nrs4 nrs5 vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRNS5 nrs5 nrs6 vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRNS6 nrs6 nrs7 vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRNS7 nrs7 vss vss sky130_fd_pr__res_high_po w=2 l=6.25
 XMRNC nbot ncr vrn vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * booster cascode gates, 0.3 V of Vds for the booster sources and sinks

@@ -1,36 +1,62 @@
 * folded-cascode core of the gain-boosted OTA
 .subckt ota_core vdd vss inp inn outp outn pgp pgn ngp ngn fp fn sp sn ctl nbias pfold nbot
-* Multi-finger devices have sources outside and share drains, so ad = 0.29*W/2
-* and as counts nf/2+1 source stripes (an estimate until the cell is drawn).
+* Fingers share their diffusions: ad and as count the drain and source stripes (0.29 um by the finger
+* width, sources outside for an even nf), pd and ps their perimeters. Estimates until the cell is drawn.
 
 * input pair and tail
-* 120 uA a side at 1.5 uA/um gives gm near 2 mS at ss_hot; L 0.25 because
-* the input's ro loads the folding node and L 0.15 cost 4 dB of gain
-XM1 fn inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XM2 fp inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* 240 uA, 2 uA/um in 5 um fingers like the nbias diode, so the ratio holds
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+* 190 uA a side at 0.53 uA/um: gm/Id 23 (4.5 mS at tt); gate area against flicker, held back by beta
+XM1 fn inp tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+XM2 fp inn tail vss sky130_fd_pr__nfet_01v8 w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+* 390 uA, 2 uA/um in 5 um fingers like the nbias diode
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=195 l=1 nf=39 ad=29 as=29 pd=211.6 ps=211.6
 
-* folding sources
-* 300 uA each at 1 uA/um, so Vdsat (0.13 V) stays under the 0.2 V they get
-XMFP fp pfold vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
-XMFN fn pfold vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
+* folding sources, degenerated
+* Six 1.1 kohm units a side (188 ohm, 89 mV at 474 uA). Degeneration cuts the sources' thermal and
+* flicker noise and raises their output resistance; the replica in the bias block has eight in series.
+XRFP1 vdd rp vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFP2 vdd rp vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFP3 vdd rp vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFP4 vdd rp vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFP5 vdd rp vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFP6 vdd rp vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFN1 vdd rn vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFN2 vdd rn vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFN3 vdd rn vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFN4 vdd rn vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFN5 vdd rn vss sky130_fd_pr__res_high_po w=2 l=5.69
+XRFN6 vdd rn vss sky130_fd_pr__res_high_po w=2 l=5.69
+* 48 replica fingers of 12 um: 474 uA, 1.2 times the tail or more at every corner, Vdsat 0.12 V
+XMFP fp pfold rp vdd sky130_fd_pr__pfet_01v8 w=576 l=0.5 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
+XMFN fn pfold rn vdd sky130_fd_pr__pfet_01v8 w=576 l=0.5 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
 
 * PMOS cascodes, each in its own n-well tied to the source
-* L 0.15 for the lowest Vth, so the gate stays above 0.35 V at ss_cold
-XMCP outp pgp fp fp sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
-XMCN outn pgn fn fn sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+* L 0.15 for the lowest Vth; wide, so the gate stays above 0.35 V at ss_cold
+XMCP outp pgp fp fp sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
+XMCN outn pgn fn fn sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
 
 * NMOS cascodes
-* L 0.25 for gm*ro near 50, at the replica density of 2.5 uA/um
-XMNP outp ngp sp vss sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
-XMNN outn ngn sn vss sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+* L 0.25 for gm*ro near 50, 2 uA/um so they stay saturated at 0.41 V out
+XMNP outp ngp sp vss sky130_fd_pr__nfet_01v8 w=140 l=0.25 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
+XMNN outn ngn sn vss sky130_fd_pr__nfet_01v8 w=140 l=0.25 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
 
-* bottom sources, fixed part (100 uA) and CMFB part (75 uA)
-* 2.5 uA/um like the VRN replica in the bias block
-XMBP sp nbot vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMBN sn nbot vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMKP sp ctl vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-XMKN sn ctl vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+* bottom sources, fixed part and CMFB part, over one degeneration resistor a side
+* 7 um fingers like the VRN replica, 10 uA a finger: 16 fixed (160 uA) and 12 for the CMFB (120 uA)
+XMBP sp nbot dp vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2
+XMKP sp ctl dp vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1
+XMBN sn nbot dn vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2
+XMKN sn ctl dn vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1
+* four 1.2 kohm units a side (304 ohm, 85 mV at 280 uA); the replica has seven in series
+XRBP1 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBP2 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBP3 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBP4 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBN1 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBN2 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBN3 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBN4 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
 
+* load, 2.3 pF a side
+* Output noise falls with the load; the input pair's current keeps the settling time constant
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 .ends ota_core
