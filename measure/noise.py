@@ -1,0 +1,211 @@
+"""Where the amplify phase's noise comes from: thermal and flicker parts, and the largest devices.
+
+Reads the integrated noise of every device that ngspice writes with a summary .noise (wrdata of the
+noise2 plot), groups the fingers of one device, and refers everything to the input through the
+stage gain. Fingers of an extracted cell are named after the schematic device with the same gate,
+drain and source nets.
+"""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+MOS = re.compile(r"^onoise_total\.m\.(?P<path>.+)\.m[^.]+$")
+RESISTOR = re.compile(r"^onoise_total_r\.(?P<path>.+)\.r[a-z0-9]+$")
+TOP_RESISTOR = re.compile(r"^onoise_total_(?P<path>r[a-z0-9]+)$")
+MOS_MODELS = ("nfet", "pfet")
+
+
+class NoiseError(Exception):
+    """A noise summary or netlist that is missing or not what the bench wrote."""
+
+
+def read_totals(path):
+    """The one-row wrdata file of integrated noise: {vector name: value in V rms}."""
+    try:
+        lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise NoiseError(f"{path}: {error.strerror}") from error
+    if len(lines) != 2:
+        raise NoiseError(f"{path}: {len(lines)} lines, expected a header and one row")
+    names, fields = lines
+    if len(names) != len(fields):
+        raise NoiseError(f"{path}: {len(fields)} values under {len(names)} names")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise NoiseError(f"{path}: {error}") from error
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise NoiseError(f"{path}: a value is negative or not finite")
+    totals = dict(zip((name.lower() for name in names), values))
+    if "onoise_total" not in totals:
+        raise NoiseError(f"{path}: no onoise_total")
+    return totals
+
+
+def contributions(totals):
+    """{device path: (total, flicker)} in V rms, and the total, checked against the devices' sum."""
+    devices = {}
+    parts = set()
+    for name, value in totals.items():
+        match = MOS.match(name) or RESISTOR.match(name) or TOP_RESISTOR.match(name)
+        if not match:
+            continue
+        flicker_name = name + (".1overf" if match.re is MOS else "_1overf")
+        parts.add(name)
+        parts.add(flicker_name)
+        flicker = totals.get(flicker_name, 0.0)
+        if flicker > value * (1 + 1e-6):
+            raise NoiseError(f"{name}: flicker part {flicker:g} above the total {value:g}")
+        total_sq, flicker_sq = devices.get(match["path"], (0.0, 0.0))
+        devices[match["path"]] = (total_sq + value**2, flicker_sq + flicker**2)
+
+    # every output vector must be a device total or a part of one
+    for name in totals:
+        if not name.startswith("onoise_total") or name == "onoise_total" or name in parts:
+            continue
+        if not any(name.startswith(part + ".") or name.startswith(part + "_") for part in parts):
+            raise NoiseError(f"no device for the noise vector {name}")
+
+    total = totals["onoise_total"]
+    summed = math.sqrt(sum(total_sq for total_sq, _ in devices.values()))
+    if not devices or abs(summed - total) > 0.01 * total:
+        raise NoiseError(f"the devices add up to {summed:g} V, the total is {total:g} V")
+    return {path: (math.sqrt(t), math.sqrt(f)) for path, (t, f) in devices.items()}, total
+
+
+def _logical_lines(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise NoiseError(f"{path}: {error.strerror}") from error
+    lines = []
+    for raw in text.lower().splitlines():
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw and not raw.startswith("*"):
+            lines.append(raw)
+    return lines
+
+
+def read_subcircuits(*paths):
+    """{name: (ports, [(instance, nodes, target)])} from SPICE files and those they include."""
+    subcircuits, top = {}, []
+    pending = [pathlib.Path(path) for path in paths]
+    seen = set()
+    while pending:
+        path = pending.pop(0)
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        body = top
+        for line in _logical_lines(path):
+            words = [word for word in line.split() if "=" not in word]
+            if words[0] == ".include":
+                # the kit's model files are not searched
+                name = words[1].strip("'\"")
+                if not name.startswith("/"):
+                    pending.append(path.parent / name)
+            elif words[0] == ".subckt":
+                body = []
+                subcircuits[words[1]] = (words[2:], body)
+            elif words[0] == ".ends":
+                body = top
+            elif words[0][0] == "x" and len(words) > 2:
+                body.append((words[0], words[1:-1], words[-1]))
+    subcircuits[""] = ([], top)
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", nets=None):
+    """Leaf MOSFETs under one subcircuit: {path: (model, gate, {drain, source})}, nets named as extracted."""
+    ports, body = subcircuits[name]
+    nets = nets or {}
+    devices = {}
+
+    def net(node):
+        return nets.get(node, node if not prefix else prefix.replace(".", "_") + node)
+
+    for instance, nodes, target in body:
+        if target in subcircuits:
+            inner_ports = subcircuits[target][0]
+            inner = {port: net(node) for port, node in zip(inner_ports, nodes)}
+            devices.update(flatten(subcircuits, target, prefix + instance + ".", inner))
+        elif any(kind in target for kind in MOS_MODELS) and len(nodes) == 4:
+            drain, gate, source, _ = (net(node) for node in nodes)
+            devices[prefix + instance] = (target, gate, frozenset((drain, source)))
+    return devices
+
+
+def instance_cell(subcircuits, path):
+    """The subcircuit that a dotted instance path (xdut.xota) resolves to, or None."""
+    cell = ""
+    for instance in path.split("."):
+        found = [target for name, _, target in subcircuits[cell][1] if name == instance and target in subcircuits]
+        if not found:
+            return None
+        cell = found[0]
+    return cell
+
+
+def name_devices(devices, netlist, schematic):
+    """Gather the fingers of extracted devices under their schematic names."""
+    named, cells = {}, {}
+
+    def leaves(subcircuits, cell):
+        key = (id(subcircuits), cell)
+        if key not in cells:
+            cells[key] = flatten(subcircuits, cell)
+        return cells[key]
+
+    for path, (total, flicker) in devices.items():
+        parent, _, leaf = path.rpartition(".")
+        label = path
+        cell = instance_cell(netlist, parent) if netlist and parent else None
+        if cell and re.fullmatch(r"x\d+", leaf) and cell in schematic:
+            drawn = leaves(netlist, cell).get(leaf)
+            if drawn is None:
+                raise NoiseError(f"{path}: no such device in the extracted {cell}")
+            owners = [name for name, key in leaves(schematic, cell).items() if key == drawn]
+            model, gate, ends = drawn
+            label = (f"{parent}.{'/'.join(owners)}" if owners else
+                     f"{parent}.unmatched {model.split('__')[-1]} gate {gate} at {' '.join(sorted(ends))}")
+        total_sq, flicker_sq, fingers = named.get(label, (0.0, 0.0, 0))
+        named[label] = (total_sq + total**2, flicker_sq + flicker**2, fingers + 1)
+    return {label: (math.sqrt(t), math.sqrt(f), n) for label, (t, f, n) in named.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("summary", help="wrdata of the amplify phase's noise2 plot")
+    parser.add_argument("--netlist", action="append", default=[], help="the decks and cells simulated")
+    parser.add_argument("--schematic", action="append", default=[], help="schematics of the extracted cells")
+    parser.add_argument("--gain", type=float, required=True, help="stage gain to the input")
+    parser.add_argument("--top", type=int, default=5)
+    args = parser.parse_args(argv)
+    try:
+        devices, total = contributions(read_totals(args.summary))
+        netlist = read_subcircuits(*args.netlist) if args.netlist else None
+        schematic = read_subcircuits(*args.schematic) if args.schematic else {}
+        named = name_devices(devices, netlist, schematic)
+    except NoiseError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+
+    flicker = math.sqrt(sum(f**2 for _, f, _ in named.values()))
+    thermal = math.sqrt(max(total**2 - flicker**2, 0.0))
+    print(f"amplify_thermal_input_uv = {thermal / args.gain * 1e6:.2f}")
+    print(f"amplify_flicker_input_uv = {flicker / args.gain * 1e6:.2f}")
+    print(f"largest devices of the amplify phase, referred to the input ({total / args.gain * 1e6:.1f} uV in all)")
+    ranked = sorted(named.items(), key=lambda item: -item[1][0])[:args.top]
+    for rank, (label, (device_total, device_flicker, fingers)) in enumerate(ranked, start=1):
+        print(f"  {rank}. {label}: {device_total / args.gain * 1e6:.2f} uV, {100 * device_total**2 / total**2:.1f} % "
+              f"of the power, flicker {device_flicker / args.gain * 1e6:.2f} uV, {fingers} finger(s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
