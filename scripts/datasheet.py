@@ -29,6 +29,7 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed sequencer",
     "ota_gain": "extracted OTA",
+    "overrange": "extracted OTA, rest schematic",
 }
 
 MARKER = "<!-- results -->"

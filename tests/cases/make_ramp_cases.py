@@ -27,10 +27,10 @@ def ideal(vin, decision):
     return 1.9 * vin - 0.475 if decision else 1.9 * vin + 0.475
 
 
-def waveform(points, outputs=None):
+def waveform(points, outputs=None, periods=33):
     outputs = outputs or [point[2] for point in points]
     rows = []
-    for step in range(int((FIRST + 33 * PERIOD) / STEP)):
+    for step in range(int((FIRST + periods * PERIOD) / STEP)):
         time = step * STEP
         index = min(max(int((time - 20e-9) // PERIOD), 0), len(points) - 1)
         vin = points[index][0]

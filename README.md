@@ -82,6 +82,7 @@ The project's own rows, from the reviews of the plan and of the first landing:
 | main-loop margin under mismatch (phase_margin_mismatch) | 60 deg or more | the same 10 samples at every corner | 86.9 deg, ff_cold |
 | output CM follows a driven CMBIAS (cmbias_follow) | within +/-5 mV | CMBIAS at VCMO +/- 50 mV, every corner | -4.5 mV, ss_cold |
 | conversions with a driven CMBIAS (cmbias_converts) | 0 | 25 conversions at each drive level, every corner | 0 |
+| residues outside +/-Vref near the decision point (overrange_mismatch) | 0 | conversions at +/-2, +/-6 and +/-11 mV, 3 mismatch samples of the whole stage at tt and ss_cold | 0 in every sample, largest residue 477.7 mV (not yet in a CI run, runs/overrange.md) |
 
 The drawn OTA has a configuration of its own, signoff/ota.toml (kind analog): zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match of its 55 MOSFETs, 8 MIM capacitors and 29
