@@ -46,3 +46,34 @@ def test_deviations_of_gain_error_and_bend():
     bowed = [(decision, output + (2e-3 * vin * (0.5 - vin) if decision else 0.0))
              for vin, (decision, output) in zip(inputs, ideal)]
     assert linearity.deviations(inputs, bowed)[1] > 0.05e-3
+
+
+# the record names its run
+
+def model_run(tmp_path, commit=None):
+    build = tmp_path / "project" / "build" / "signoff" / "mdac"
+    (build / "spec" / "model" / "tt").mkdir(parents=True)
+    (build / "spec" / "model" / "tt" / "command.log").write_text((CASES / "model_command.log").read_text())
+    if commit:
+        (build.parent / "commit").write_text(commit + "\n")
+    return build
+
+
+def ideal_model(folder, inputs, parameters):
+    return [(vin > 0, ramp.ideal_residue(vin, vin > 0)) for vin in inputs]
+
+
+def test_record_names_commit_and_relative_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(linearity, "run_model", ideal_model)
+    build = model_run(tmp_path, commit="5926df2")
+    assert linearity.main([str(build), "--corners", "tt", "--points", "11"]) == 0
+    out = capsys.readouterr().out
+    assert "in the signoff run build/signoff/mdac (commit 5926df2)." in out
+    assert str(tmp_path) not in out
+    assert "| tt | 86.21 | 3.125 | -0.410 | 949.800 | 0.000 |" in out
+
+
+def test_record_without_commit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity, "run_model", ideal_model)
+    with pytest.raises(linearity.DatasheetError, match="no commit"):
+        linearity.main([str(model_run(tmp_path)), "--corners", "tt", "--points", "11"])

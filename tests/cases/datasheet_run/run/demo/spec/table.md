@@ -6,3 +6,4 @@
 | model_agreement | at most 1 |  | mV |  |  |  | not measured |
 | ota_dc_gain_stretch | at least 90 | 86 | dB | ss_cold | 86 | 88 | missed on the schematic (stretch) |
 | late_decision | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
