@@ -50,7 +50,7 @@ linearity:
 	mv build/linearity.md runs/linearity.md
 
 # each block's shortest bench at the crossings of the ranges, outside CI (results in runs/crossings.md)
-CROSSINGS := x_slow_cold,x_fast_hot_low,x_slow_low_passives,x_fast_high_passives
+CROSSINGS := x_slow_cold,x_fast_hot_low,x_fast_hot_high,x_slow_low_passives,x_fast_high_passives
 JOBS ?= 2
 crossings: all
 	signoff sim benches/crossings.toml ota_gain ota_loops comp dacctl tgsweep ramp --corner $(CROSSINGS) -j $(JOBS) \

@@ -23,6 +23,23 @@ No block stopped working and no row was missed. The closest figure is the OTA's 
 80 dB. There the folding nodes sit 27 mV below VRP (1.375 V against 1.402 V), so the folding sources keep
 only 0.25 V.
 
+## Fast and hot at high supply
+
+The crossing ff, 1.98 V, 125 C (x_fast_hot_high, low resistors and capacitors) was added later and run
+for the OTA's gain only, on the extracted OTA of commit fcc0df2 (the design of the CI run of 5926df2), with
+
+    signoff sim benches/crossings.toml ota_gain --corner x_fast_hot_high --samples 0 --out build/overrange-x
+
+It took 11 s. The other benches have not been run there, and `make crossings` now includes the corner.
+The figure will change with the redesigned OTA and must be taken again on it.
+
+| corner | DC gain (dB) | at +/-0.475 V (dB) | unity gain (MHz) | out CM - VCMO (mV) | folding nodes below VRP (mV) |
+|---|---|---|---|---|---|
+| x_fast_hot_high | 83.6 | 82.8 | 205 | 3.0 | 43 |
+
+The gain is 1.8 dB above the ff, 1.62 V, 125 C crossing, so the low supply stays the worst fast and hot
+case. The folding nodes sit at 1.715 V against VRP at 1.758 V, which leaves the folding sources 0.265 V.
+
 ## Failures
 
 The first run, on the schematic before the OTA was drawn and with the earlier 0.5/1 um precharge
