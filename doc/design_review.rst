@@ -359,9 +359,11 @@ worked cases through it, with single-device and small-circuit runs of the kit's 
        booster strap, which would latch the booster, and the straps carried no wire load.
      - serious
      - The straps are nets of the stage's schematic, which is the integrated unit, and carry 5 fF each
-       (about 60 um of metal). The README states that the level above the OTA closes them. A swapped strap
-       would fail the boost and function rows; that case was not run.
-     - stage benches
+       (about 60 um of metal). The README states that the level above the OTA closes them. A swapped
+       booster strap in the stage was run once at tt for each booster: the output latches at -1.1 or
+       -1.64 V and the settling row fails (407 and 28 mV). The AC benches, boost among them, close their
+       own straps and do not see a swap in the stage.
+     - settle bench; runs/booster_strap_swap.md
    * - E6
      - A 50 mV step of CMBIAS recovers by about 0.8 a conversion, so six conversions read a transient, and
        a 0.5 mV window against the ideal residue stacks the settling and finite-gain errors.

@@ -207,7 +207,9 @@ therefore close six straps:
 | bpp, bpn (booster_p outputs) | ngp, ngn (NMOS cascode gates) | booster_p |
 
 The cell's LVS cannot see a swapped strap, because the straps are not in it. A swapped booster strap
-turns the booster's loop positive, so keep each pair on its own side.
+turns the booster's loop positive, so keep each pair on its own side. In the stage such a swap latches the
+output at -1.1 V or beyond and fails the settling row, while the AC benches, which close their own
+straps, read a normal gain (runs/booster_strap_swap.md, one run at tt).
 
 ## Layout of the repository
 
