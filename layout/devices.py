@@ -1,6 +1,5 @@
-# sky130 device rows, MIM units and vias for klayout.db layouts, in nanometres
+# sky130 device rows, guard rings, MIM units and vias for klayout.db layouts, in nanometres
 from dataclasses import dataclass, field
-from itertools import takewhile
 
 import klayout.db as db
 
@@ -8,9 +7,14 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
 }
 LABEL_PURPOSE = 5
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+# cut layer between two metals: size, spacing, and the enclosure that we keep in both metals
+CUTS = {"li": ("mcon", 170, 190, 60), "met1": ("via", 150, 170, 85), "met2": ("via2", 200, 200, 85),
+        "met3": ("via3", 200, 200, 90), "met4": ("via4", 800, 800, 310)}
 
 # row geometry
 SD = 290            # source/drain stripe: 170 contact and 60 to the gate on each side
@@ -19,20 +23,29 @@ BAR_GAP = 350       # diffusion to gate bar
 BAR = 330           # gate bar height, contact and 80 of poly around it
 TAP = 410           # tap height, contact and 120 of tap around it
 TAP_GAP = 400       # tap to the nearest poly bar or diffusion
-RISER = 305         # end of the diffusion to the centre of a gate riser
-BREAK = 400         # diffusion break between islands
-DUMMY_BREAK = 700   # diffusion break that leaves room for a riser beside a dummy
-TRACK = 400         # metal2 track height
-TRACK_PITCH = 700
+BREAK = 400         # diffusion break between islands of one well
+END = 600           # tap and tracks past the last diffusion, room for the tie to the body's track
 WELL = 250          # n-well around p diffusion and n taps
+WELL_BREAK = 2 * (END + WELL) + 1300    # between islands in wells of different nets
 IMPLANT = 130
 STRIPE = 260        # metal1 over a source/drain stripe
-SHARED = 7          # nets in a row above which tracks are shared
+TRACK = 400         # metal2 track height unless the net carries more
+TRACK_SPACE = 300
+STACK_PITCH = 1000  # gate contacts along a bar
 LATCHUP = 14000     # diffusion to its nearest tap, under the 15 um of LU.2 and LU.3
+RING = 410          # guard ring width
+RING_GAP = 600      # guard ring to what it encloses
 
 
 def snap(value):
     return int(round(value / 5.0)) * 5
+
+
+def column(start, stop, size, pitch):
+    """Centres of as many cuts of this size as fit between start and stop, centred."""
+    count = max(1, (stop - start - size) // pitch + 1)
+    first = snap((start + stop - (count - 1) * pitch) / 2)
+    return [first + n * pitch for n in range(count)]
 
 
 class Canvas:
@@ -51,256 +64,359 @@ class Canvas:
         self.box(layer, x - half, y - half, x + size - half, y + size - half)
 
     def label(self, layer, text, x, y):
-        number = LAYERS[layer][0]
-        self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(db.Text(text, x, y))
+        self.cell.shapes(self.layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(db.Text(text, x, y))
 
+    def cuts(self, lower, x0, y0, x1, y1):
+        """An array of cuts from metal `lower` to the one above, filling the box that both metals cover."""
+        cut, size, space, enclosure = CUTS[lower]
+        for x in column(x0 + enclosure, x1 - enclosure, size, size + space):
+            for y in column(y0 + enclosure, y1 - enclosure, size, size + space):
+                self.square(cut, x, y, size)
 
-def column(start, stop, size, pitch):
-    """Centres of as many cuts of this size as fit between start and stop, centred."""
-    count = max(1, (stop - start - size) // pitch + 1)
-    first = snap((start + stop - (count - 1) * pitch) / 2)
-    return [first + n * pitch for n in range(count)]
-
-
-def via1(canvas, x, y):
-    canvas.square("via", x, y, 150)
-
-
-def via2(canvas, x, y):
-    canvas.square("via2", x, y, 200)
-
-
-def via3(canvas, x, y):
-    canvas.square("via3", x, y, 200)
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        """Metal on every level from `lower` to `upper` over the box, with cut arrays between them."""
+        levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+        for metal in levels:
+            self.box(metal, x0, y0, x1, y1)
+        for metal in levels[:-1]:
+            self.cuts(metal, x0, y0, x1, y1)
 
 
 @dataclass
 class Island:
-    """One diffusion: source/drain nets left to right, and the gate net of each finger between them."""
+    """One diffusion: source/drain nets left to right, and the gate net of each finger between them.
+    A finger whose gate and both sides are on one net is a dummy."""
     nets: list
     gates: list
     l: int
     w: int
-    dummy: bool = False
+    body: str = None
+
+    def dummy(self, k):
+        return self.gates[k] == self.nets[k] == self.nets[k + 1]
 
 
 @dataclass
-class Pin:
-    net: str
-    x0: int
-    x1: int
+class Level:
+    """A metal2 track: the net over each half of the row (one net when both are the same)."""
+    left: str
+    right: str
     y0: int
     y1: int
+    x0: int
+    x1: int
+    gap: tuple = None       # the inner ends of the two halves, when the nets differ
 
+    def segments(self):
+        if self.left == self.right:
+            return [(self.left, self.x0, self.x1)]
+        return [(self.left, self.x0, self.gap[0]), (self.right, self.gap[1], self.x1)]
 
 
 @dataclass
 class Row:
-    """A row of fingers over its tap. The first gate net goes to the bar above, the second to the bar below.
+    """A row of fingers over its tap, symmetric about x = 0.
 
-    Each net but the tap's gets a metal2 track across the row, and the tap its own metal2 bar: these are
-    the pins. A dummy island has gate, source and drain on the tap."""
+    Gates go to a poly bar above or below the diffusion, with contacts up to a metal2 track along the
+    bar. `up` names the gate nets of the left half that go up; the right half takes their mirror images
+    from `swap`. Every source/drain net gets a metal2 track across the diffusion, shared by a pair of
+    nets when each sits on its own half. The tap carries no current: it is tied to its body's track
+    at the ends, and the top level ties it to the supply."""
     name: str
     kind: str
     body: str
     islands: list
-    pins: list = field(default_factory=list)
-    well: tuple = None
-    plates: tuple = None
+    up: set = field(default_factory=set)
+    swap: dict = field(default_factory=dict)
+    widths: dict = field(default_factory=dict)
+    order: list = field(default_factory=list)
+    axis: int = None        # the island centred on x = 0, when the row is not symmetric as a whole
+
+    def mirror(self, net):
+        return self.swap.get(net, net)
 
     def draw(self, layout):
         canvas = Canvas(layout, self.name)
-        gates = list(dict.fromkeys(g for island in self.islands if not island.dummy for g in island.gates))
-        assert len(gates) <= 2, f"{self.name}: a row takes two gate nets at most"
-        below = len(gates) == 2 or any(island.dummy for island in self.islands)
-        widest = max(island.w for island in self.islands)
+        swap = self.mirror
+
+        # islands left to right, in groups that share a well
+        x, groups, stripes, fingers = 0, [], [], []
+        for n, island in enumerate(self.islands):
+            body = island.body or self.body
+            if groups and groups[-1][0] == body:
+                x += BREAK
+                groups[-1][2] = n
+            else:
+                x += WELL_BREAK if groups and self.kind == "p" else (BREAK if groups else 0)
+                groups.append([body, n, n])
+            island.x0 = x
+            sd = x + SD // 2
+            for k, net in enumerate(island.nets):
+                stripes.append([sd, net, island])
+                if k < len(island.gates):
+                    fingers.append([sd + SD // 2, island.gates[k], island, island.dummy(k)])
+                    sd += SD + island.l
+            island.x1 = x = sd + SD // 2
+        if self.axis is None:
+            shift = snap(x / 2)
+        else:
+            shift = snap((self.islands[self.axis].x0 + self.islands[self.axis].x1) / 2)
+        for item in stripes + fingers:
+            item[0] -= shift
+        for island in self.islands:
+            island.x0 -= shift
+            island.x1 -= shift
+        left_end, right_end = self.islands[0].x0, self.islands[-1].x1
+        self.extent = (left_end - END, right_end + END)
+
+        # which nets sit on which half
+        halves = {}
+        for sd, net, island in stripes:
+            sides = halves.setdefault(net, set())
+            sides.update(["left"] if sd < 0 else ["right"] if sd > 0 else ["left", "right"])
+        levels, placed = [], set()
+        for k, net in enumerate(self.order + [net for _, net, _ in stripes]):
+            if net not in halves or (net in placed and k >= len(self.order)):
+                continue
+            partner = swap(net)
+            if partner != net and halves[net] == {"left"} and halves.get(partner) == {"right"}:
+                levels.append((net, partner))
+                placed.update([net, partner])
+            elif partner != net and halves[net] == {"right"} and halves.get(partner) == {"left"}:
+                levels.append((partner, net))
+                placed.update([net, partner])
+            else:
+                levels.append((net, net))
+                placed.add(net)
 
         # heights
+        widest = max(island.w for island in self.islands)
         bar_low = (TAP + TAP_GAP, TAP + TAP_GAP + BAR)
-        bottom = (bar_low[1] if below else TAP) + (BAR_GAP if below else TAP_GAP)
-        bar_high = (bottom + widest + BAR_GAP, bottom + widest + BAR_GAP + BAR)
-
-        # finger positions: dummies, riser, active islands, riser, dummies
-        x, stripes, fingers, spans, risers = 0, [], [], [], {}
-
-        def place(island, x):
-            left, sd = x, x + SD // 2
-            for k, net in enumerate(island.nets):
-                stripes.append((sd, net, island))
-                if k < len(island.gates):
-                    fingers.append((sd + SD // 2, island.gates[k], island))
-                    sd += SD + island.l
-            spans.append((left, sd + SD // 2, island))
-            return sd + SD // 2
-
-        lead = list(takewhile(lambda island: island.dummy, self.islands))
-        tail = list(takewhile(lambda island: island.dummy, self.islands[::-1]))[::-1]
-        active = self.islands[len(lead):len(self.islands) - len(tail)]
-        for island in lead:
-            x = place(island, x) + DUMMY_BREAK
-        if lead:
-            risers[gates[0]] = x - RISER
-        else:
-            risers[gates[0]] = x + 165
-            x += 165 + RISER
-        for n, island in enumerate(active):
-            x = place(island, x + (BREAK if n else 0))
-        if len(gates) == 2:
-            risers[gates[1]] = x + RISER
-        if tail:
-            x += DUMMY_BREAK
-            for island in tail:
-                x = place(island, x)
-        elif len(gates) == 2:
-            x += RISER + 165
-        right = x
-
-        # tracks for every net that the tap does not carry, and room for a wire to each
-        wanted = {}
-        for sd, net, island in stripes:
-            if net != self.body:
-                low, high = wanted.get(net, (sd, sd))
-                wanted[net] = (min(low, sd), max(high, sd))
-        right = max(right, (len(wanted) + len(gates) + 2) * 2 * TRACK_PITCH)
-        for net in gates:
-            wanted[net] = (200, right - 200)
+        bottom = bar_low[1] + BAR_GAP
+        y, self.levels, level_of = bottom, [], {}
+        for left, right in levels:
+            height = max(self.widths.get(left, TRACK), self.widths.get(right, TRACK))
+            level = Level(left, right, y, y + height, *self.extent)
+            if left != right:
+                inner = [sd for sd, net, _ in stripes if net == left]
+                level.gap = (max(inner) + 160, -max(inner) - 160)
+            self.levels.append(level)
+            level_of.setdefault(left, []).append(level)
+            if right != left:
+                level_of.setdefault(right, []).append(level)
+            y += height + TRACK_SPACE
+        tracks_top = y - TRACK_SPACE
+        directions = {}
+        for x0, net, island, dummy in fingers:
+            if dummy:
+                directions[id(island), x0] = "dummy"
+            else:
+                directions[id(island), x0] = "up" if (net if x0 < 0 else swap(net)) in self.up else "down"
+        has_up = "up" in directions.values()
+        top = max(bottom + widest, tracks_top)
+        bar_high = None
+        if has_up:
+            start = max(bottom + widest + BAR_GAP, tracks_top + 335)
+            bar_high = (start, start + BAR)
+            top = bar_high[1]
 
         # diffusion and implant
-        for left, stop, island in spans:
-            canvas.box("diff", left, bottom, stop, bottom + island.w)
+        for island in self.islands:
+            canvas.box("diff", island.x0, bottom, island.x1, bottom + island.w)
         implant, tap_implant = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
-        canvas.box(implant, -IMPLANT, bottom - IMPLANT, right + IMPLANT, bottom + widest + IMPLANT)
+        canvas.box(implant, left_end - IMPLANT, bottom - IMPLANT, right_end + IMPLANT, bottom + widest + IMPLANT)
 
-        # a track each where there are few, so that each runs the whole row
-        slots = []
-        for net, (low, high) in sorted(wanted.items(), key=lambda item: item[1]):
-            slot = next((nets for nets in slots if wanted[nets[-1]][1] + 700 <= low and len(wanted) > SHARED), None)
-            if slot is None:
-                slots.append(slot := [])
-            slot.append(net)
-        track_y = {}
-        for k, nets in enumerate(slots):
-            # each track reaches halfway to its neighbours, so that a wire can land anywhere along it
-            cuts = [0] + [snap((wanted[a][1] + wanted[b][0]) / 2) for a, b in zip(nets, nets[1:])] + [right]
-            y = bottom + k * TRACK_PITCH
-            for n, net in enumerate(nets):
-                x0, x1 = cuts[n] + (150 if n else 0), cuts[n + 1] - (150 if n < len(nets) - 1 else 0)
-                canvas.box("met2", x0, y, x1, y + TRACK)
-                self.pins.append(Pin(net, x0, x1, y, y + TRACK))
-                track_y[net] = y
+        # tracks
+        for level in self.levels:
+            for net, x0, x1 in level.segments():
+                canvas.box("met2", x0, level.y0, x1, level.y1)
 
-        # a second tap above everything where the diffusion is too tall for one
-        taps = [0]
-        if bottom + widest - TAP > LATCHUP:
-            taps.append(max([bar_high[1]] + [y + TRACK for y in track_y.values()]) + TAP_GAP)
-
-        # source and drain stripes
+        # source and drain stripes, each up to its own track
+        self.stripes = []
         for sd, net, island in stripes:
             contacts = column(bottom + 60, bottom + island.w - 60, 170, 340)
-            for y in contacts:
-                canvas.square("licon", sd, y, 170)
+            for cy in contacts:
+                canvas.square("licon", sd, cy, 170)
             li_low, li_high = contacts[0] - 165, contacts[-1] + 165
             if li_high - li_low < 400:
                 li_low, li_high = li_low - 35, li_high + 35
             canvas.box("li", sd - 85, li_low, sd + 85, li_high)
             cuts = column(li_low, li_high, 170, 360)
-            for y in cuts:
-                canvas.square("mcon", sd, y, 170)
-            low, high = min(li_low, cuts[0] - 145), max(li_high, cuts[-1] + 145)
-            if net == self.body:
-                low, high = 0, max(high, taps[-1] + TAP)
-            elif net in track_y:
-                high = max(high, track_y[net] + TRACK)
-                via1(canvas, sd, track_y[net] + TRACK // 2)
+            for cy in cuts:
+                canvas.square("mcon", sd, cy, 170)
+            # every stripe runs up past all the tracks, so that each net of a pair sees the same metal
+            low, high = min(li_low, cuts[0] - 145, bottom), max(li_high, cuts[-1] + 145, tracks_top)
             canvas.box("met1", sd - STRIPE // 2, low, sd + STRIPE // 2, high)
+            for level in level_of[net]:
+                canvas.cuts("met1", sd - STRIPE // 2, level.y0, sd + STRIPE // 2, level.y1)
+            self.stripes.append((sd, net, island))
 
-        # gates
-        for x0, net, island in fingers:
-            top = bottom + island.w + ENDCAP
-            if island.dummy:
-                centre = x0 + island.l // 2
-                canvas.box("poly", x0, bar_low[1], x0 + island.l, top)
-                canvas.box("poly", centre - 165, bar_low[0], centre + 165, bar_low[1])
-                canvas.square("licon", centre, sum(bar_low) // 2, 170)
-                canvas.box("npc", centre - 185, bar_low[0] - 20, centre + 185, bar_low[1] + 20)
-                canvas.box("li", centre - 165, TAP // 2, centre + 165, bar_low[1] - 40)
-            elif net == gates[0]:
-                canvas.box("poly", x0, bottom - ENDCAP, x0 + island.l, bar_high[0])
-            else:
-                canvas.box("poly", x0, bar_low[1], x0 + island.l, top)
-        for net, rx in risers.items():
-            bar = bar_high if net == gates[0] else bar_low
-            lefts = [x0 for x0, g, island in fingers if g == net and not island.dummy]
-            rights = [x0 + island.l for x0, g, island in fingers if g == net and not island.dummy]
-            canvas.box("poly", min(lefts + [rx - 165]), bar[0], max(rights + [rx + 165]), bar[1])
+        dummy_pads = []
+        for x0, net, island, dummy in fingers:
+            if dummy:
+                outer = -1 if x0 < (island.x0 + island.x1) / 2 else 1
+                pad = (x0, x0 + island.l) if island.l >= 330 else \
+                    (x0 + island.l - 330, x0 + island.l) if outer < 0 else (x0, x0 + 330)
+                dummy_pads.append(((x0, net, island, outer, pad), (pad[0] + pad[1]) // 2))
+
+        # gate bars, split where the nets of the two halves differ
+        bars = {}
+        for x0, net, island, dummy in fingers:
+            direction = directions[id(island), x0]
+            if direction != "dummy":
+                side = "left" if x0 + island.l // 2 <= 0 else "right"
+                key = (direction, net) if swap(net) == net else (direction, net, side)
+                bars.setdefault(key, []).append((x0, island))
+        self.bars = []
+        for key, group in bars.items():
+            direction, net = key[:2]
+            bar = bar_high if direction == "up" else bar_low
             centre = sum(bar) // 2
-            canvas.square("licon", rx, centre, 170)
-            canvas.box("npc", rx - 185, bar[0] - 20, rx + 185, bar[1] + 20)
-            canvas.box("li", rx - 165, centre - 125, rx + 165, centre + 125)
-            canvas.square("mcon", rx, centre, 170)
-            y = track_y[net]
-            canvas.box("met1", rx - STRIPE // 2, min(centre - 145, y), rx + STRIPE // 2, max(centre + 145, y + TRACK))
-            via1(canvas, rx, y + TRACK // 2)
+            shared = len(key) == 2
+            # contacts from the axis outwards, the same on both halves
+            centres = sorted({x0 + island.l // 2 for x0, island in group}, key=abs)
+            both = shared and min(centres) < 0 < max(centres)
+            stacks = []
+            for cx in centres:
+                if both and (cx > 0 or 0 < -cx < STACK_PITCH // 2):
+                    continue
+                if (both or abs(cx) >= 400) and all(abs(cx - other) >= STACK_PITCH for other in stacks):
+                    stacks.append(cx)
+            if both:
+                stacks += [-cx for cx in stacks if cx and -cx in centres]
+            stacks.sort()
+            for x0, island in group:
+                if direction == "up":
+                    canvas.box("poly", x0, bottom - ENDCAP, x0 + island.l, bar[0])
+                else:
+                    canvas.box("poly", x0, bar[1], x0 + island.l, bottom + island.w + ENDCAP)
+            assert stacks, f"{self.name}: no room for a contact on the bar of {net}"
+            x0 = min(min(x0 for x0, _ in group), stacks[0] - 165)
+            x1 = max(max(x0 + island.l for x0, island in group), stacks[-1] + 165)
+            canvas.box("poly", x0, bar[0], x1, bar[1])
+            for cx in stacks:
+                canvas.square("licon", cx, centre, 170)
+                canvas.box("li", cx - 165, centre - 125, cx + 165, centre + 125)
+                canvas.square("mcon", cx, centre, 170)
+                canvas.box("met1", cx - 145, centre - 165, cx + 145, centre + 165)
+                canvas.square("via", cx, centre, 150)
+            track = (min(x0, stacks[0] - 200), max(x1, stacks[-1] + 200))
+            if not shared:
+                track = (track[0], stacks[-1] + 200) if key[2] == "left" else (stacks[0] - 200, track[1])
+            canvas.box("met2", track[0], centre - TRACK // 2, track[1], centre + TRACK // 2)
+            self.bars.append(Level(net, net, centre - TRACK // 2, centre + TRACK // 2, *track))
+            self.bars[-1].side = key[2] if len(key) == 3 else "both"
+            self.bars[-1].direction = direction
+            self.bars[-1].contacts = stacks
+            self.bars[-1].poly = (x0, x1)
+        for bar, direction in ((bar_low, "down"), (bar_high, "up")):
+            contacts = [cx for level in self.bars if level.direction == direction for cx in level.contacts]
+            if direction == "down":
+                contacts += [pad for _, pad in dummy_pads]
+            if contacts:
+                canvas.box("npc", min(contacts) - 185, bar[0] - 20, max(contacts) + 185, bar[1] + 20)
+        for one in self.bars:
+            for other in self.bars:
+                if one is not other and one.direction == other.direction:
+                    assert one.x1 + 300 <= other.x0 or other.x1 + 300 <= one.x0, f"{self.name}: tracks of {one.left} and {other.left} overlap"
+                    assert one.poly[1] + 210 <= other.poly[0] or other.poly[1] + 210 <= one.poly[0], f"{self.name}: bars of {one.left} and {other.left} overlap"
 
-        # taps
-        for y in taps:
-            canvas.box("tap", 0, y, right, y + TAP)
-            canvas.box(tap_implant, -IMPLANT, y - IMPLANT, right + IMPLANT, y + TAP + IMPLANT)
-            cuts = column(120, right - 120, 170, 510)
-            for x in cuts:
-                canvas.square("licon", x, y + TAP // 2, 170)
-                canvas.square("mcon", x, y + TAP // 2, 170)
-            canvas.box("li", cuts[0] - 165, y + TAP // 2 - 85, cuts[-1] + 165, y + TAP // 2 + 85)
-            canvas.box("met1", 0, y, right, y + TAP)
-            for x in column(200, right - 200, 150, 510):
-                via1(canvas, x, y + TAP // 2)
-            canvas.box("met2", 0, y, right, y + TAP)
-            self.pins.append(Pin(self.body, 0, right, y, y + TAP))
+        # dummies: gate down to a pad of its own beside the bar, tied to the net on both its sides
+        for (x0, net, island, outer, pad), px in dummy_pads:
+            for level in self.bars:
+                if level.direction == "down":
+                    assert not level.x0 - 400 < px < level.x1 + 400, f"{self.name}: a bar runs past the dummy at {px}"
+            centre = sum(bar_low) // 2
+            canvas.box("poly", x0, bar_low[0], x0 + island.l, bottom + island.w + ENDCAP)
+            canvas.box("poly", pad[0], bar_low[0], pad[1], bar_low[1])
+            canvas.square("licon", px, centre, 170)
+            if net == (island.body or self.body):
+                canvas.box("li", px - 165, TAP // 2, px + 165, bar_low[1] - 40)
+            else:
+                sx = x0 - SD // 2 if outer < 0 else x0 + island.l + SD // 2
+                canvas.box("li", min(px - 165, sx - 85), centre - 125, max(px + 165, sx + 85), centre + 125)
+                canvas.box("li", sx - 85, centre, sx + 85, bottom + 400)
+
+        # taps, one for each well, tied to their body's track at both ends
+        self.rails, self.wells = [], []
+        tap_rows = [0]
+        if bottom + widest - TAP > LATCHUP:
+            tap_rows.append(top + TAP_GAP)
+            top = tap_rows[-1] + TAP
+        for body, first, last in groups:
+            x0, x1 = self.islands[first].x0 - END, self.islands[last].x1 + END
+            for ty in tap_rows:
+                canvas.box("tap", x0, ty, x1, ty + TAP)
+                canvas.box(tap_implant, x0 - IMPLANT, ty - IMPLANT, x1 + IMPLANT, ty + TAP + IMPLANT)
+                cuts = column(x0 + 120, x1 - 120, 170, 510)
+                for cx in cuts:
+                    canvas.square("licon", cx, ty + TAP // 2, 170)
+                    canvas.square("mcon", cx, ty + TAP // 2, 170)
+                canvas.box("li", cuts[0] - 165, ty + TAP // 2 - 85, cuts[-1] + 165, ty + TAP // 2 + 85)
+                canvas.box("met1", x0, ty, x1, ty + TAP)
+                self.rails.append((body, db.Box(x0, ty, x1, ty + TAP)))
+            for level in level_of.get(body, []):
+                for tx in (x0 + 200, x1 - 200):
+                    low, high = 0, max(level.y1, tap_rows[-1] + TAP)
+                    canvas.box("met1", tx - STRIPE // 2, low, tx + STRIPE // 2, high)
+                    canvas.cuts("met1", tx - STRIPE // 2, level.y0, tx + STRIPE // 2, level.y1)
+                    if level.gap:
+                        if tx < 0:
+                            level.gap = (max(level.gap[0], tx + 200), level.gap[1])
+                        else:
+                            level.gap = (level.gap[0], min(level.gap[1], tx - 200))
+                for net, sx0, sx1 in level.segments():
+                    if net == body:
+                        canvas.box("met2", min(sx0, x0), level.y0, max(sx1, x1), level.y1)
+            if self.kind == "p":
+                self.wells.append((body, db.Box(x0 - WELL, -WELL, x1 + WELL, top + WELL)))
+                canvas.box("nwell", x0 - WELL, -WELL, x1 + WELL, top + WELL)
+        for level in self.levels:
+            if level.gap:
+                assert level.gap[1] - level.gap[0] >= 300, f"{self.name}: the halves of {level.left} and {level.right} touch"
+
         self.cell = canvas.cell
-        box = canvas.cell.bbox()
-        if self.kind == "p":
-            self.well = (-WELL, -WELL, right + WELL, max(bottom + widest, taps[-1] + TAP) + WELL)
-            box += db.Box(*self.well)
-        self.box = box
-        return self
-
-
-@dataclass
-class Capacitors:
-    """MIM units side by side, each on its own bottom plate, with both terminals brought up to metal2 pins.
-    Wires on metal3 keep clear of the plates (Magic's 1.34 um), and the pins sit far enough above them."""
-    name: str
-    units: list           # (size, top net, bottom net)
-    gap: int = 2000
-    pins: list = field(default_factory=list)
-    well: tuple = None
-    plates: tuple = None      # the area that the plates cover
-
-    def draw(self, layout):
-        canvas = Canvas(layout, self.name)
-        x = 200
-        pin_low = max(size for size, _, _ in self.units) + 1500
-        for size, top, bottom in self.units:
-            # bottom plate, and its tab up to the pin
-            canvas.box("capm", x, 0, x + size, size)
-            canvas.box("met3", x - 200, -200, x + size + 200, size + 200)
-            canvas.box("met3", x - 200, size, x + 800, pin_low + 1000)
-            canvas.box("met2", x - 200, pin_low, x + 800, pin_low + 1000)
-            self.pins.append(Pin(bottom, x - 200, x + 800, pin_low, pin_low + 1000))
-
-            # top plate, its contacts, and a metal4 tab up to a landing clear of the plate
-            canvas.box("met4", x + 100, 100, x + size - 100, size - 100)
-            for cx in column(x + 200, x + size - 200, 200, 400):
-                for cy in column(200, size - 200, 200, 400):
-                    via3(canvas, cx, cy)
-            canvas.box("met4", x + size - 1100, size - 200, x + size - 100, pin_low + 1000)
-            canvas.box("met3", x + size - 1100, pin_low, x + size - 100, pin_low + 1000)
-            via3(canvas, x + size - 800, pin_low + 500)
-            via3(canvas, x + size - 400, pin_low + 500)
-            canvas.box("met2", x + size - 1100, pin_low, x + size - 100, pin_low + 1000)
-            self.pins.append(Pin(top, x + size - 1100, x + size - 100, pin_low, pin_low + 1000))
-            x += size + 400 + self.gap
-        self.cell = canvas.cell
+        self.top = top
         self.box = canvas.cell.bbox()
-        self.plates = (0, 0, x - self.gap - 400, max(size for size, _, _ in self.units))
         return self
+
+
+def ring(canvas, box, kind):
+    """A guard ring of tap around a box: p+ in the substrate, or n+ in an n-well. Returns its four sides."""
+    x0, y0 = box.left - RING_GAP - RING, box.bottom - RING_GAP - RING
+    x1, y1 = box.right + RING_GAP + RING, box.top + RING_GAP + RING
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = [db.Box(x0, y0, x1, y0 + RING), db.Box(x0, y1 - RING, x1, y1),
+             db.Box(x0, y0, x0 + RING, y1), db.Box(x1 - RING, y0, x1, y1)]
+    for side in sides:
+        canvas.box("tap", side.left, side.bottom, side.right, side.top)
+        canvas.box("li", side.left, side.bottom, side.right, side.top)
+        canvas.box("met1", side.left, side.bottom, side.right, side.top)
+    for side in sides[:2]:
+        for cx in column(x0 + 120, x1 - 120, 170, 510):
+            canvas.square("licon", cx, side.center().y, 170)
+            canvas.square("mcon", cx, side.center().y, 170)
+    for side in sides[2:]:
+        for cy in column(y0 + RING + 170, y1 - RING - 170, 170, 510):
+            canvas.square("licon", side.center().x, cy, 170)
+            canvas.square("mcon", side.center().x, cy, 170)
+    outer = db.Box(x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    inner = db.Box(x0 + RING + IMPLANT, y0 + RING + IMPLANT, x1 - RING - IMPLANT, y1 - RING - IMPLANT)
+    region = db.Region(outer) - db.Region(inner)
+    for piece in region.each():
+        canvas.cell.shapes(canvas.layout.layer(*LAYERS[implant])).insert(piece)
+    if kind == "n":
+        canvas.box("nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
+    return sides
+
+
+def capacitor(canvas, x, y, size):
+    """One MIM unit with its lower left corner at (x, y): the bottom plate on metal3 and the top plate
+    brought up to metal4 over it. Returns the metal3 plate and the metal4 plate."""
+    canvas.box("capm", x, y, x + size, y + size)
+    canvas.box("met3", x - 200, y - 200, x + size + 200, y + size + 200)
+    canvas.box("met4", x + 100, y + 100, x + size - 100, y + size - 100)
+    for cx in column(x + 200, x + size - 200, 200, 400):
+        for cy in column(y + 200, y + size - 200, 200, 400):
+            canvas.square("via3", cx, cy, 200)
+    return db.Box(x - 200, y - 200, x + size + 200, y + size + 200), db.Box(x + 100, y + 100, x + size - 100, y + size - 100)

@@ -5,12 +5,10 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
-from devices import Canvas, Capacitors, Island, Row, snap, via2, via3  # noqa: E402
+from devices import RING, RING_GAP, Canvas, Island, Row, capacitor, ring, snap  # noqa: E402
 
-# device sizes: total W and L in um, and fingers. The fingers follow the schematic's nf, because the
-# models are binned by finger width and a sense pair drawn in narrower fingers than its reference
-# moves a booster's common-mode level by more than 100 mV. Only the booster input pairs are split
-# (W 5 into two fingers), so that they can be drawn ABBA.
+# device sizes in the schematic's order: total W and L in um, and fingers. The fingers follow the
+# schematic's nf, because the models are binned by finger width.
 SIZES = {
     # ota_core
     "xcore.XM1": (80, 0.25, 8), "xcore.XM2": (80, 0.25, 8), "xcore.XMT": (120, 1, 24),
@@ -45,7 +43,17 @@ PORTS = ("vdd vss inp inn outp outn sensep sensen vcmo c1 c1b c2 c2b nbias pbias
 # inner nets that the benches probe, labelled as well
 PROBED = ["fp", "fn", "sp", "sn", "ctl"]
 
-# fingers placed so far, checked against the table once every block is listed
+# the p side of each differential pair is drawn left of the axis, the n side is its mirror image
+PAIRS = [("inp", "inn"), ("fp", "fn"), ("sp", "sn"), ("outp", "outn"), ("pgp", "pgn"), ("ngp", "ngn"),
+         ("bnp", "bnn"), ("bpp", "bpn"), ("sensep", "sensen"), ("xbn.fa", "xbn.fb"), ("xbp.fa", "xbp.fb"),
+         ("xcmfb.tcp", "xcmfb.tcn"), ("xcmfb.bcp", "xcmfb.bcn")]
+SWAP = {**dict(PAIRS), **{n: p for p, n in PAIRS}}
+LEFT = {p for p, _ in PAIRS}
+
+# nets that carry 100 uA or more get 2 um tracks and columns, with via arrays where they change level
+HEAVY = {net: 2000 for net in ["vdd", "vss", "xcore.tail", "fp", "fn", "sp", "sn", "outp", "outn"]}
+
+# fingers placed so far, checked against the table once every row is listed
 drawn = {name: 0 for name in SIZES}
 
 
@@ -56,231 +64,409 @@ def finger(device):
     return round(length * 1000), w
 
 
-def pairs(pattern, source, **devices):
-    """An island of finger pairs that share a drain, on a common source: one letter a pair."""
-    nets, gates, sizes = [source], [], set()
-    for letter in pattern:
-        device, drain, gate = devices[letter]
+def interleave(count):
+    """A and B, count of each, so that the right half is the left half mirrored with A and B swapped.
+    With ABBA repeated on the left, both centroids sit on the axis when count is a multiple of 4."""
+    left = ("ABBA" * count)[:count]
+    return left + left[::-1].translate(str.maketrans("AB", "BA"))
+
+
+def pair(source, a, b, body=None):
+    """Two devices on a common source, in finger pairs that share a drain, interleaved, with a dummy at
+    each end. a and b are (device, drain, gate)."""
+    assert SIZES[a[0]][2] == SIZES[b[0]][2] and SIZES[a[0]][2] % 2 == 0, f"{a[0]}, {b[0]}: an even, equal nf"
+    assert finger(a[0]) == finger(b[0])
+    nets, gates = [source, source], [source]
+    for letter in interleave(SIZES[a[0]][2] // 2):
+        device, drain, gate = a if letter == "A" else b
         drawn[device] += 2
-        sizes.add(finger(device))
         nets += [drain, source]
         gates += [gate, gate]
-    assert len(sizes) == 1, f"{pattern}: one L and W a diffusion"
-    return Island(nets, gates, *sizes.pop())
+    return Island(nets + [source], gates + [source], *finger(a[0]), body=body)
 
 
-def chain(*items):
-    """An island of single fingers in series: net, (device, gate), net, ..."""
-    nets, gates = list(items[::2]), []
-    sizes = set()
+def fingers(source, device, drain, gate, body=None, dummies=True):
+    """One device in finger pairs that share a drain, with a dummy at each end unless it is no pair's half."""
+    count = SIZES[device][2]
+    assert count % 2 == 0, f"{device}: an even nf"
+    drawn[device] += count
+    nets, gates = [source] + [drain, source] * (count // 2), [gate] * count
+    if dummies:
+        nets, gates = [source] + nets + [source], [source] + gates + [source]
+    return Island(nets, gates, *finger(device), body=body)
+
+
+def chain(*items, body=None):
+    """Single fingers in series: net, (device, gate), net, ..."""
+    nets, gates, sizes = list(items[::2]), [], set()
     for device, gate in items[1::2]:
         drawn[device] += 1
         sizes.add(finger(device))
         gates.append(gate)
-    assert len(sizes) == 1
-    return Island(nets, gates, *sizes.pop())
+    assert len(sizes) == 1, f"{items}: one L and W a diffusion"
+    return Island(nets, gates, *sizes.pop(), body=body)
 
 
-def capacitors(name, *units):
-    return Capacitors(name, [(round(CAPACITORS[unit][0] * 1000), *CAPACITORS[unit][1:]) for unit in units])
+def row(name, kind, body, islands, up, **options):
+    return Row(name, kind, body, islands, set(up), SWAP, **options)
 
 
-def dummy(like):
-    return Island(["vss", "vss"], ["vss"], like.l, like.w, dummy=True)
-
-
-# rows of fingers, each over its own tap
-pair = pairs("ABBAABBA", "xcore.tail", A=("xcore.XM1", "fn", "inp"), B=("xcore.XM2", "fp", "inn"))
-BLOCKS = {
-    "fold": Row("fold", "p", "vdd", [pairs("ABBA" * 5, "vdd", A=("xcore.XMFP", "fp", "pfold"), B=("xcore.XMFN", "fn", "pfold"))]),
-    "booster_sources": Row("booster_sources", "p", "vdd", [
-        chain("bpp", ("xbp.XMLA", "pbias"), "vdd", ("xbn.XMPA", "pbias"), "xbn.fa", ("xbn.XMPA", "pbias"), "vdd",
-              ("xbn.XMPB", "pbias"), "xbn.fb", ("xbn.XMPB", "pbias"), "vdd", ("xbp.XMLB", "pbias"), "bpn"),
-        chain("xbp.tail", ("xbp.XMT", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail", ("xbp.XMST", "pbias"), "vdd"),
-        chain("xbn.fa", ("xbn.XMCA", "pcas"), "bnp"),
-        chain("bnn", ("xbn.XMCB", "pcas"), "xbn.fb")]),
-    "switches_p": Row("switches_p", "p", "vdd", [
-        chain("xcmfb.tcp", ("xcmfb.XM1P", "c1b"), "nbot", ("xcmfb.XM3P", "c1b"), "xcmfb.tcn"),
-        chain("xcmfb.bcp", ("xcmfb.XM2P", "c1b"), "vcmo", ("xcmfb.XM4P", "c1b"), "xcmfb.bcn"),
-        chain("xcmfb.tcp", ("xcmfb.XM5P", "c2b"), "ctl", ("xcmfb.XM7P", "c2b"), "xcmfb.tcn"),
-        chain("xcmfb.bcp", ("xcmfb.XM6P", "c2b"), "sensep"),
-        chain("xcmfb.bcn", ("xcmfb.XM8P", "c2b"), "sensen")]),
+core = dict(widths=HEAVY)
+ROWS = {
+    "tail": row("tail", "n", "vss", [fingers("vss", "xcore.XMT", "xcore.tail", "nbias", dummies=False)], ["nbias"],
+                order=["vss", "xcore.tail"], **core),
+    "input": row("input", "n", "vss", [pair("xcore.tail", ("xcore.XM1", "fn", "inp"), ("xcore.XM2", "fp", "inn"))],
+                 ["inp"], order=["xcore.tail", "fp", "fn", "xcore.tail"], **core),
+    "fold": row("fold", "p", "vdd", [pair("vdd", ("xcore.XMFP", "fp", "pfold"), ("xcore.XMFN", "fn", "pfold"))],
+                ["pfold"], order=["vdd", "fp", "fn", "vdd"], **core),
     # PMOS cascodes, each in its own n-well tied to its source
-    "cascode_p": Row("cascode_p", "p", "fp", [pairs("AAAAA", "fp", A=("xcore.XMCP", "outp", "pgp"))]),
-    "cascode_n": Row("cascode_n", "p", "fn", [pairs("AAAAA", "fn", A=("xcore.XMCN", "outn", "pgn"))]),
-    # booster_p input and sense pairs, in n-wells on their tails
-    "bp_input": Row("bp_input", "p", "xbp.tail", [
-        chain("xbp.fa", ("xbp.XMIA", "sp"), "xbp.tail", ("xbp.XMIB", "sn"), "xbp.fb", ("xbp.XMIB", "sn"), "xbp.tail",
-              ("xbp.XMIA", "sp"), "xbp.fa")]),
-    "bp_sense": Row("bp_sense", "p", "xbp.ctail", [chain("xbp.fa", ("xbp.XMSA", "sp"), "xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb")]),
-    "bp_reference": Row("bp_reference", "p", "xbp.ctail", [chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss")]),
-    "input": Row("input", "n", "vss", [dummy(pair), pair, dummy(pair)]),
-    "cascode_nmos": Row("cascode_nmos", "n", "vss", [pairs("AAAAA", "sp", A=("xcore.XMNP", "outp", "ngp")),
-                                                     pairs("AAAAA", "sn", A=("xcore.XMNN", "outn", "ngn"))]),
-    "bottom": Row("bottom", "n", "vss", [
-        pairs("PNNP", "vss", P=("xcore.XMBP", "sp", "nbot"), N=("xcore.XMBN", "sn", "nbot")),
-        pairs("PNNP", "vss", P=("xcore.XMKP", "sp", "ctl"), N=("xcore.XMKN", "sn", "ctl"))]),
-    "bp_cascode": Row("bp_cascode", "n", "vss", [chain("bpp", ("xbp.XMCA", "ncas"), "xbp.fa"),
-                                                 chain("xbp.fb", ("xbp.XMCB", "ncas"), "bpn")]),
-    "bn_input": Row("bn_input", "n", "vss", [
-        chain("xbn.fa", ("xbn.XMIA", "fp"), "xbn.tail", ("xbn.XMIB", "fn"), "xbn.fb", ("xbn.XMIB", "fn"), "xbn.tail",
-              ("xbn.XMIA", "fp"), "xbn.fa"),
-        chain("xbn.fa", ("xbn.XMSA", "fp"), "xbn.ctail", ("xbn.XMSB", "fn"), "xbn.fb")]),
-    "bn_reference": Row("bn_reference", "n", "vss", [chain("vdd", ("xbn.XMSR", "vrp"), "xbn.ctail")]),
-    "tail": Row("tail", "n", "vss", [
-        pairs("T" * 12, "vss", T=("xcore.XMT", "xcore.tail", "nbias")),
+    "cascode_p": row("cascode_p", "p", "vdd", [fingers("fp", "xcore.XMCP", "outp", "pgp", body="fp"),
+                                               fingers("fn", "xcore.XMCN", "outn", "pgn", body="fn")],
+                     ["pgp"], order=["fp", "outp"], **core),
+    "cascode_n": row("cascode_n", "n", "vss", [fingers("sp", "xcore.XMNP", "outp", "ngp"),
+                                               fingers("sn", "xcore.XMNN", "outn", "ngn")],
+                     ["ngp"], order=["outp", "sp"], **core),
+    "bottom": row("bottom", "n", "vss", [pair("vss", ("xcore.XMBP", "sp", "nbot"), ("xcore.XMBN", "sn", "nbot"))],
+                  ["nbot"], order=["vss", "sp", "sn", "vss"], **core),
+    "bottom_cmfb": row("bottom_cmfb", "n", "vss", [pair("vss", ("xcore.XMKP", "sp", "ctl"), ("xcore.XMKN", "sn", "ctl"))],
+                       ["ctl"], order=["vss", "sp", "sn", "vss"], **core),
+    # booster_n
+    "bn_sinks": row("bn_sinks", "n", "vss", [
+        chain("vdd", ("xbn.XMSR", "vrp"), "xbn.ctail"), chain("xbn.tail", ("xbn.XMT", "nbias"), "vss"),
         chain("bnp", ("xbn.XMKA", "nbias"), "vss", ("xbn.XMKB", "nbias"), "bnn"),
-        chain("xbn.tail", ("xbn.XMT", "nbias"), "vss")]),
-    "booster_sinks": Row("booster_sinks", "n", "vss", [
+        chain("vss", ("xbn.XMST", "nbias"), "xbn.ctail")], ["nbias"], axis=2),
+    "bn_input": row("bn_input", "n", "vss", [
+        chain("xbn.fa", ("xbn.XMSA", "fp"), "xbn.ctail"),
+        pair("xbn.tail", ("xbn.XMIA", "xbn.fa", "fp"), ("xbn.XMIB", "xbn.fb", "fn")),
+        chain("xbn.ctail", ("xbn.XMSB", "fn"), "xbn.fb")], ["fp"]),
+    "bn_sources": row("bn_sources", "p", "vdd", [
+        chain("bnp", ("xbn.XMCA", "pcas"), "xbn.fa"),
+        chain("xbn.fa", ("xbn.XMPA", "pbias"), "vdd", ("xbn.XMPA", "pbias"), "xbn.fa"),
+        chain("xbn.fb", ("xbn.XMPB", "pbias"), "vdd", ("xbn.XMPB", "pbias"), "xbn.fb"),
+        chain("xbn.fb", ("xbn.XMCB", "pcas"), "bnn")], ["pcas"]),
+    # booster_p: the input pair in an n-well on its tail, the sense pair and reference in wells on theirs
+    "bp_sinks": row("bp_sinks", "n", "vss", [
+        chain("bpp", ("xbp.XMCA", "ncas"), "xbp.fa"),
         chain("xbp.fa", ("xbp.XMKA", "nbias"), "vss", ("xbp.XMKB", "nbias"), "xbp.fb"),
-        chain("xbn.ctail", ("xbn.XMST", "nbias"), "vss")]),
-    "switches_n": Row("switches_n", "n", "vss", [
-        chain("xcmfb.tcp", ("xcmfb.XM1N", "c1"), "nbot", ("xcmfb.XM3N", "c1"), "xcmfb.tcn"),
-        chain("xcmfb.bcp", ("xcmfb.XM2N", "c1"), "vcmo", ("xcmfb.XM4N", "c1"), "xcmfb.bcn"),
-        chain("xcmfb.tcp", ("xcmfb.XM5N", "c2"), "ctl", ("xcmfb.XM7N", "c2"), "xcmfb.tcn"),
-        chain("xcmfb.bcp", ("xcmfb.XM6N", "c2"), "sensep"),
-        chain("xcmfb.bcn", ("xcmfb.XM8N", "c2"), "sensen")]),
-    "boost_caps": capacitors("boost_caps", "xbn.XCCA", "xbn.XCCB"),
-    "cm_caps": capacitors("cm_caps", "xcmfb.XCCP1", "xcmfb.XCCP2", "xcmfb.XCCN1", "xcmfb.XCCN2"),
-    "switched_caps": capacitors("switched_caps", "xcmfb.XCSP", "xcmfb.XCSN"),
+        chain("xbp.fb", ("xbp.XMCB", "ncas"), "bpn")], ["ncas"]),
+    "bp_input": row("bp_input", "p", "vdd", [
+        chain("xbp.fa", ("xbp.XMSA", "sp"), "xbp.ctail", body="xbp.ctail"),
+        pair("xbp.tail", ("xbp.XMIA", "xbp.fa", "sp"), ("xbp.XMIB", "xbp.fb", "sn"), body="xbp.tail"),
+        chain("xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb", body="xbp.ctail"),
+        chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss", body="xbp.ctail")], ["sp"], axis=1),
+    "bp_sources": row("bp_sources", "p", "vdd", [
+        chain("vdd", ("xbp.XMT", "pbias"), "xbp.tail"),
+        chain("bpp", ("xbp.XMLA", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail", ("xbp.XMST", "pbias"), "vdd",
+              ("xbp.XMLB", "pbias"), "bpn")], ["pbias"], axis=1),
+    # cmfb switches: precharge on c1, in parallel with Cc on c2
+    "cmfb_n": row("cmfb_n", "n", "vss", [
+        chain("sensep", ("xcmfb.XM6N", "c2"), "xcmfb.bcp", ("xcmfb.XM2N", "c1"), "vcmo"),
+        chain("nbot", ("xcmfb.XM1N", "c1"), "xcmfb.tcp", ("xcmfb.XM5N", "c2"), "ctl"),
+        chain("ctl", ("xcmfb.XM7N", "c2"), "xcmfb.tcn", ("xcmfb.XM3N", "c1"), "nbot"),
+        chain("vcmo", ("xcmfb.XM4N", "c1"), "xcmfb.bcn", ("xcmfb.XM8N", "c2"), "sensen")], ["c1"]),
+    "cmfb_p": row("cmfb_p", "p", "vdd", [
+        chain("sensep", ("xcmfb.XM6P", "c2b"), "xcmfb.bcp", ("xcmfb.XM2P", "c1b"), "vcmo"),
+        chain("nbot", ("xcmfb.XM1P", "c1b"), "xcmfb.tcp", ("xcmfb.XM5P", "c2b"), "ctl"),
+        chain("ctl", ("xcmfb.XM7P", "c2b"), "xcmfb.tcn", ("xcmfb.XM3P", "c1b"), "nbot"),
+        chain("vcmo", ("xcmfb.XM4P", "c1b"), "xcmfb.bcn", ("xcmfb.XM8P", "c2b"), "sensen")], ["c1b"]),
 }
 assert all(drawn[name] == SIZES[name][2] for name in SIZES), {name: count for name, count in drawn.items() if count != SIZES[name][2]}
 
-# floorplan: columns left to right, each a list of rows from the bottom up. Blocks joined by + share an
-# n-well, and a block marked ~ is mirrored, with its pins below.
-FLOORPLAN = [
-    ["tail", "input bottom", "cascode_p cascode_n cascode_nmos", "fold"],
-    ["boost_caps", "booster_sinks", "bn_input bn_reference bp_cascode", "bp_input bp_sense+bp_reference", "booster_sources"],
-    ["cm_caps", "switches_n", "switches_p", "~switched_caps"],
+# blocks from the bottom edge up, each a stack of rows, and the guard ring around it if any
+STACK = [
+    ("tail", ["tail"], None),
+    ("input", ["input"], "p"),
+    ("booster_n", ["bn_sinks", "bn_input", "bn_sources"], "p"),
+    ("fold", ["fold"], None),
+    ("cascode_p", ["cascode_p"], None),
+    ("cascode_n", ["cascode_n"], None),
+    ("booster_p", ["bp_sinks", "bp_input", "bp_sources"], "p"),
+    ("bottom", ["bottom"], None),
+    ("bottom_cmfb", ["bottom_cmfb"], None),
+    ("cmfb", ["cmfb_n", "cmfb_p"], "p"),
 ]
-GAP = 1500
+ROW_GAP = 1500
+BLOCK_GAP = 1500
 
-# wiring: metal3 up and down from each pin, metal4 along
-WIRE = 400
-WIRE_PITCH = 700
-TRUNK_PITCH = 800
-CLEAR = 1400        # metal3 from a MIM plate
+# vertical metal3 columns, one slot a net from the axis outwards: a p net sits left of the axis and its
+# n net at the mirror position, and a net that belongs to neither half gets both places. Nets that share
+# a slot follow each other from the bottom up.
+SLOTS = [
+    ["xcore.tail", "xbn.tail", "outp"],
+    ["fp", "sp", "sensep"],
+    ["inp", "xbn.fa", "ngp", "nbot"],
+    ["vrp", "pgp", "xbp.fa", "ctl"],
+    ["pcas", "bpp", "xcmfb.tcp"],
+    ["pfold", "xbp.tail", "xcmfb.bcp"],
+    ["nbias", "xbp.ctail", "vcmo"],
+    ["pbias", "c1"],
+    ["xbn.ctail", "ncas"],
+    ["bnp", "vrn"],
+    ["c2"], ["c1b"], ["c2b"],
+    ["cmfb_ground"],
+    ["vdd"], ["vss"],
+]
+AXIS_ROOM = 1600        # the crossover of the input pair's gates keeps the axis
+COLUMN = 400
+COLUMN_SPACE = 500
+PAD = 1600              # strap pins, with room for a via4 pad
+EDGE_PINS = {"bottom": ["inp", "vrp", "pcas", "pfold", "nbias", "pbias"],
+             "top": ["outp", "sensep", "nbot", "vcmo", "c1", "ncas", "vrn", "c2", "c1b", "c2b", "vdd", "vss"]}
+STRAP_PADS = ["outp", "sensep"]
+
+
+def columns():
+    """The x of each net's column on its own side, and its width."""
+    place, x = {}, AXIS_ROOM
+    for nets in SLOTS:
+        width = max(HEAVY.get(net, COLUMN) for net in nets)
+        for net in nets:
+            place[net] = (x + width // 2, HEAVY.get(net, COLUMN))
+        x += width + COLUMN_SPACE
+    return place
+
+
+def sides(net):
+    if net in LEFT:
+        return [-1]
+    if net in SWAP:
+        return [1]
+    return [-1, 1]
+
+
+def home(net):
+    """The column of a net: its own slot, or its p partner's."""
+    return net if net in LEFT or net not in SWAP else SWAP[net]
+
+# MIM units beside the rows, left of the axis (their mirror images on the right): the block whose band
+# they share, the units stacked from the bottom up, with the metal4 links of each plate to its column
+CAP_GROUPS = [
+    ("booster_n", [["xbn.XCCA"]]),
+    ("cmfb", [["xcmfb.XCCP1", "xcmfb.XCCP2"], ["xcmfb.XCSP"]]),
+]
+CAP_CLEAR = 1400        # metal3 of other nets from a bottom plate
+TAB = 1200              # bottom plate past the unit, for its vias up to metal4
+LINK = 800
 
 
 def build():
     layout = db.Layout()
     layout.dbu = 0.001
     top = Canvas(layout, "ota")
-    pins = []
+    place = columns()
+    reach = {}          # (net, side) -> y extents that the column must reach
 
-    # placement, with the room left in a row shared out between its groups
-    blocks = {name: BLOCKS[name].draw(layout) for name in BLOCKS}
-    plates, covers = [], []
+    def column_x(net, side):
+        x, width = place[home(net)]
+        return side * x, width
 
-    def footprint(name):
-        box = blocks[name.lstrip("~")].box
-        return box.transformed(db.Trans.M0) if name.startswith("~") else box
+    def land(net, side, x0, x1, y0, y1):
+        """Carry a metal2 track on to its net's column and drop a via array there."""
+        xc, width = column_x(net, side)
+        top.box("met2", min(x0, xc - width // 2 - 100), y0, max(x1, xc + width // 2 + 100), y1)
+        top.cuts("met2", xc - width // 2, y0, xc + width // 2, y1)
+        reach.setdefault((net, side), []).extend([y0, y1])
 
-    def length(group):
-        return sum(footprint(name).width() for name in group.split("+")) + GAP * group.count("+")
+    def link(net, side, x0, y0, y1):
+        """A metal4 link from x0 to the net's column, with vias down to it."""
+        xc, width = column_x(net, side)
+        top.box("met4", x0, y0, xc - side * width // 2, y1)
+        top.cuts("met3", xc - width // 2, y0, xc + width // 2, y1)
+        top.box("met3", xc - width // 2, y0, xc + width // 2, y1)
+        reach.setdefault((net, side), []).extend([y0, y1])
 
-    x = 0
-    for column in FLOORPLAN:
-        width = max(sum(map(length, row.split())) + GAP * (len(row.split()) - 1) for row in column)
-        y = 0
-        for row in column:
-            groups = row.split()
-            share = snap((width - sum(map(length, groups)) - GAP * (len(groups) - 1)) / (len(groups) + 1))
-            row_x, height = x + share, 0
-            for group in groups:
-                boxes = []
-                for name in group.split("+"):
-                    block, box = blocks[name.lstrip("~")], footprint(name)
-                    placed = db.Trans(row_x - box.left, y - box.bottom) * (db.Trans.M0 if name.startswith("~") else db.Trans())
-                    top.cell.insert(db.CellInstArray(block.cell.cell_index(), placed))
-                    for pin in block.pins:
-                        edge = placed * db.Box(pin.x0, pin.y0, pin.x1, pin.y1)
-                        pins.append(type(pin)(pin.net, edge.left, edge.right, edge.bottom, edge.top))
-                    if block.well:
-                        boxes.append(placed * db.Box(*block.well))
-                    if block.plates:
-                        plates.append(placed * db.Box(*block.plates))
-                        covers.append(placed * block.box)
-                    row_x += box.width() + GAP
-                    height = max(height, box.height())
-                row_x += share
-                if boxes:
-                    well = boxes[0]
-                    for box in boxes[1:]:
-                        well += box
-                    top.box("nwell", well.left, well.bottom, well.right, well.top)
-            y += height + GAP
-        x += width + GAP
+    # rows from the bottom up, with a guard ring round each block that has one
+    y, placed, bands, rings = 0, [], {}, {}
+    for block, names, kind in STACK:
+        if kind:
+            y += RING_GAP + RING
+        boxes = []
+        for name in names:
+            piece = ROWS[name].draw(layout)
+            dy = y - piece.box.bottom
+            top.cell.insert(db.CellInstArray(piece.cell.cell_index(), db.Trans(0, dy)))
+            placed.append((block, piece, dy))
+            boxes.append(piece.box.moved(0, dy))
+            y = boxes[-1].top + ROW_GAP
+        box = boxes[0]
+        for other in boxes[1:]:
+            box += other
+        if kind:
+            rings[block] = ring(top, box, kind)
+            box = box.enlarged(RING_GAP + RING, RING_GAP + RING)
+        bands[block] = box
+        y = box.top + BLOCK_GAP
 
-    # one trunk a net, on the free level nearest the middle of its pins
-    nets = {}
-    for pin in pins:
-        nets.setdefault(pin.net, []).append(pin)
-    trunks = {}
-    levels = {}
-    for net in sorted(nets, key=lambda net: -len(nets[net])):
-        low = min(pin.x0 for pin in nets[net]) + WIRE // 2
-        high = max(pin.x1 for pin in nets[net]) - WIRE // 2
-        middle = sum((pin.y0 + pin.y1) / 2 for pin in nets[net]) / len(nets[net])
-        level = round(middle / TRUNK_PITCH)
-        for step in sorted(range(-80, 80), key=abs):
-            taken = levels.get(level + step, []) + [(box.left, box.right) for box in covers
-                                                   if box.bottom - 700 < (level + step) * TRUNK_PITCH < box.top + 700]
-            if all(high + WIRE + 300 <= a or b + WIRE + 300 <= low for a, b in taken):
-                level += step
-                break
-        levels.setdefault(level, []).append((low, high))
-        trunks[net] = [level * TRUNK_PITCH, high, low]
+    # every track on to its column
+    for block, piece, dy in placed:
+        segments = []
+        for level in piece.levels:
+            pieces = level.segments()
+            for k, (net, x0, x1) in enumerate(pieces):
+                segments.append((net, x0, x1, level.y0, level.y1, "both" if len(pieces) == 1 else ("left", "right")[k]))
+        for bar in piece.bars:
+            segments.append((bar.left, bar.x0, bar.x1, bar.y0, bar.y1, bar.side))
+        for net, x0, x1, y0, y1, side in segments:
+            if home(net) not in place:
+                continue
+            # a track runs out to its column only where no other track on its height stands in the way
+            others = [(a, b) for other, a, b, c, d, _ in segments if other != net and c < y1 and y0 < d]
+            low = max([b + 300 for a, b in others if b <= x0] + [-10 ** 9])
+            high = min([a - 300 for a, b in others if a >= x1] + [10 ** 9])
+            landed = False
+            for s in sides(net):
+                xc, width = column_x(net, s)
+                if (side == "both" or (side == "left") == (s < 0)) and low <= xc - width // 2 - 100 and xc + width // 2 + 100 <= high:
+                    land(net, s, x0, x1, y0 + dy, y1 + dy)
+                    landed = True
+            crossed = net in SWAP and side != "both" and (side == "left") != (net in LEFT)
+            assert landed or crossed, f"{piece.name}: the track of {net} reaches none of its columns"
 
-    # one straight wire from each pin to its trunk. Where no place is free, a wire takes the place that
-    # displaces the fewest others, and those look again; a wire moved often is moved less willingly.
-    spans = []
-    for pin in pins:
-        trunk = trunks[pin.net][0]
-        spans.append((min(pin.y0, trunk - WIRE // 2), max(pin.y1, trunk + WIRE // 2, pin.y0 + 800)))
-    placed, moves = {}, [0] * len(pins)
-    waiting = sorted(range(len(pins)), key=lambda n: (pins[n].x1, pins[n].x0))
+    # the input pair's gates: inp on the top bar left and the bottom bar right, inn the mirror image. The
+    # bottom bar crosses over to a track below it, inp in metal2 and inn over it in metal3.
+    block, piece, dy = next(item for item in placed if item[1].name == "input")
+    low = {bar.side: bar for bar in piece.bars if bar.direction == "down"}
+    y0, y1 = low["left"].y0 + dy, low["left"].y1 + dy
+    below = (y0 - 700, y0 - 300)
+    bridge = 650
+    top.box("met2", -200, y0, low["right"].x0, y1)
+    top.box("met2", -200, below[0], 200, y1)
+    land("inp", -1, -200, 200, *below)
+    top.box("met2", low["left"].x1, y0, -bridge + 185, y1)
+    land("inn", 1, bridge - 185, bridge + 185, *below)
+    for x, (a, b) in ((-bridge, (y0, y1)), (bridge, below)):
+        top.cuts("met2", x - 200, a, x + 200, b)
+    top.box("met3", -bridge - 200, y0, 200, y1)
+    top.box("met3", -200, below[0], 200, y1)
+    top.box("met3", -200, below[0], bridge + 200, below[1])
 
-    def clashes(n, x):
-        y0, y1 = spans[n]
-        if any(box.left - CLEAR - WIRE // 2 < x < box.right + CLEAR + WIRE // 2 and box.bottom - CLEAR < y1 and y0 < box.top + CLEAR
-               for box in plates):
-            return [None]
-        return [m for m, other in placed.items() if abs(x - other) < WIRE_PITCH and y1 + 300 > spans[m][0] and spans[m][1] + 300 > y0
-                and not (x == other and pins[m].net == pins[n].net)]
+    # taps: in a ring the substrate taps join it, elsewhere each tap goes to its supply's columns
+    for block, piece, dy in placed:
+        for body, rail in piece.rails:
+            rail = rail.moved(0, dy)
+            if body == "vss" and block in rings:
+                left, right = rings[block][2], rings[block][3]
+                top.box("met1", left.right, rail.bottom, right.left, rail.top)
+            elif body in ("vdd", "vss"):
+                for side in (-1, 1):
+                    xc, width = column_x(body, side)
+                    end = rail.left if side < 0 else rail.right
+                    top.stack("met1", "met2", end - side * 600, rail.bottom, end, rail.top)
+                    top.box("met2", end, rail.bottom, xc + side * width // 2, rail.top)
+                    top.cuts("met2", xc - width // 2, rail.bottom, xc + width // 2, rail.top)
 
-    for _ in range(50 * len(pins)):
-        if not waiting:
-            break
-        n = waiting.pop(0)
-        choices = range(pins[n].x0 + 300, pins[n].x1 - 300 + 1, 50)
-        x = min(choices, key=lambda x: (sum(1000 if m is None else 1 + moves[m] for m in clashes(n, x)), x))
-        found = clashes(n, x)
-        if None in found:
-            raise RuntimeError(f"the wire from {pins[n].net} at ({pins[n].x0}, {pins[n].y0}) would pass a capacitor")
-        for m in found:
-            del placed[m]
-            moves[m] += 1
-            waiting.append(m)
-        placed[n] = x
-    if waiting:
-        raise RuntimeError(f"no room for the wires from {', '.join(sorted({pins[n].net for n in waiting}))}")
+    # guard rings to ground through their top and bottom sides, the cmfb's on a line of its own
+    for block, sides_of_ring in rings.items():
+        ground = "cmfb_ground" if block == "cmfb" else "vss"
+        for side_box in sides_of_ring[:2]:
+            for side in (-1, 1):
+                xc, width = column_x(ground, side)
+                end = side_box.left if side < 0 else side_box.right
+                top.box("met1", end, side_box.bottom, xc + side * width // 2, side_box.top)
+                top.stack("met1", "met2", xc - width // 2, side_box.bottom, xc + width // 2, side_box.top)
+                top.cuts("met2", xc - width // 2, side_box.bottom, xc + width // 2, side_box.top)
+                reach.setdefault((ground, side), []).extend([side_box.bottom, side_box.top])
 
-    for n, x in placed.items():
-        pin, (y0, y1) = pins[n], spans[n]
-        trunk = trunks[pin.net]
-        trunk[1], trunk[2] = min(trunk[1], x), max(trunk[2], x)
-        via2(top, x, (pin.y0 + pin.y1) // 2)
-        via3(top, x, trunk[0])
-        top.box("met3", x - WIRE // 2, y0, x + WIRE // 2, y1)
+    caps = []
 
-    for net, (trunk, low, high) in trunks.items():
-        high = max(high, low + 600)
-        top.box("met4", low - WIRE // 2, trunk - WIRE // 2, high + WIRE // 2, trunk + WIRE // 2)
-        if net in PORTS or net in PROBED:
-            top.label("met4", net, low, trunk)
-    missing = set(PORTS) - set(trunks)
-    assert not missing, f"ports with no wire: {missing}"
+    # capacitors beside the outermost column, drawn on the left and mirrored
+    def mirrored(side, layer, x0, y0, x1, y1):
+        if side > 0:
+            x0, x1 = -x1, -x0
+        top.box(layer, x0, y0, x1, y1)
+
+    right = -(place["vss"][0] + place["vss"][1] // 2) - CAP_CLEAR
+    edge = right
+    for block, groups in CAP_GROUPS:
+        cy = bands[block].bottom
+        for group in groups:
+            size = round(CAPACITORS[group[0]][0] * 1000)
+            top_net, bottom_net = CAPACITORS[group[0]][1:]
+            assert all(CAPACITORS[unit][1:] == (top_net, bottom_net) for unit in group)
+            height = len(group) * size + (len(group) - 1) * 1000
+            cx = right - TAB - 200 - size
+            edge = min(edge, cx - 1400)
+            for side in (-1, 1):
+                for k in range(len(group)):
+                    x = cx if side < 0 else -cx - size
+                    capacitor(top, x, cy + k * (size + 1000), size)
+                mirrored(side, "met3", cx - 200, cy - 200, right, cy + height + 200)
+                mirrored(side, "met4", cx + 100, cy + 100, cx + size - 100, cy + height - 100)
+                for x0, x1, net, (y0, y1) in ((right - TAB + 100, right - 100, bottom_net, (cy, cy + LINK)),
+                                              (cx + size - 200, cx + size - 100, top_net, (cy + height - 100 - LINK, cy + height - 100))):
+                    name = net if side < 0 else SWAP.get(net, net)
+                    if net == bottom_net:
+                        mirrored(side, "met4", x0, y0, x1, y1)
+                        a, b = (x0, x1) if side < 0 else (-x1, -x0)
+                        top.cuts("met3", a, y0, b, y1)
+                    link(name, side, side * -x0 if side > 0 else x0, y0, y1)
+            caps.append((block, group, size, cx, cy, height, top_net))
+            cy += height + 1700
+
+    # strap pins on the left edge (their mirror images on the right): bnp on its capacitor's top plate,
+    # pgp beside it, and bpp and ngp in booster_p's band
+    edge = min(edge, -max(abs(box.left) for box in bands.values()) - 1000)
+    block, group, size, cx, cy, height, _ = caps[0]
+    straps = [("bnp", cy + height // 2 - PAD // 2, cx + 100), ("pgp", cy + height + 1200, None)]
+    middle = snap(bands["booster_p"].center().y)
+    straps += [("bpp", middle - PAD - 600, None), ("ngp", middle + 600, None)]
+    for net, pad_y, reach_x in straps:
+        for side in (-1, 1):
+            name = net if side < 0 else SWAP[net]
+            mirrored(side, "met4", edge, pad_y, edge + PAD, pad_y + PAD)
+            if reach_x is not None:
+                mirrored(side, "met4", edge, pad_y, reach_x, pad_y + PAD)
+            else:
+                link(name, side, side * -edge if side > 0 else edge, pad_y + PAD // 2 - LINK // 2, pad_y + PAD // 2 + LINK // 2)
+            if side < 0:
+                top.label("met4", name, edge + PAD // 2, pad_y + PAD // 2)
+            else:
+                top.label("met4", name, -edge - PAD // 2, pad_y + PAD // 2)
+
+    # columns, from the lowest to the highest track they take, or on to the edge for a pin
+    bottom_edge = -1500
+    top_edge = max(band.top for band in bands.values()) + 1500 + PAD
+    for net in ("vdd", "vss"):
+        for side in (-1, 1):
+            reach.setdefault((net, side), []).extend([bottom_edge + 1500, top_edge - PAD])
+    for edge_name, nets in EDGE_PINS.items():
+        y_edge = bottom_edge if edge_name == "bottom" else top_edge
+        for net in nets:
+            for name, side in ([(net, -1), (SWAP[net], 1)] if net in SWAP else [(net, side) for side in sides(net)]):
+                if (name, side) in reach:
+                    reach[(name, side)].append(y_edge)
+            if net in STRAP_PADS:
+                for side in (-1, 1):
+                    name = net if side < 0 else SWAP[net]
+                    xc, width = column_x(name, side)
+                    half = max(PAD, width + 200) // 2
+                    top.box("met4", xc - half, top_edge - PAD, xc + half, top_edge)
+                    top.cuts("met3", xc - width // 2, top_edge - PAD, xc + width // 2, top_edge)
+                    top.label("met4", name, xc, top_edge - PAD // 2)
+                    reach[(name, side)].append(top_edge)
+            else:
+                for side in [side for side in sides(net) if (net, side) in reach][:1] if net not in SWAP else (-1, 1):
+                    name = net if side < 0 else SWAP.get(net, net)
+                    xc, width = column_x(name, side)
+                    top.label("met3", name, xc, y_edge + (200 if y_edge == bottom_edge else -200))
+    # the cmfb's ground line meets the supply's at the pin
+    for side in (-1, 1):
+        for net in ("cmfb_ground", "vss"):
+            reach.setdefault((net, side), []).append(top_edge)
+        a, _ = column_x("cmfb_ground", side)
+        b, width = column_x("vss", side)
+        top.box("met4", min(a, b) - width // 2, top_edge - PAD, max(a, b) + width // 2, top_edge)
+        for x in (a, b):
+            w = width if x == b else COLUMN
+            top.cuts("met3", x - w // 2, top_edge - PAD, x + w // 2, top_edge)
+    for (net, side), ys in reach.items():
+        xc, width = column_x(net, side)
+        top.box("met3", xc - width // 2, min(ys), xc + width // 2, max(ys))
+    for net in PROBED:
+        for side in sides(net):
+            xc, _ = column_x(net, side)
+            ys = reach[(net, side)]
+            top.label("met3", net, xc, (min(ys) + max(ys)) // 2)
     return layout
 
 
