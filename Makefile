@@ -4,7 +4,7 @@ RAMP_RUN := build/signoff/mdac.sim.ramp/spec/ramp/tt
 # klayout.db: the EDA python where there is one, else the one that pip installed it into
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all gds layout-plot test pytest signoff demo datasheet linearity crossings flow clean
+.PHONY: all gds layout-plot parasitics test pytest signoff demo datasheet linearity crossings flow clean
 
 all: build/mdac_seq.vvp gds
 
@@ -18,6 +18,12 @@ gds:
 
 layout-plot: gds
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png
+
+# the extracted OTA's capacitance on both halves of each differential pair, into runs/ota_parasitics.md
+parasitics: gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) scripts/parasitics.py build/extracted/ota.spice --commit $$(git rev-parse --short HEAD) > build/ota_parasitics.md
+	mv build/ota_parasitics.md runs/ota_parasitics.md
 
 test: all pytest signoff
 

@@ -43,13 +43,17 @@ xsout voutp voutn c2b c2 vdd vss sw_out
 cwvip vip vss 20f
 cwvin vin vss 20f
 cwvcmi vcmi vss 15f
-cwotap otap vss 10f
-cwotan otan vss 10f
-* the OTA's booster loops, closed at this level across the drawn cell, estimate: about 60 um each
-cwpgp pgp vss 5f
-cwpgn pgn vss 5f
-cwngp ngp vss 5f
-cwngn ngn vss 5f
+* the OTA's outputs: that run to the capacitor array and the next stage (10 fF) and the strap to
+* sensep/sensen (0.5 fF, below)
+cwotap otap vss 10.5f
+cwotan otan vss 10.5f
+* straps between the OTA's paired edge pins, drawn 2.5 um (outp to sensep), 2.9 um (bnp to pgp) and
+* 2.8 um (bpp to ngp) apart centre to centre: metal5 1.6 um wide from pad to pad, at Magic's 6.3 aF/um2
+* and 38.9 aF/um of edge for metal5 over the substrate, comes to 0.5 fF each
+cwpgp pgp vss 0.5f
+cwpgn pgn vss 0.5f
+cwngp ngp vss 0.5f
+cwngn ngn vss 0.5f
 .ends mdac_core
 
 .subckt mdac_stage VDD VSS VINP VINN PADP PADN TEST REFP REFN IBIAS CMBIAS P1 P1E P2 FORCE FVAL

@@ -107,6 +107,12 @@ def chain(*items, body=None):
     return Island(nets, gates, *sizes.pop(), body=body)
 
 
+def dummied(island):
+    """The same diffusion with a dummy at each end, on the net of that end."""
+    first, last = island.nets[0], island.nets[-1]
+    return Island([first] + island.nets + [last], [first] + island.gates + [last], island.l, island.w, island.body)
+
+
 def row(name, kind, body, islands, up, **options):
     return Row(name, kind, body, islands, set(up), SWAP, **options)
 
@@ -136,9 +142,9 @@ ROWS = {
         chain("bnp", ("xbn.XMKA", "nbias"), "vss", ("xbn.XMKB", "nbias"), "bnn"),
         chain("vss", ("xbn.XMST", "nbias"), "xbn.ctail")], ["nbias"], axis=2),
     "bn_input": row("bn_input", "n", "vss", [
-        chain("xbn.fa", ("xbn.XMSA", "fp"), "xbn.ctail"),
+        dummied(chain("xbn.fa", ("xbn.XMSA", "fp"), "xbn.ctail")),
         pair("xbn.tail", ("xbn.XMIA", "xbn.fa", "fp"), ("xbn.XMIB", "xbn.fb", "fn")),
-        chain("xbn.ctail", ("xbn.XMSB", "fn"), "xbn.fb")], ["fp"]),
+        dummied(chain("xbn.ctail", ("xbn.XMSB", "fn"), "xbn.fb"))], ["fp"]),
     "bn_sources": row("bn_sources", "p", "vdd", [
         chain("bnp", ("xbn.XMCA", "pcas"), "xbn.fa"),
         chain("xbn.fa", ("xbn.XMPA", "pbias"), "vdd", ("xbn.XMPA", "pbias"), "xbn.fa"),
@@ -150,14 +156,14 @@ ROWS = {
         chain("xbp.fa", ("xbp.XMKA", "nbias"), "vss", ("xbp.XMKB", "nbias"), "xbp.fb"),
         chain("xbp.fb", ("xbp.XMCB", "ncas"), "bpn")], ["ncas"]),
     "bp_input": row("bp_input", "p", "vdd", [
-        chain("xbp.fa", ("xbp.XMSA", "sp"), "xbp.ctail", body="xbp.ctail"),
+        dummied(chain("xbp.fa", ("xbp.XMSA", "sp"), "xbp.ctail", body="xbp.ctail")),
         pair("xbp.tail", ("xbp.XMIA", "xbp.fa", "sp"), ("xbp.XMIB", "xbp.fb", "sn"), body="xbp.tail"),
-        chain("xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb", body="xbp.ctail"),
+        dummied(chain("xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb", body="xbp.ctail")),
         chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss", body="xbp.ctail")], ["sp"], axis=1),
     "bp_sources": row("bp_sources", "p", "vdd", [
+        chain("bpp", ("xbp.XMLA", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail"),
         chain("vdd", ("xbp.XMT", "pbias"), "xbp.tail"),
-        chain("bpp", ("xbp.XMLA", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail", ("xbp.XMST", "pbias"), "vdd",
-              ("xbp.XMLB", "pbias"), "bpn")], ["pbias"], axis=1),
+        chain("xbp.ctail", ("xbp.XMST", "pbias"), "vdd", ("xbp.XMLB", "pbias"), "bpn")], ["pbias"]),
     # cmfb switches: precharge on c1, in parallel with Cc on c2
     "cmfb_n": row("cmfb_n", "n", "vss", [
         chain("sensep", ("xcmfb.XM6N", "c2"), "xcmfb.bcp", ("xcmfb.XM2N", "c1"), "vcmo"),
@@ -202,9 +208,9 @@ SLOTS = [
     ["pbias", "c1"],
     ["xbn.ctail", "ncas"],
     ["bnp", "vrn"],
+    ["vdd"], ["vss"],
     ["c2"], ["c1b"], ["c2b"],
     ["cmfb_ground"],
-    ["vdd"], ["vss"],
 ]
 AXIS_ROOM = 1600        # the crossover of the input pair's gates keeps the axis
 COLUMN = 400
@@ -267,12 +273,20 @@ def build():
         top.cuts("met2", xc - width // 2, y0, xc + width // 2, y1)
         reach.setdefault((net, side), []).extend([y0, y1])
 
-    def link(net, side, x0, y0, y1):
-        """A metal4 link from x0 to the net's column, with vias down to it."""
+    def flip(side, x0, x1):
+        """A span given left of the axis, on the given side."""
+        return (x0, x1) if side < 0 else (-x1, -x0)
+
+    def mirrored(layer, side, x0, y0, x1, y1):
+        a, b = flip(side, x0, x1)
+        top.box(layer, a, y0, b, y1)
+
+    def link(net, side, x, y0, y1):
+        """A metal4 link from x (left of the axis, mirrored on the right) to the net's column."""
         xc, width = column_x(net, side)
-        top.box("met4", x0, y0, xc - side * width // 2, y1)
-        top.cuts("met3", xc - width // 2, y0, xc + width // 2, y1)
+        top.box("met4", -x if side > 0 else x, y0, xc - side * width // 2, y1)
         top.box("met3", xc - width // 2, y0, xc + width // 2, y1)
+        top.cuts("met3", xc - width // 2, y0, xc + width // 2, y1)
         reach.setdefault((net, side), []).extend([y0, y1])
 
     # rows from the bottom up, with a guard ring round each block that has one
@@ -350,9 +364,12 @@ def build():
             elif body in ("vdd", "vss"):
                 for side in (-1, 1):
                     xc, width = column_x(body, side)
-                    end = rail.left if side < 0 else rail.right
-                    top.stack("met1", "met2", end - side * 600, rail.bottom, end, rail.top)
-                    top.box("met2", end, rail.bottom, xc + side * width // 2, rail.top)
+                    if rail.left < xc - width // 2 and xc + width // 2 < rail.right:
+                        top.stack("met1", "met2", xc - width // 2, rail.bottom, xc + width // 2, rail.top)
+                    else:
+                        end = rail.left if side < 0 else rail.right
+                        top.stack("met1", "met2", end - side * 600, rail.bottom, end, rail.top)
+                        top.box("met2", end, rail.bottom, xc + side * width // 2, rail.top)
                     top.cuts("met2", xc - width // 2, rail.bottom, xc + width // 2, rail.top)
 
     # guard rings to ground through their top and bottom sides, the cmfb's on a line of its own
@@ -367,98 +384,78 @@ def build():
                 top.cuts("met2", xc - width // 2, side_box.bottom, xc + width // 2, side_box.top)
                 reach.setdefault((ground, side), []).extend([side_box.bottom, side_box.top])
 
-    caps = []
+    # pins: on the bottom and top edges at the ends of their columns, the supplies' columns all the way
+    bottom_edge = -1500
+    top_edge = max(band.top for band in bands.values()) + 1500 + PAD
+    for net in ("vdd", "vss"):
+        for side in (-1, 1):
+            reach.setdefault((net, side), []).extend([0, top_edge - PAD])
+    for y, nets in ((bottom_edge, EDGE_PINS["bottom"]), (top_edge, EDGE_PINS["top"])):
+        for net in nets:
+            ends = [(net, -1), (SWAP[net], 1)] if net in SWAP else [(net, side) for side in sides(net) if (net, side) in reach]
+            for name, side in ends:
+                reach[(name, side)].append(y)
+                xc, width = column_x(name, side)
+                if net in STRAP_PADS:
+                    half = max(PAD, width + 200) // 2
+                    top.box("met4", xc - half, y - PAD, xc + half, y)
+                    top.cuts("met3", xc - width // 2, y - PAD, xc + width // 2, y)
+                    top.label("met4", name, xc, y - PAD // 2)
+                elif net in SWAP or side == ends[0][1]:
+                    top.label("met3", name, xc, y + (200 if y == bottom_edge else -200))
 
-    # capacitors beside the outermost column, drawn on the left and mirrored
-    def mirrored(side, layer, x0, y0, x1, y1):
-        if side > 0:
-            x0, x1 = -x1, -x0
-        top.box(layer, x0, y0, x1, y1)
+    # the cmfb's ground line meets the supply's at the pin
+    for side in (-1, 1):
+        (a, narrow), (b, wide) = column_x("cmfb_ground", side), column_x("vss", side)
+        top.box("met4", min(a, b) - wide // 2, top_edge - PAD, max(a, b) + wide // 2, top_edge)
+        for x, width in ((a, narrow), (b, wide)):
+            top.cuts("met3", x - width // 2, top_edge - PAD, x + width // 2, top_edge)
+        reach[("cmfb_ground", side)].append(top_edge)
 
-    right = -(place["vss"][0] + place["vss"][1] // 2) - CAP_CLEAR
-    edge = right
+    # capacitors beside the outermost column of their band, drawn left of the axis and mirrored: one
+    # bottom plate and one top plate over each group, and a metal4 link from each plate to its column
+    edge, plates = -max(abs(band.left) for band in bands.values()) - 1000, {}
     for block, groups in CAP_GROUPS:
-        cy = bands[block].bottom
+        band = bands[block]
+        right = -max(x + width // 2 for (net, _), ys in reach.items() for x, width in [place[home(net)]]
+                     if min(ys) < band.top and band.bottom < max(ys)) - CAP_CLEAR
+        y = band.bottom
         for group in groups:
             size = round(CAPACITORS[group[0]][0] * 1000)
             top_net, bottom_net = CAPACITORS[group[0]][1:]
             assert all(CAPACITORS[unit][1:] == (top_net, bottom_net) for unit in group)
             height = len(group) * size + (len(group) - 1) * 1000
-            cx = right - TAB - 200 - size
-            edge = min(edge, cx - 1400)
+            x = right - TAB - 200 - size
+            edge = min(edge, x - 1400)
+            plates[group[0]] = (x, y, size, height)
             for side in (-1, 1):
                 for k in range(len(group)):
-                    x = cx if side < 0 else -cx - size
-                    capacitor(top, x, cy + k * (size + 1000), size)
-                mirrored(side, "met3", cx - 200, cy - 200, right, cy + height + 200)
-                mirrored(side, "met4", cx + 100, cy + 100, cx + size - 100, cy + height - 100)
-                for x0, x1, net, (y0, y1) in ((right - TAB + 100, right - 100, bottom_net, (cy, cy + LINK)),
-                                              (cx + size - 200, cx + size - 100, top_net, (cy + height - 100 - LINK, cy + height - 100))):
-                    name = net if side < 0 else SWAP.get(net, net)
-                    if net == bottom_net:
-                        mirrored(side, "met4", x0, y0, x1, y1)
-                        a, b = (x0, x1) if side < 0 else (-x1, -x0)
-                        top.cuts("met3", a, y0, b, y1)
-                    link(name, side, side * -x0 if side > 0 else x0, y0, y1)
-            caps.append((block, group, size, cx, cy, height, top_net))
-            cy += height + 1700
+                    capacitor(top, flip(side, x, x + size)[0], y + k * (size + 1000), size)
+                mirrored("met3", side, x - 200, y - 200, right, y + height + 200)
+                mirrored("met4", side, x + 100, y + 100, x + size - 100, y + height - 100)
+                mirrored("met4", side, right - TAB + 100, y, right - 100, y + LINK)
+                a, b = flip(side, right - TAB + 100, right - 100)
+                top.cuts("met3", a, y, b, y + LINK)
+                link(bottom_net if side < 0 else SWAP.get(bottom_net, bottom_net), side, right - TAB + 100, y, y + LINK)
+                link(top_net if side < 0 else SWAP.get(top_net, top_net), side, x + size - 200,
+                     y + height - 100 - LINK, y + height - 100)
+            y += height + 1700
 
-    # strap pins on the left edge (their mirror images on the right): bnp on its capacitor's top plate,
-    # pgp beside it, and bpp and ngp in booster_p's band
-    edge = min(edge, -max(abs(box.left) for box in bands.values()) - 1000)
-    block, group, size, cx, cy, height, _ = caps[0]
-    straps = [("bnp", cy + height // 2 - PAD // 2, cx + 100), ("pgp", cy + height + 1200, None)]
+    # strap pins on the left edge, their mirror images on the right: bnp on its capacitor's top plate with
+    # pgp just above, and bpp and ngp in booster_p's band
+    x, y, size, height = plates["xbn.XCCA"]
     middle = snap(bands["booster_p"].center().y)
-    straps += [("bpp", middle - PAD - 600, None), ("ngp", middle + 600, None)]
-    for net, pad_y, reach_x in straps:
+    straps = [("bnp", y + height - 100 - PAD), ("pgp", y + height + 1200), ("bpp", middle - PAD - 600), ("ngp", middle + 600)]
+    for net, pad in straps:
         for side in (-1, 1):
             name = net if side < 0 else SWAP[net]
-            mirrored(side, "met4", edge, pad_y, edge + PAD, pad_y + PAD)
-            if reach_x is not None:
-                mirrored(side, "met4", edge, pad_y, reach_x, pad_y + PAD)
+            mirrored("met4", side, edge, pad, edge + PAD, pad + PAD)
+            top.label("met4", name, side * -(edge + PAD // 2), pad + PAD // 2)
+            if net == "bnp":
+                mirrored("met4", side, edge, pad, x + 100, pad + PAD)
             else:
-                link(name, side, side * -edge if side > 0 else edge, pad_y + PAD // 2 - LINK // 2, pad_y + PAD // 2 + LINK // 2)
-            if side < 0:
-                top.label("met4", name, edge + PAD // 2, pad_y + PAD // 2)
-            else:
-                top.label("met4", name, -edge - PAD // 2, pad_y + PAD // 2)
+                link(name, side, edge, pad + PAD // 2 - LINK // 2, pad + PAD // 2 + LINK // 2)
 
-    # columns, from the lowest to the highest track they take, or on to the edge for a pin
-    bottom_edge = -1500
-    top_edge = max(band.top for band in bands.values()) + 1500 + PAD
-    for net in ("vdd", "vss"):
-        for side in (-1, 1):
-            reach.setdefault((net, side), []).extend([bottom_edge + 1500, top_edge - PAD])
-    for edge_name, nets in EDGE_PINS.items():
-        y_edge = bottom_edge if edge_name == "bottom" else top_edge
-        for net in nets:
-            for name, side in ([(net, -1), (SWAP[net], 1)] if net in SWAP else [(net, side) for side in sides(net)]):
-                if (name, side) in reach:
-                    reach[(name, side)].append(y_edge)
-            if net in STRAP_PADS:
-                for side in (-1, 1):
-                    name = net if side < 0 else SWAP[net]
-                    xc, width = column_x(name, side)
-                    half = max(PAD, width + 200) // 2
-                    top.box("met4", xc - half, top_edge - PAD, xc + half, top_edge)
-                    top.cuts("met3", xc - width // 2, top_edge - PAD, xc + width // 2, top_edge)
-                    top.label("met4", name, xc, top_edge - PAD // 2)
-                    reach[(name, side)].append(top_edge)
-            else:
-                for side in [side for side in sides(net) if (net, side) in reach][:1] if net not in SWAP else (-1, 1):
-                    name = net if side < 0 else SWAP.get(net, net)
-                    xc, width = column_x(name, side)
-                    top.label("met3", name, xc, y_edge + (200 if y_edge == bottom_edge else -200))
-    # the cmfb's ground line meets the supply's at the pin
-    for side in (-1, 1):
-        for net in ("cmfb_ground", "vss"):
-            reach.setdefault((net, side), []).append(top_edge)
-        a, _ = column_x("cmfb_ground", side)
-        b, width = column_x("vss", side)
-        top.box("met4", min(a, b) - width // 2, top_edge - PAD, max(a, b) + width // 2, top_edge)
-        for x in (a, b):
-            w = width if x == b else COLUMN
-            top.cuts("met3", x - w // 2, top_edge - PAD, x + w // 2, top_edge)
     for (net, side), ys in reach.items():
         xc, width = column_x(net, side)
         top.box("met3", xc - width // 2, min(ys), xc + width // 2, max(ys))

@@ -1,0 +1,94 @@
+"""Wiring capacitance of each differential pair of the extracted OTA, for runs/ota_parasitics.md."""
+
+import argparse
+import pathlib
+import re
+import sys
+from collections import defaultdict
+
+# pairs whose halves must match within LIMIT percent, then the others, as Magic names them
+MATCHED = [("inp", "inn", "summing nodes"), ("outp", "outn", "outputs"), ("sensep", "sensen", "CMFB sensing"),
+           ("xcmfb_tcp", "xcmfb_tcn", "CMFB switched capacitor, top plates"),
+           ("xcmfb_bcp", "xcmfb_bcn", "CMFB switched capacitor, bottom plates")]
+LISTED = [("fp", "fn", "folding nodes"), ("sp", "sn", "NMOS cascode sources"),
+          ("xbn_fa", "xbn_fb", "booster_n folding nodes"), ("xbp_fa", "xbp_fb", "booster_p folding nodes"),
+          ("bnp", "bnn", "booster_n outputs, strap to pgp/pgn"), ("pgp", "pgn", "PMOS cascode gates, strap"),
+          ("bpp", "bpn", "booster_p outputs, strap to ngp/ngn"), ("ngp", "ngn", "NMOS cascode gates, strap")]
+LIMIT = 2.0
+SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpanu]?)F?$", re.IGNORECASE)
+
+
+def value(text):
+    found = NUMBER.match(text)
+    if not found:
+        raise ValueError(f"not a capacitance: {text}")
+    return float(found.group(1)) * SCALE[found.group(2).lower()]
+
+
+def totals(netlist):
+    """Each net's wiring capacitance in F: every capacitor counts in full for both of its nets."""
+    total = defaultdict(float)
+    count = 0
+    for number, line in enumerate(pathlib.Path(netlist).read_text().splitlines(), 1):
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ValueError(f"{netlist}:{number}: a capacitor needs two nets and a value")
+        capacitance = value(fields[3])
+        total[fields[1]] += capacitance
+        total[fields[2]] += capacitance
+        count += 1
+    if not count:
+        raise ValueError(f"{netlist}: no capacitors")
+    return total
+
+
+def asymmetry(first, second):
+    """Difference of the two halves in percent of their mean."""
+    return 200 * (first - second) / (first + second)
+
+
+def table(total):
+    """Markdown rows for every pair, and the largest asymmetry among the matched ones."""
+    lines = ["| pair | p side (fF) | n side (fF) | asymmetry | limit |", "|---|---|---|---|---|"]
+    worst = 0.0
+    for pairs, limit in ((MATCHED, f"{LIMIT:g} %"), (LISTED, "listed")):
+        for p, n, what in pairs:
+            missing = [net for net in (p, n) if net not in total]
+            if missing:
+                raise ValueError(f"no capacitance on {', '.join(missing)}")
+            share = asymmetry(total[p], total[n])
+            if pairs is MATCHED:
+                worst = max(worst, abs(share))
+            lines.append(f"| {p} / {n} ({what}) | {total[p] * 1e15:.2f} | {total[n] * 1e15:.2f} | {share:+.2f} % | {limit} |")
+    return lines, worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist", nargs="?", default="build/extracted/ota.spice")
+    parser.add_argument("--commit", default="", help="the commit that the netlist was extracted from")
+    args = parser.parse_args(argv)
+    try:
+        lines, worst = table(totals(args.netlist))
+    except (OSError, ValueError) as error:
+        print(f"parasitics: {error}", file=sys.stderr)
+        return 1
+    source = f" on commit {args.commit}" if args.commit else ""
+    print(f"""# Wiring capacitance of the OTA's differential pairs
+
+Written by scripts/parasitics.py (`make parasitics`) from the netlist that `signoff extract signoff/ota.toml
+ota` wrote{source}: Magic's extraction of the drawn OTA, capacitance only. A net's figure is the sum of
+every capacitor on it, the one between the two halves of a pair included, so it is the load that the net
+sees with all other nets held still. The asymmetry is the difference of the two halves in percent of
+their mean; the first {len(MATCHED)} pairs must match within {LIMIT:g} %.
+""")
+    print("\n".join(lines))
+    print(f"\nThe largest asymmetry of a matched pair is {worst:.2f} %.")
+    return 0 if worst <= LIMIT else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

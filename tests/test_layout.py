@@ -1,0 +1,193 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(ROOT / "layout"))
+import ota  # noqa: E402
+
+# gate nets of the matched devices: input pair, folding and bottom sources, cascodes, booster inputs
+# (the boosters' sense pairs share their gates with the input pairs and carry dummies too)
+MATCHED = {"inp", "inn", "pfold", "nbot", "ctl", "pgp", "pgn", "ngp", "ngn", "fp", "fn", "sp", "sn"}
+FINGERS = {
+    "inp": ["xcore.XM1"], "inn": ["xcore.XM2"], "pfold": ["xcore.XMFP", "xcore.XMFN"],
+    "nbot": ["xcore.XMBP", "xcore.XMBN"], "ctl": ["xcore.XMKP", "xcore.XMKN"],
+    "pgp": ["xcore.XMCP"], "pgn": ["xcore.XMCN"], "ngp": ["xcore.XMNP"], "ngn": ["xcore.XMNN"],
+    "fp": ["xbn.XMIA", "xbn.XMSA"], "fn": ["xbn.XMIB", "xbn.XMSB"],
+    "sp": ["xbp.XMIA", "xbp.XMSA"], "sn": ["xbp.XMIB", "xbp.XMSB"],
+}
+CONDUCTORS = {"poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+              "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+              "met4": (71, 20)}
+LABELS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
+
+
+class Finger:
+    """A gate across a diffusion: its net's label, and whether gate and both sides share one net."""
+
+    def __init__(self, name, dummy):
+        self.name = name
+        self.dummy = dummy
+
+    def __repr__(self):
+        return f"{self.name or '?'}{' (dummy)' if self.dummy else ''}"
+
+
+def rows(gds):
+    """Every diffusion of the top cell, as the fingers across it in order. A net takes its name from the
+    labels that the layout's own connectivity reaches."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    if top is None:
+        raise ValueError(f"{gds}: no cell")
+    top.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    diff = l2n.make_layer(layout.layer(65, 20), "diff")
+    layers = {name: l2n.make_layer(layout.layer(*spec), name) for name, spec in CONDUCTORS.items()}
+    capm = l2n.make_layer(layout.layer(89, 44), "capm")
+    source_drain = diff - layers["poly"]
+    order = ["li", "mcon", "met1", "via", "met2", "via2", "met3"]
+    for name in ["poly", "li", "met1", "met2", "met3", "met4"]:
+        l2n.connect(layers[name])
+    l2n.connect(source_drain)
+    l2n.connect(layers["licon"], layers["poly"])
+    l2n.connect(layers["licon"], source_drain)
+    l2n.connect(layers["licon"], layers["li"])
+    for lower, upper in zip(order, order[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    # a via3 on a MIM plate lands on the plate, not on the metal3 under it
+    via3 = layers["via3"] - capm
+    l2n.connect(layers["met3"], via3)
+    l2n.connect(via3, layers["met4"])
+    for name, number in LABELS.items():
+        l2n.connect(layers[name], l2n.make_text_layer(layout.layer(number, 5), f"{name}.label"))
+    l2n.extract_netlist()
+
+    islands = db.Region(top.begin_shapes_rec(layout.layer(65, 20))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20))).merged()
+    found = []
+    for island in islands.each():
+        gates = list((db.Region(island) & poly).each())
+        # fingers stand across the diffusion, so they follow each other along their narrow side
+        along_x = sum(gate.bbox().height() - gate.bbox().width() for gate in gates) >= 0
+        fingers = []
+        for gate in gates:
+            box = gate.bbox()
+            centre = box.center()
+            step = db.Vector(box.width() // 2 + 50, 0) if along_x else db.Vector(0, box.height() // 2 + 50)
+            nets = [l2n.probe_net(layers["poly"], centre)] + \
+                [l2n.probe_net(source_drain, centre + sign * step) for sign in (-1, 1)]
+            ids = {net.expanded_name() if net else None for net in nets}
+            finger = Finger(nets[0].name if nets[0] else None, len(ids) == 1 and None not in ids)
+            fingers.append((centre.x if along_x else centre.y, finger))
+        found.append([finger for _, finger in sorted(fingers, key=lambda item: item[0])])
+    if not any(found):
+        raise ValueError(f"{gds}: no transistors")
+    return found
+
+
+def exposed(found):
+    """Fingers of matched devices that end a diffusion."""
+    return sorted(fingers[end].name for fingers in found if fingers for end in (0, -1)
+                  if fingers[end].name in MATCHED and not fingers[end].dummy)
+
+
+def names(found):
+    return [[finger.name for finger in fingers] for fingers in found]
+
+
+def draw(script, target):
+    subprocess.run([sys.executable, str(script), str(target)], check=True, capture_output=True)
+
+
+def test_every_matched_row_ends_in_dummies(tmp_path):
+    gds = tmp_path / "ota.gds"
+    draw(ROOT / "layout" / "ota.py", gds)
+    found = rows(gds)
+    assert exposed(found) == []
+    counts = {net: sum(1 for fingers in found for finger in fingers if finger.name == net and not finger.dummy)
+              for net in MATCHED}
+    assert counts == {net: sum(ota.SIZES[device][2] for device in devices) for net, devices in FINGERS.items()}
+    inputs = next(fingers for fingers in names(found) if "inp" in fingers)
+    assert len(inputs) == ota.SIZES["xcore.XM1"][2] + ota.SIZES["xcore.XM2"][2] + 2
+
+
+def test_copy_without_the_input_dummies_fails(tmp_path):
+    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(CASES / "layout_input_without_dummies.patch") as patch:
+        subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], stdin=patch, check=True)
+    gds = tmp_path / "ota.gds"
+    draw(tmp_path / "layout" / "ota.py", gds)
+    assert exposed(rows(gds)) == ["inn", "inp"]
+
+
+def small_row(path, gates):
+    """One diffusion with a finger per gate net, each gate brought out to a labelled strip of li. A name
+    ending in * is a dummy, its gate tied to both sides."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("row")
+    width = 290 + len(gates) * 440
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(x0, y0, x1, y1))
+
+    box((65, 20), 0, 0, width, 1000)
+    for k, gate in enumerate(gates):
+        x, y = 290 + k * 440, 1800 + 600 * k
+        box((66, 20), x, -130, x + 150, y + 300)
+        box((66, 20), x - 100, y, x + 250, y + 300)
+        box((66, 44), x - 10, y + 65, x + 160, y + 235)
+        box((67, 20), x - 100, y, width + 1000, y + 300)
+        cell.shapes(layout.layer(67, 5)).insert(db.Text(gate.rstrip("*"), width + 900, y + 150))
+        if gate.endswith("*"):
+            box((66, 20), x, -700, x + 150, 0)
+            box((66, 20), x - 100, -700, x + 250, -400)
+            box((66, 44), x - 10, -635, x + 160, -465)
+            for side in (k, k + 1):
+                box((66, 44), 440 * side + 60, 100, 440 * side + 230, 270)
+            box((67, 20), 440 * k + 60, -700, 440 * (k + 1) + 230, 300)
+    layout.write(str(path))
+
+
+def test_known_rows(tmp_path):
+    good, left, right = tmp_path / "good.gds", tmp_path / "left.gds", tmp_path / "right.gds"
+    small_row(good, ["tail*", "inp", "inn", "inn", "inp", "tail*"])
+    small_row(left, ["inp", "inn", "inn", "inp", "tail*"])
+    small_row(right, ["vdd*", "pfold", "pfold", "ngn"])
+    assert names(rows(good)) == [["tail", "inp", "inn", "inn", "inp", "tail"]]
+    assert exposed(rows(good)) == []
+    assert exposed(rows(left)) == ["inp"]
+    assert names(rows(right)) == [["vdd", "pfold", "pfold", "ngn"]]
+    assert exposed(rows(right)) == ["ngn"]
+
+
+def test_a_matched_gate_that_is_not_tied_to_its_sides_is_no_dummy(tmp_path):
+    row = tmp_path / "row.gds"
+    small_row(row, ["fp", "pgp", "pgp", "fp*"])
+    assert [finger.dummy for finger in rows(row)[0]] == [False, False, False, True]
+    assert exposed(rows(row)) == ["fp"]
+
+
+@pytest.mark.parametrize("content", [None, b"", b"not a stream file\n" * 20])
+def test_missing_or_garbled_gds_fails(tmp_path, content):
+    gds = tmp_path / "ota.gds"
+    if content is not None:
+        gds.write_bytes(content)
+    with pytest.raises((RuntimeError, ValueError)):
+        rows(gds)
+
+
+def test_gds_without_transistors_fails(tmp_path):
+    gds = tmp_path / "empty.gds"
+    layout = db.Layout()
+    layout.create_cell("ota").shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(gds))
+    with pytest.raises(ValueError):
+        rows(gds)

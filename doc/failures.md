@@ -114,6 +114,36 @@ bnn. Trunks now avoid the capacitor blocks, and metal3 keeps 1.4 um from the MIM
 The 15 um PMOS fingers of the folding sources were more than 15 um from their tap. Rows that tall get a
 second tap above them.
 
+### Dummies that LVS kept
+A first dummy at the end of the input pair had its gate on vss and both sides on the tail. LVS counted
+31 NMOS against the schematic's 30: signoff drops only a device whose drain, gate and source are one
+net. Every dummy now has its gate on the net of both its sides.
+
+### A shared gate bar ran across a pair's bars
+In booster_p's input row the reference's gate (vrn) sat on the top bar beside sn's, and its track ran
+across the row to vrn's column on the left, over the bars of sp and sn: LVS found vrn, sp and sn as one
+net. A track now runs out to its columns only where no other track at its height stands in the way, the
+script stops when a track reaches none, and vrn's finger goes to the bottom bar.
+
+### inp against inn 1.9 % apart
+The first mirrored cut gave inp 13.33 fF and inn 13.59 fF. The gate contacts were picked from the left
+end of each bar, so the two halves had them in different places, and the crossover under the input pair
+gave inn 2.6 um of metal3 over inp's 1.4 um of metal2. Contacts are now picked from the axis outwards
+on both halves and the crossover is 1.7 um wide (-1.4 %). The rest came from the order of the drain
+tracks: whichever of fp and fn lay next to the tail's track took more from the gates. With a tail track
+on each side of the pair ([tail, fp, fn, tail]) inp and inn are within 0.2 %. The same order on the
+folding and bottom sources ([vdd, fp, fn, vdd], [vss, sp, sn, vss]) took fp and fn from 2.4 % to 0.6 %.
+
+### booster_p's outputs 2.5 % apart
+The booster_p tail XMT sat at the left end of its source row, beside the drain of XMLA (bpp) only:
+bpp had 1.1 fF more to the tail than bpn. XMT now sits on the axis between the two halves of the row
+(0.1 %).
+
+### Supply taps wider than the column slots
+With twice the fingers on the tail and the folding sources, those rows ran past the supply columns and
+the taps' via arrays were drawn outside their metal2 (KLayout's via2.4_a). A tap that a supply column
+crosses now takes its vias at the crossing.
+
 ## Comparator and dacctl
 
 ### Preamplifier input pair had no headroom at L 1 um
