@@ -318,8 +318,9 @@ class Row:
         for one in self.bars:
             for other in self.bars:
                 if one is not other and one.direction == other.direction:
-                    assert one.x1 + 300 <= other.x0 or other.x1 + 300 <= one.x0, f"{self.name}: tracks of {one.left} and {other.left} overlap"
-                    assert one.poly[1] + 210 <= other.poly[0] or other.poly[1] + 210 <= one.poly[0], f"{self.name}: bars of {one.left} and {other.left} overlap"
+                    pair = f"{self.name}: {one.left} and {other.left}"
+                    assert one.x1 + 300 <= other.x0 or other.x1 + 300 <= one.x0, f"{pair}: tracks overlap"
+                    assert one.poly[1] + 210 <= other.poly[0] or other.poly[1] + 210 <= one.poly[0], f"{pair}: bars overlap"
 
         # dummies: gate down to a pad of its own beside the bar, tied to the net on both its sides
         for (x0, net, island, outer, pad), px in dummy_pads:

@@ -176,7 +176,8 @@ ROWS = {
         chain("ctl", ("xcmfb.XM7P", "c2b"), "xcmfb.tcn", ("xcmfb.XM3P", "c1b"), "nbot"),
         chain("vcmo", ("xcmfb.XM4P", "c1b"), "xcmfb.bcn", ("xcmfb.XM8P", "c2b"), "sensen")], ["c1b"]),
 }
-assert all(drawn[name] == SIZES[name][2] for name in SIZES), {name: count for name, count in drawn.items() if count != SIZES[name][2]}
+assert all(drawn[name] == SIZES[name][2] for name in SIZES), \
+    {name: count for name, count in drawn.items() if count != SIZES[name][2]}
 
 # blocks from the bottom edge up, each a stack of rows, and the guard ring around it if any
 STACK = [
@@ -330,7 +331,8 @@ def build():
             landed = False
             for s in sides(net):
                 xc, width = column_x(net, s)
-                if (side == "both" or (side == "left") == (s < 0)) and low <= xc - width // 2 - 100 and xc + width // 2 + 100 <= high:
+                free = low <= xc - width // 2 - 100 and xc + width // 2 + 100 <= high
+                if (side == "both" or (side == "left") == (s < 0)) and free:
                     land(net, s, x0, x1, y0 + dy, y1 + dy)
                     landed = True
             crossed = net in SWAP and side != "both" and (side == "left") != (net in LEFT)
@@ -392,7 +394,10 @@ def build():
             reach.setdefault((net, side), []).extend([0, top_edge - PAD])
     for y, nets in ((bottom_edge, EDGE_PINS["bottom"]), (top_edge, EDGE_PINS["top"])):
         for net in nets:
-            ends = [(net, -1), (SWAP[net], 1)] if net in SWAP else [(net, side) for side in sides(net) if (net, side) in reach]
+            if net in SWAP:
+                ends = [(net, -1), (SWAP[net], 1)]
+            else:
+                ends = [(net, side) for side in sides(net) if (net, side) in reach]
             for name, side in ends:
                 reach[(name, side)].append(y)
                 xc, width = column_x(name, side)
@@ -445,7 +450,8 @@ def build():
     # pgp just above, and bpp and ngp in booster_p's band
     x, y, size, height = plates["xbn.XCCA"]
     middle = snap(bands["booster_p"].center().y)
-    straps = [("bnp", y + height - 100 - PAD), ("pgp", y + height + 1200), ("bpp", middle - PAD - 600), ("ngp", middle + 600)]
+    straps = [("bnp", y + height - 100 - PAD), ("pgp", y + height + 1200),
+              ("bpp", middle - PAD - 600), ("ngp", middle + 600)]
     for net, pad in straps:
         for side in (-1, 1):
             name = net if side < 0 else SWAP[net]

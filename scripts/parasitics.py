@@ -62,7 +62,8 @@ def table(total):
             share = asymmetry(total[p], total[n])
             if pairs is MATCHED:
                 worst = max(worst, abs(share))
-            lines.append(f"| {p} / {n} ({what}) | {total[p] * 1e15:.2f} | {total[n] * 1e15:.2f} | {share:+.2f} % | {limit} |")
+            sizes = f"{total[p] * 1e15:.2f} | {total[n] * 1e15:.2f}"
+            lines.append(f"| {p} / {n} ({what}) | {sizes} | {share:+.2f} % | {limit} |")
     return lines, worst
 
 

@@ -125,6 +125,7 @@ Other targets:
 |---|---|
 | `make gds` | draws the OTA into build/gds/ota.gds (the klayout.db of $PYTHON_EXE where it is set, else of python3) |
 | `make layout-plot` | renders doc/ota_layout.png |
+| `make parasitics` | extracts the OTA and writes the capacitance of both halves of each pair into runs/ota_parasitics.md |
 | `make datasheet` | writes doc/datasheet.md and its curves from a whole signoff run (BUILD, default build/signoff) |
 | `make linearity` | runs the model over 4096 points with each corner's parameters from the same run, into runs/linearity.md |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow |
@@ -285,7 +286,7 @@ diffusion; a copy of the script without the input pair's dummies must fail it.
 | layout/ | the OTA's layout script and its device generator |
 | rtl/ | mdac_seq.sv, the test-mode sequencer, and mdac_model.sv, the stage's real-number model |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| scripts/ | the datasheet's generator, its plots, and the model's linearity record |
+| scripts/ | the datasheet's generator, its plots, the model's linearity record and the OTA's pair capacitance table |
 | benches/ | ngspice decks of the rows, block benches under benches/block/, the command benches (model, logic, flow, teststep, startup) and the logic testbenches under benches/logic/ |
 | measure/ | the measurements that read the benches' waveforms (settling error, two-probe loop gain, ramp, DAC step, start-up, CMBIAS) |
 | tests/ | their tests; tests/cases holds the inputs written here, tests/faults the planted faults |
