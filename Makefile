@@ -17,7 +17,7 @@ gds:
 	$(LAYOUT_PYTHON) layout/ota.py build/gds/ota.gds
 
 layout-plot: gds
-	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png --width 400
 
 # the extracted OTA's capacitance on both halves of each differential pair, into runs/ota_parasitics.md
 parasitics: gds

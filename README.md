@@ -83,13 +83,18 @@ The project's own rows, from the reviews of the plan and of the first landing:
 | output CM follows a driven CMBIAS (cmbias_follow) | within +/-5 mV | CMBIAS at VCMO +/- 50 mV, every corner | -4.5 mV, ss_cold |
 | conversions with a driven CMBIAS (cmbias_converts) | 0 | 25 conversions at each drive level, every corner | 0 |
 
-The drawn OTA has a configuration of its own, signoff/ota.toml (kind analog): zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match of its 55 MOSFETs, 8 MIM capacitors and 29
-ports, and the row ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's
-feedback factor and load): 89.0 dB at tt and 86.3 dB at ff_cold. The cell is 99 x 60 um
-(doc/ota_layout.png).
+The OTA was redrawn after that run (see The drawn OTA), so the stage's figures above still come from
+the previous drawing until the next CI run. The drawn OTA has a configuration of its own,
+signoff/ota.toml (kind analog). Its `signoff run` on the new drawing (commit 4f9c1d9) ends in SIGNOFF
+PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 55
+MOSFETs, 8 MIM capacitors and 29 ports, and the row ota_block_dc_gain (80 dB or more for the OTA alone,
+extracted, with the stage's feedback factor and load) at 89.0 dB at tt, 89.5 dB at ss_hot, 91.0 dB at
+ss_cold and 86.3 dB at ff_cold. The cell is 62 x 194 um (doc/ota_layout.png). On the new drawing, and
+outside CI, the stage's settle, gain, loop, cmloop and boost benches were run once at tt, and boost at
+the other three corners, all without mismatch: every row holds. The booster loops' lowest margins are
+64.4 deg (booster_n) and 62.2 deg (booster_p), both at ss_cold, against 69.3 and 63.1 deg in the CI run.
 
-Both configurations end in SIGNOFF PASS in that run, and signoff/pending is empty. The four planted
+Both configurations end in SIGNOFF PASS in the CI run, and signoff/pending is empty. The four planted
 faults are caught:
 
 | fault (tests/faults/) | slip | caught by |
@@ -97,7 +102,7 @@ faults are caught:
 | booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, 24.2 deg at ss_cold |
 | vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | OTA DC gain, 77.6 dB at ss_hot (77.6 to 79.9 dB) |
 | seq_window_first_conversion | the sequencer marks the first conversion of every run for reading | the logic bench, 7 failures |
-| cascode_wells_on_vdd | the PMOS cascodes' n-wells on VDD in the layout | LVS of signoff/ota.toml |
+| cascode_wells_on_vdd | the PMOS cascodes in one n-well on VDD in the layout | LVS of signoff/ota.toml |
 
 The sequencer has 7 flip-flops and 61 cells in the stock OpenROAD flow on sky130hd (slow
 ss_100C_1v60 and fast ff_n40C_1v95 Liberty, P1 at 100 ns, outputs valid within 50 ns of its rising
