@@ -195,11 +195,11 @@ bootstrapped input switch.
 
 ## The drawn OTA
 
-The OTA is one flat cell, 62 x 194 um, drawn by layout/ota.py from the kit's layers and rules with its
-own row generator (layout/devices.py). Device sizes sit in one table at the top of the script, in the
-schematic's order (total W, L and fingers), and the script draws whatever that table holds. With twice
-the fingers on the input pair, the folding sources, the bottom sources and the tail it still draws and
-passes both DRC decks (a local edit, not kept).
+The OTA is one cell, 62 x 194 um, drawn by layout/ota.py from the kit's layers and rules with its own row
+generator (layout/devices.py). Device sizes sit in one table at the top of the script, in the schematic's
+order (total W, L and fingers), and the script draws whatever that table holds. With twice the fingers on
+the input pair, the folding sources, the bottom sources and the tail it still draws and passes both DRC
+decks (a local edit, not kept).
 
 The cell is symmetric about a vertical axis. The p half of every differential pair (inp, fp, sp, outp,
 and the booster and CMFB nets ending in p or a) lies left of it and the n half is its mirror image; a
@@ -221,25 +221,26 @@ on the axis:
 
 Every matched diffusion ends in a dummy finger: the input pair, the folding sources, both bottom source
 pairs, both cascode pairs, and the input and sense pairs of both boosters. A dummy's gate and both sides
-are on one net (the pair's common source, its supply, or the cascode's source), because signoff's LVS
-drops only a device whose drain, gate and source are one net; a dummy with its gate on the rail and its
-sides on the source is kept and fails LVS. The interleaving puts both centroids of the input pair on
-the axis (ABBA needs a multiple of 8 fingers a device); those of the folding sources are 0.3 um apart,
-and those of the bottom sources, whose 4 fingers allow only ABAB, 1.6 um. The cascode pairs are mirrored rather than interleaved: the PMOS cascodes need an n-well each on their
+are on one net, the net at that end of the diffusion (a common source, a supply or a drain), because
+signoff's LVS drops only a device whose drain, gate and source are one net; a dummy with its gate on the
+rail and its sides on the source is kept and fails LVS. The interleaving puts both centroids of the input
+pair on the axis (ABBA needs a multiple of 8 fingers a device); those of the folding sources are 0.3 um
+apart, and those of the bottom sources, whose 4 fingers leave ABAB as the only mirrored order, 1.6 um.
+The cascode pairs are mirrored rather than interleaved: the PMOS cascodes need an n-well each on their
 own source, the NMOS cascodes share no terminal, and interleaving either would cost outp and outn their
 mirror symmetry for a mismatch that their own gain divides down.
 
 Each row carries a metal2 track across its diffusion for every source and drain net, and one along each
 poly gate bar. Where each half of a row holds one net of a pair, both share the track, one half each.
 Between rows the nets run on vertical metal3 columns at fixed slots either side of the axis (the p net
-left, the n net at the mirror position, any other net at both), and metal4 takes the capacitor plates
-and the pins on the side edges. The two halves differ in one place only: under the input pair, where
-inp (top bar left, bottom bar right) and inn cross over, inp in metal2 and inn in metal3. The extracted
-capacitance of every pair is in runs/ota_parasitics.md (`make parasitics`); the summing nodes, outputs,
-sensing and CMFB nodes match within 0.2 % and every other pair within 1 %.
+left, the n net at the mirror position, any other net at both), and metal4 takes the capacitor plates and
+the pins on the side edges. The routes of a pair's two halves differ in one place only: under the input
+pair, where inp (top bar left, bottom bar right) and inn cross over, inp in metal2 and inn in metal3. The
+extracted capacitance of every pair is in runs/ota_parasitics.md (`make parasitics`); the summing nodes,
+outputs, sensing and CMFB nodes match within 0.2 % and every other pair within 1 %.
 
-Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for
-a via4:
+Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for a
+via4:
 
 | edge | pins |
 |---|---|
@@ -261,11 +262,10 @@ therefore close six straps, each between two neighbouring pads (2.5 to 2.9 um ap
 The cell's LVS cannot see a swapped strap, because the straps are not in it. A swapped booster strap
 turns the booster's loop positive, so keep each pair on its own side.
 
-Every net that carries 100 uA or more runs on 2 um metal2 tracks and 2 um metal3 columns, with 5 x 5
-via2 arrays where they meet and six via1 from each of its stripes to each of its tracks. The kit's limits
-are given at 90 C only; for 125 C we take a quarter of them (Black's equation with an activation energy
-of 0.9 eV gives 0.28), that is 0.7 mA/um on metal2, 1.7 mA/um on metal3, 0.07 mA a via1 and 0.12 mA a
-via2:
+Every net that carries 100 uA or more runs on 2 um metal2 tracks and 2 um metal3 columns, with 5 x 5 via2
+arrays where they meet and six via1 from each of its stripes to each of its tracks. The kit's limits are
+given at 90 C only; for 125 C we take a quarter of them (Black's equation with an activation energy of
+0.9 eV gives 0.28), that is 0.7 mA/um on metal2, 1.7 mA/um on metal3, 0.07 mA a via1 and 0.12 mA a via2:
 
 | net | current (design) | narrowest strap, its limit at 125 C | via2 array, its limit at 125 C |
 |---|---|---|---|
@@ -275,9 +275,9 @@ via2:
 | outp, outn, sp, sn | 175 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 
 The taps carry no current: every source goes to its track, and the taps only tie the substrate and the
-wells. Each tap joins its body's track at both ends of the row, and the supply taps reach their
-columns as well. In a ringed block the substrate taps join the ring, and the CMFB's ring and taps go to
-the vss pin on their own column, apart from the ring of the input pair.
+wells. Each tap joins its body's track at both ends of the row where the row has one, and the supply taps
+reach their columns as well. In a ringed block the substrate taps join the ring, and the CMFB's ring and
+taps go to the vss pin on their own column, apart from the ring of the input pair.
 
 tests/test_layout.py draws the cell, reads every diffusion back from the GDS with the nets of its gates
 (KLayout's connectivity and the cell's labels), and fails where a finger of a matched device ends a
