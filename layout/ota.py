@@ -470,6 +470,9 @@ def build():
             xc, _ = column_x(net, side)
             ys = reach[(net, side)]
             top.label("met3", net, xc, (min(ys) + max(ys)) // 2)
+    labels = {shape.text.string for index in layout.layer_indexes() for shape in top.cell.shapes(index).each()
+              if shape.is_text()}
+    assert labels >= set(PORTS), f"ports with no pin: {set(PORTS) - labels}"
     return layout
 
 
