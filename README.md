@@ -84,13 +84,18 @@ The project's own rows, from the reviews of the plan and of the first landing:
 | conversions with a driven CMBIAS (cmbias_converts) | 0 | 25 conversions at each drive level, every corner | 0 |
 | residues outside +/-Vref near the decision point (overrange_mismatch) | 0 | conversions at +/-2, +/-6 and +/-11 mV, 3 mismatch samples of the whole stage at tt and ss_cold | 0 in every sample, largest residue 477.7 mV (not yet in a CI run, runs/overrange.md) |
 
-The drawn OTA has a configuration of its own, signoff/ota.toml (kind analog): zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match of its 55 MOSFETs, 8 MIM capacitors and 29
-ports, and the row ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's
-feedback factor and load): 89.0 dB at tt and 86.3 dB at ff_cold. The cell is 99 x 60 um
-(doc/ota_layout.png).
+The OTA was redrawn after that run (see The drawn OTA), so the stage's figures above still come from
+the previous drawing until the next CI run. The drawn OTA has a configuration of its own,
+signoff/ota.toml (kind analog). Its `signoff run` on the new drawing (commit 4f9c1d9) ends in SIGNOFF
+PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 55
+MOSFETs, 8 MIM capacitors and 29 ports, and the row ota_block_dc_gain (80 dB or more for the OTA alone,
+extracted, with the stage's feedback factor and load) at 89.0 dB at tt, 89.5 dB at ss_hot, 91.0 dB at
+ss_cold and 86.3 dB at ff_cold. The cell is 62 x 194 um (doc/ota_layout.png). On the new drawing, and
+outside CI, the stage's settle, gain, loop, cmloop and boost benches were run once at tt, and boost at
+the other three corners, all without mismatch: every row holds. The booster loops' lowest margins are
+64.4 deg (booster_n) and 62.2 deg (booster_p), both at ss_cold, against 69.3 and 63.1 deg in the CI run.
 
-Both configurations end in SIGNOFF PASS in that run, and signoff/pending is empty. The four planted
+Both configurations end in SIGNOFF PASS in the CI run, and signoff/pending is empty. The four planted
 faults are caught:
 
 | fault (tests/faults/) | slip | caught by |
@@ -98,7 +103,7 @@ faults are caught:
 | booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, 24.2 deg at ss_cold |
 | vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | OTA DC gain, 77.6 dB at ss_hot (77.6 to 79.9 dB) |
 | seq_window_first_conversion | the sequencer marks the first conversion of every run for reading | the logic bench, 7 failures |
-| cascode_wells_on_vdd | the PMOS cascodes' n-wells on VDD in the layout | LVS of signoff/ota.toml |
+| cascode_wells_on_vdd | the PMOS cascodes in one n-well on VDD in the layout | LVS of signoff/ota.toml |
 
 The sequencer has 7 flip-flops and 61 cells in the stock OpenROAD flow on sky130hd (slow
 ss_100C_1v60 and fast ff_n40C_1v95 Liberty, P1 at 100 ns, outputs valid within 50 ns of its rising
@@ -126,6 +131,7 @@ Other targets:
 |---|---|
 | `make gds` | draws the OTA into build/gds/ota.gds (the klayout.db of $PYTHON_EXE where it is set, else of python3) |
 | `make layout-plot` | renders doc/ota_layout.png |
+| `make parasitics` | extracts the OTA and writes the capacitance of both halves of each pair into runs/ota_parasitics.md |
 | `make datasheet` | writes doc/datasheet.md and its curves from a whole signoff run (BUILD, default build/signoff) |
 | `make linearity` | runs the model over 4096 points with each corner's parameters from the same run, into runs/linearity.md |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow |
@@ -190,15 +196,63 @@ bootstrapped input switch.
 
 ## The drawn OTA
 
-The OTA is one flat cell drawn by layout/ota.py from the kit's layers and rules, with its own small
-device generator (layout/devices.py). The input pair is interdigitated ABBAABBA with a dummy at each end,
-the folding sources are ABBA five times over, the bottom sources PNNP, and each PMOS cascode sits in its
-own n-well tied to its source. Device sizes are kept in one table at the top of the script, in the
-schematic's order.
+The OTA is one cell, 62 x 194 um, drawn by layout/ota.py from the kit's layers and rules with its own row
+generator (layout/devices.py). Device sizes sit in one table at the top of the script, in the schematic's
+order (total W, L and fingers), and the script draws whatever that table holds. With twice the fingers on
+the input pair, the folding sources, the bottom sources and the tail it still draws and passes both DRC
+decks (a local edit, not kept).
+
+The cell is symmetric about a vertical axis. The p half of every differential pair (inp, fp, sp, outp,
+and the booster and CMFB nets ending in p or a) lies left of it and the n half is its mirror image; a
+device that serves both halves sits on the axis. Rows are stacked from the bottom edge up, each centred
+on the axis:
+
+| block | rows | guard ring |
+|---|---|---|
+| tail | XMT, 24 fingers | |
+| input pair | XM1 and XM2 in one diffusion, ABBA on the left and BAAB on the right | p+, to vss |
+| booster_n | sinks with the sense tail and reference; input pair with the sense pair; PMOS sources and cascodes; XCCA and XCCB beside | p+, to vss |
+| folding sources | XMFP and XMFN in one diffusion, interleaved the same way | |
+| PMOS cascodes | XMCP left and XMCN right, each in its own n-well tied to its source | |
+| NMOS cascodes | XMNP left and XMNN right | |
+| booster_p | sinks and NMOS cascodes; input pair in an n-well on its tail, with the sense pair and reference in n-wells on theirs; PMOS tails and loads | p+, to vss |
+| bottom sources | XMBP and XMBN, ABAB | |
+| bottom sources, CMFB part | XMKP and XMKN, ABAB | |
+| CMFB | NMOS and PMOS switch rows; Cc and the switched capacitors beside | p+, on a line of its own |
+
+Every matched diffusion ends in a dummy finger: the input pair, the folding sources, both bottom source
+pairs, both cascode pairs, and the input and sense pairs of both boosters. A dummy's gate and both sides
+are on one net, the net at that end of the diffusion (a common source, a supply or a drain), because
+signoff's LVS drops only a device whose drain, gate and source are one net; a dummy with its gate on the
+rail and its sides on the source is kept and fails LVS. The interleaving puts both centroids of the input
+pair on the axis (ABBA needs a multiple of 8 fingers a device); those of the folding sources are 0.3 um
+apart, and those of the bottom sources, whose 4 fingers leave ABAB as the only mirrored order, 1.6 um.
+The cascode pairs are mirrored rather than interleaved: the PMOS cascodes need an n-well each on their
+own source, the NMOS cascodes share no terminal, and interleaving either would cost outp and outn their
+mirror symmetry for a mismatch that their own gain divides down.
+
+Each row carries a metal2 track across its diffusion for every source and drain net, and one along each
+poly gate bar. Where each half of a row holds one net of a pair, both share the track, one half each.
+Between rows the nets run on vertical metal3 columns at fixed slots either side of the axis (the p net
+left, the n net at the mirror position, any other net at both), and metal4 takes the capacitor plates and
+the pins on the side edges. The routes of a pair's two halves differ in one place only: under the input
+pair, where inp (top bar left, bottom bar right) and inn cross over, inp in metal2 and inn in metal3. The
+extracted capacitance of every pair is in runs/ota_parasitics.md (`make parasitics`); the summing nodes,
+outputs, sensing and CMFB nodes match within 0.2 % and every other pair within 1 %.
+
+Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for a
+via4:
+
+| edge | pins |
+|---|---|
+| bottom | inp (left), inn (right); nbias, pbias, pfold, pcas, vrp |
+| top | outp and sensep (left), outn and sensen (right), strap pads; vdd, vss, nbot, vcmo, c1, c1b, c2, c2b, ncas, vrn |
+| left | bnp and pgp, bpp and ngp, strap pads |
+| right | bnn and pgn, bpn and ngn, strap pads |
 
 Each local loop of the OTA is left open inside the cell and closed one level up, in mdac_core, so that
 the stability benches can break it with probes on the extracted netlist. Whoever places the OTA must
-therefore close six straps:
+therefore close six straps, each between two neighbouring pads (2.5 to 2.9 um apart):
 
 | OTA side | closed to | loop |
 |---|---|---|
@@ -211,6 +265,27 @@ turns the booster's loop positive, so keep each pair on its own side. In the sta
 output at -1.1 V or beyond and fails the settling row, while the AC benches, which close their own
 straps, read a normal gain (runs/booster_strap_swap.md, one run at tt).
 
+Every net that carries 100 uA or more runs on 2 um metal2 tracks and 2 um metal3 columns, with 5 x 5 via2
+arrays where they meet and six via1 from each of its stripes to each of its tracks. The kit's limits are
+given at 90 C only; for 125 C we take a quarter of them (Black's equation with an activation energy of
+0.9 eV gives 0.28), that is 0.7 mA/um on metal2, 1.7 mA/um on metal3, 0.07 mA a via1 and 0.12 mA a via2:
+
+| net | current (design) | narrowest strap, its limit at 125 C | via2 array, its limit at 125 C |
+|---|---|---|---|
+| vdd, vss | 0.7 mA, the whole OTA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| fp, fn | 300 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| xcore.tail | 240 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| outp, outn, sp, sn | 175 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+
+The taps carry no current: every source goes to its track, and the taps only tie the substrate and the
+wells. Each tap joins its body's track at both ends of the row where the row has one, and the supply taps
+reach their columns as well. In a ringed block the substrate taps join the ring, and the CMFB's ring and
+taps go to the vss pin on their own column, apart from the ring of the input pair.
+
+tests/test_layout.py draws the cell, reads every diffusion back from the GDS with the nets of its gates
+(KLayout's connectivity and the cell's labels), and fails where a finger of a matched device ends a
+diffusion; a copy of the script without the input pair's dummies must fail it.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -219,7 +294,7 @@ straps, read a normal gain (runs/booster_strap_swap.md, one run at tt).
 | layout/ | the OTA's layout script and its device generator |
 | rtl/ | mdac_seq.sv, the test-mode sequencer, and mdac_model.sv, the stage's real-number model |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| scripts/ | the datasheet's generator, its plots, and the model's linearity record |
+| scripts/ | the datasheet's generator, its plots, the model's linearity record and the OTA's pair capacitance table |
 | benches/ | ngspice decks of the rows, block benches under benches/block/, the command benches (model, logic, flow, teststep, startup) and the logic testbenches under benches/logic/ |
 | measure/ | the measurements that read the benches' waveforms (settling error, two-probe loop gain, ramp, DAC step, start-up, CMBIAS) |
 | tests/ | their tests; tests/cases holds the inputs written here, tests/faults the planted faults |
