@@ -4,7 +4,7 @@ RAMP_RUN := build/signoff/mdac.sim.ramp/spec/ramp/tt
 # klayout.db: the EDA python where there is one, else the one that pip installed it into
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all gds layout-plot test pytest signoff demo datasheet linearity crossings flow clean
+.PHONY: all gds layout-plot parasitics test pytest signoff demo datasheet linearity crossings flow clean
 
 all: build/mdac_seq.vvp gds
 
@@ -17,7 +17,13 @@ gds:
 	$(LAYOUT_PYTHON) layout/ota.py build/gds/ota.gds
 
 layout-plot: gds
-	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png --width 400
+
+# the extracted OTA's capacitance on both halves of each differential pair, into runs/ota_parasitics.md
+parasitics: gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) scripts/parasitics.py build/extracted/ota.spice --commit $$(git rev-parse --short HEAD) > build/ota_parasitics.md
+	mv build/ota_parasitics.md runs/ota_parasitics.md
 
 test: all pytest signoff
 
@@ -50,7 +56,7 @@ linearity:
 	mv build/linearity.md runs/linearity.md
 
 # each block's shortest bench at the crossings of the ranges, outside CI (results in runs/crossings.md)
-CROSSINGS := x_slow_cold,x_fast_hot_low,x_slow_low_passives,x_fast_high_passives
+CROSSINGS := x_slow_cold,x_fast_hot_low,x_fast_hot_high,x_slow_low_passives,x_fast_high_passives
 JOBS ?= 2
 crossings: all
 	signoff sim benches/crossings.toml ota_gain ota_loops comp dacctl tgsweep ramp --corner $(CROSSINGS) -j $(JOBS) \
