@@ -55,8 +55,8 @@ XRBN2 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
 XRBN3 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
 XRBN4 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
 
-* load, 2.3 pF a side
+* load, 2.6 pF a side
 * Output noise falls with the load; the input pair's current keeps the settling time constant
-XCLP outp vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-XCLN outn vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XCLP outp vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCLN outn vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 .ends ota_core
