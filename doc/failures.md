@@ -94,6 +94,36 @@ made it worse (-78 mV), which ruled out charge injection as the main cause. The 
 2/4 um like the P2 switches: the output CM sits 22 mV below VCMO at ss_cold (cm_hold, OTA extracted) and
 the follow error is -4.5 mV.
 
+The entries below come from the redesign for noise (runs/noise.md), on the schematic with `signoff sim
+--schematic`.
+
+### A larger input pair raised the total noise
+At four times the gate area (160/0.5 um against 80/0.25 um) the pair's flicker noise at the output fell
+from 88 to 56 uV, but its 0.36 pF of gate at each top plate lowered the feedback factor, and with the
+old sources the amplify phase rose from 315 to 322 uV at the output. The pair grew only after the
+sources had been degenerated. It stays at L 0.25 (360/0.25 um now): for the same gate capacitance,
+L 0.18 gives about 10 % less flicker noise but half the output resistance at the folding node.
+
+### Degenerated sources left in triode
+The first degenerated core put 0.1 V across each resistor and left the folding sources 0.13 V and the
+bottom sources 0.08 V of Vds, with gm/gds of 7.5 and 2.7. The gain did not rise, and booster_n's noise
+grew with its own gm: a current into booster_n's folding node reached the output through 1.13 kohm,
+against 0.99 kohm from the main folding node itself. The booster holds the main folding node at its
+input, so its noise current moves that node by the current over the booster's gm, and a low folding-node
+impedance turns that into output current. VRP now sits 0.27 V below VDD and VRN at 0.22 V, with 89 and
+85 mV across the resistors: the folding node is 4.9 kohm and the gain 95 dB at tt.
+
+### booster_p held the cascode sources off VRN
+With booster_p's sinks raised to 30 uA, a 30 uA sense tail held the NMOS cascode sources 31 mV under
+VRN, and 40 uA held them 17 mV over it (the L 0.25 sense devices see unequal drain voltages). The tail
+is 40 uA and VRN 6 % lower, so the sources sit at 0.27 V at ss_hot, where the NMOS cascodes must stay
+saturated at 0.41 V out.
+
+### Quieter sense devices cost booster_n its gain
+booster_n's sense devices take the booster's inputs on their gates, so they add to its gm. At 2/1 um
+(against 4/0.5 um) its crossover fell from 91 to 78 MHz at tt, the OTA's gain from 95.3 to 93.4 dB,
+and the boosters' share of the noise at ss_hot rose from 10 to 15 %. Reverted.
+
 ## OTA layout
 
 These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was
@@ -200,6 +230,8 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
 - `ngspice` refuses an E source whose expression is a conditional between two calls of a .func without
   arguments ('c ? f() : g()'); the same expression in a B source is accepted.
 - Parallel `signoff sim` runs of one configuration share a folder unless each has its own `--out`.
+- A run folder's deck rerun by hand needs the run's .spiceinit (ngbehavior=hsa among others). Without
+  it, one operating point of the resized OTA put the NMOS cascode sources 43 mV lower than signoff's run.
 - When testmux stopped being a listed cell (it is now included by the stage, so that signoff netlists
   tgate once), the comparator bench, which instantiates testmux, failed with an unknown subcircuit at the
   crossings (runs/crossings.md). It includes cells/testmux.spice itself now.

@@ -102,3 +102,35 @@ conversions:
 
 The leakage and top-plate figures come from the former benches' gain deck with the
 current through the servo resistor and the top plates' level printed after its operating point.
+
+## The resized OTA
+
+The OTA resized for noise (runs/noise.md) changed the offsets, and its layout has not followed yet, so
+they come from its schematic:
+
+    signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 \
+      -j 2 --out build/ota-noise/cmhold
+    signoff sim signoff/mdac.toml noise gain loop boost cmloop --corner tt,ss_hot,ss_cold,ff_cold \
+      --schematic --samples 0 -j 2 --out build/ota-noise/h1
+
+| corner | hold, P2 | hold, P1 | transient out CM - VCMO, P2 / P1 | AC benches out CM - VCMO, P2 / P1 |
+|---|---|---|---|---|
+| tt | 1.2 | -4.2 | 4.9 / 9.6 | 4.5 / 9.9 |
+| ss_hot | -3.4 | -6.9 | 6.3 / 9.2 | 6.1 / 9.7 |
+| ss_cold | -19.9 | -21.5 | 23.5 / 23.6 | 22.6 / 24.2 |
+| ff_cold | -4.6 | -16.2 | 14.2 / 24.7 | 13.6 / 25.2 |
+
+The AC benches sit within 1 mV of the transient. The output CM now sits above VCMO, by up to 24 mV at
+ss_cold, and Cc was still moving after 40 conversions (by 0.9, 2.7, 3.5 and 2.0 mV over the last 30 at
+tt, ss_hot, ss_cold and ff_cold). The CMFB's devices on ctl (XMKP, XMKN) are 2.8 times wider than before
+and sit over a degeneration resistor. Their larger gate capacitance on ctl is the likely reason that the
+switched capacitors move it more slowly, but that was not run on its own.
+
+Levels from the gain bench in V:
+
+| corner | folding nodes | NMOS cascode sources | PMOS cascode gates | NMOS cascode gates | ctl | VCMO | VCMI |
+|---|---|---|---|---|---|---|---|
+| tt | 1.551 | 0.241 | 0.846 | 0.989 | 0.780 | 0.651 | 1.279 |
+| ss_hot | 1.343 | 0.271 | 0.765 | 0.981 | 0.763 | 0.618 | 1.210 |
+| ss_cold | 1.388 | 0.242 | 0.435 | 1.046 | 0.835 | 0.700 | 1.435 |
+| ff_cold | 1.742 | 0.213 | 1.002 | 0.987 | 0.793 | 0.674 | 1.318 |
