@@ -124,6 +124,12 @@ booster_n's sense devices take the booster's inputs on their gates, so they add 
 (against 4/0.5 um) its crossover fell from 91 to 78 MHz at tt, the OTA's gain from 95.3 to 93.4 dB,
 and the boosters' share of the noise at ss_hot rose from 10 to 15 %. Reverted.
 
+### cmbias_follow missed at ss_cold (-5.6 mV)
+The degenerated bottom sources raised nbot, and with it ctl, from 0.76 to 0.83 V at ss_cold, where the
+2/4 um switches on the switched capacitors' top plates barely conduct. The CMFB then took more than the
+bench's 25 conversions to follow a driven CMBIAS, and the output CM moved 5.6 mV less than the pin
+(cmbias bench, whole stage, schematic). Those four switches are 6/12 um now: -3.2 mV (4/8 um gave -4.1).
+
 ## OTA layout
 
 These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was
