@@ -129,6 +129,9 @@ The degenerated bottom sources raised nbot, and with it ctl, from 0.76 to 0.83 V
 2/4 um switches on the switched capacitors' top plates barely conduct. The CMFB then took more than the
 bench's 25 conversions to follow a driven CMBIAS, and the output CM moved 5.6 mV less than the pin
 (cmbias bench, whole stage, schematic). Those four switches are 6/12 um now: -3.2 mV (4/8 um gave -4.1).
+Widening only the two precharge switches was worse (-6.1 mV), and it put the running stage's output CM
+64 mV above VCMO at ff_cold (cm_hold), presumably because the two switches on each top plate then
+inject unequal charge.
 
 ## OTA layout
 
