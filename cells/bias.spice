@@ -74,8 +74,11 @@ XMD2 vcmi vcmi cmbias vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=
 XMD1 cmbias cmbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * The pad can override CMBIAS; the filter keeps pad noise off the CMFB caps.
 XRF cmbias vcmo vss sky130_fd_pr__res_high_po w=0.69 l=41
-* decoupling, about 1 pF on VCMO and 2 pF on VCMI
-XCO vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+* decoupling, about 2 pF on VCMO and 2 pF on VCMI
+* VCMO refills the CMFB's switched capacitors at every P1; with 1 pF it moved 5 mV over five
+* conversions in a mismatch sample of the resized OTA
+XCO1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+XCO2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 XCI1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 XCI2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 

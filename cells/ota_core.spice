@@ -39,21 +39,23 @@ XMCN outn pgn fn fn sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=28 ad=40.6 as=43.5 p
 XMNP outp ngp sp vss sky130_fd_pr__nfet_01v8 w=140 l=0.25 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
 XMNN outn ngn sn vss sky130_fd_pr__nfet_01v8 w=140 l=0.25 nf=14 ad=20.3 as=23.2 pd=144.1 ps=164.6
 
-* bottom sources, fixed part and CMFB part, over one degeneration resistor a side
-* 7 um fingers like the VRN replica, 10 uA a finger: 16 fixed (160 uA) and 12 for the CMFB (120 uA)
-XMBP sp nbot dp vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2
-XMKP sp ctl dp vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1
-XMBN sn nbot dn vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2
-XMKN sn ctl dn vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=12 ad=12.18 as=14.21 pd=87.48 ps=102.1
-* four 1.2 kohm units a side (304 ohm, 85 mV at 280 uA); the replica has seven in series
-XRBP1 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
-XRBP2 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
-XRBP3 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
-XRBP4 dp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
-XRBN1 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
-XRBN2 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
-XRBN3 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
-XRBN4 dn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+* bottom sources, fixed part and CMFB part, each over its own degeneration resistor
+* 7 um fingers like the VRN replica, 10 uA a finger, 14 fixed (140 uA) and 14 for the CMFB (140 uA).
+* The CMFB half absorbs the sources' mirror errors (43 uA a side in one of five mismatch samples at
+* tt). On a shared resistor its cut raised the fixed half's current, which left it half the range.
+XMBP sp nbot dbp vss sky130_fd_pr__nfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
+XMKP sp ctl dkp vss sky130_fd_pr__nfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
+XMBN sn nbot dbn vss sky130_fd_pr__nfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
+XMKN sn ctl dkn vss sky130_fd_pr__nfet_01v8 w=98 l=0.5 nf=14 ad=14.21 as=16.24 pd=102.1 ps=116.6
+* two 1.2 kohm units under each half (608 ohm, 85 mV at 140 uA); the replica has seven in series
+XRBP1 dbp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBP2 dbp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRKP1 dkp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRKP2 dkp vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBN1 dbn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRBN2 dbn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRKN1 dkn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
+XRKN2 dkn vss vss sky130_fd_pr__res_high_po w=2 l=6.25
 
 * load, 2.6 pF a side
 * Output noise falls with the load; the input pair's current keeps the settling time constant

@@ -58,10 +58,11 @@ print nbias pbias pfold nbot pcas ncas
 
 * degeneration resistances from their own drop and current
 let rfold = (v(vddo) - v(xdut.xcore.rp)) / abs(@m.xdut.xcore.xmfp.msky130_fd_pr__pfet_01v8[id])
-let rbottom = v(xdut.xcore.dp) / (@m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id])
+let rfixed = v(xdut.xcore.dbp) / @m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[id]
+let rcmfb = v(xdut.xcore.dkp) / @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[id]
 set rfold = $&rfold
-set rbottom = $&rbottom
+set rfixed = $&rfixed
+set rcmfb = $&rcmfb
 
 ac dec 20 10 10G
 let aol = (v(outp)-v(outn))/(v(xn)-v(xp))
@@ -82,10 +83,11 @@ let g_fold = gds_fold / (1 + (gm_fold + gds_fold) * $rfold)
 let gm_pcas = @m.xdut.xcore.xmcp.msky130_fd_pr__pfet_01v8[gm]
 let gds_pcas = @m.xdut.xcore.xmcp.msky130_fd_pr__pfet_01v8[gds]
 let r_up = (1 + booster_n_gain[0]) * gm_pcas / gds_pcas / (gds_in + g_fold)
-let gm_bottom = @m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[gmbs]
-+ + @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[gmbs]
-let gds_bottom = @m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[gds]
-let g_bottom = gds_bottom / (1 + (gm_bottom + gds_bottom) * $rbottom)
+let gm_fixed = @m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[gmbs]
+let gds_fixed = @m.xdut.xcore.xmbp.msky130_fd_pr__nfet_01v8[gds]
+let gm_cmfb = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[gmbs]
+let gds_cmfb = @m.xdut.xcore.xmkp.msky130_fd_pr__nfet_01v8[gds]
+let g_bottom = gds_fixed / (1 + (gm_fixed + gds_fixed) * $rfixed) + gds_cmfb / (1 + (gm_cmfb + gds_cmfb) * $rcmfb)
 let gm_ncas = @m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[gmbs]
 let gds_ncas = @m.xdut.xcore.xmnp.msky130_fd_pr__nfet_01v8[gds]
 let r_down = (1 + booster_p_gain[0]) * gm_ncas / gds_ncas / g_bottom

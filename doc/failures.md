@@ -133,6 +133,15 @@ Widening only the two precharge switches was worse (-6.1 mV), and it put the run
 64 mV above VCMO at ff_cold (cm_hold), presumably because the two switches on each top plate then
 inject unequal charge.
 
+### vcmo_hold missed (5.05 mV) and an output CM 340 mV low under mismatch
+With the fixed and CMFB halves of the bottom sources on one resistor per side, cutting the CMFB half
+lowered the resistor's drop and raised the fixed half's current, so the CMFB had about half its range.
+In one cmshift mismatch sample the folding sources came out 8 % low (their 10 uA reference 8.6 % low),
+the CMFB half fell to 6 uA and the output CM settled 340 mV below VCMO over 30 conversions. In the
+five-conversion row, VCMO moved 5.05 mV in another sample. Each half now has its own two resistor
+units, and VCMO has 2 pF instead of 1 pF: the output CM stays within 83 mV of VCMO in the five
+samples and VCMO moves 3.1 mV at most.
+
 ## OTA layout
 
 These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was
