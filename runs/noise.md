@@ -50,8 +50,8 @@ within 10 % of kT(Cs + Cf + Cp)/Cs^2, and the specified array leaves it where it
 The resized OTA keeps its cells, ports and topology. Its noise is now set by the input pair and the
 load, with the sources under the cascodes degenerated:
 
-- The folding sources sit on 188 ohm (six 1.1 kohm units a side, 89 mV) and the bottom sources on 304 ohm
-  (four 1.2 kohm units, 85 mV). A degenerated source gives a noise current of about its current over
+- The folding sources sit on 188 ohm (six 1.1 kohm units a side, 89 mV). The bottom sources are split
+  into a fixed half and the CMFB's half, each on 608 ohm (two 1.2 kohm units, 85 mV). A degenerated source gives a noise current of about its current over
   the resistor's drop, against gm/Id times the model's excess noise factor for a bare transistor, and
   its flicker noise falls by (1 + gm R)^2. The degeneration also raises the folding node to 4.9 kohm.
 - The input pair is 360/0.25 um at 190 uA a side (gm/Id 23). A larger pair lowers its own flicker
