@@ -4,9 +4,9 @@ RAMP_RUN := build/signoff/mdac.sim.ramp/spec/ramp/tt
 # klayout.db: the EDA python where there is one, else the one that pip installed it into
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all gds layout-plot parasitics test pytest signoff demo datasheet linearity crossings flow clean
+.PHONY: all gds extracted layout-plot parasitics test pytest signoff demo datasheet linearity crossings flow clean
 
-all: build/mdac_seq.vvp gds
+all: build/mdac_seq.vvp extracted
 
 build/mdac_seq.vvp: rtl/mdac_seq.sv
 	@mkdir -p build
@@ -15,6 +15,11 @@ build/mdac_seq.vvp: rtl/mdac_seq.sv
 # the layout takes a second, so it is drawn anew every time (a planted fault patches the script)
 gds:
 	$(LAYOUT_PYTHON) layout/ota.py build/gds/ota.gds
+
+# the stage's benches simulate the extracted OTA with its parallel fingers merged (signoff/mdac.toml)
+extracted: gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 layout-plot: gds
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png --width 400

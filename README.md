@@ -33,7 +33,9 @@ SystemVerilog model of the stage for system runs. The datasheet is doc/datasheet
 ## Results
 
 The OTA, with both boosters and its CMFB, is drawn (layout/ota.py) and every stage bench simulates its
-extracted netlist (capacitance only). The capacitor array, bias, switches, comparator and dacctl stay
+extracted netlist (capacitance only). Magic writes each finger as its own transistor. `make extracted`
+merges the fingers that share all four nets into one multi-finger device (scripts/merge_fingers.py)
+and keeps every wiring capacitor, and signoff/mdac.toml simulates that netlist. The capacitor array, bias, switches, comparator and dacctl stay
 schematic, with junction areas and estimated wire loads. The comparator and dacctl benches contain no
 OTA, so their figures are schematic alone. signoff's own table says "on the schematic" for every row of
 this mixed netlist; its notes name the cells simulated without a layout. All figures come from the CI run
@@ -130,6 +132,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make gds` | draws the OTA into build/gds/ota.gds (the klayout.db of $PYTHON_EXE where it is set, else of python3) |
+| `make extracted` | extracts the OTA (`signoff extract`) and merges its parallel fingers into build/extracted/ota_merged.spice, the netlist that the stage's benches simulate |
 | `make layout-plot` | renders doc/ota_layout.png |
 | `make parasitics` | extracts the OTA and writes the capacitance of both halves of each pair into runs/ota_parasitics.md |
 | `make datasheet` | writes doc/datasheet.md and its curves from a whole signoff run (BUILD, default build/signoff) |

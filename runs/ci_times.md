@@ -54,10 +54,25 @@ Three benches had been lengthened earlier in the same way (commit 614e50c and be
 | startup | 100 ps | 1, 6, 1 conversions; first error -10.954 mV at tt | 1, 6, 1; -10.959 mV | 430 to 270 s |
 | teststep | 100 ps | step difference -0.00175, -0.01801, -0.00249 mV | -0.0017, -0.01804, -0.00249 mV | 350 to 265 s |
 
+## Merged fingers
+
+Magic writes each drawn finger as its own transistor, so the stage's transients evaluate every finger
+of the OTA. scripts/merge_fingers.py writes the fingers that share drain, gate, source and bulk as one
+device with nf fingers and keeps every wiring capacitor; signoff/mdac.toml simulates that netlist
+(`make extracted`). The kit's mismatch scales with the total width, so a merged device draws the spread
+of its fingers together. The settle bench at tt on the OTA as drawn at commit a296f3b (213 fingers
+into 71 devices), both runs side by side on this machine with `signoff sim`:
+
+| netlist | wall time | error_mv | fold_p_min | tau_ns |
+|---|---|---|---|---|
+| Magic's, one device a finger | 542 s | 0.0001106 to 0.0001807 | 1.4873 V | 2.5340 to 2.5354 |
+| fingers merged | 343 s | 0.0001101 to 0.0001802 | 1.4875 V | 2.5344 to 2.5358 |
+
 ## Earlier runs
 
 | commit | wall time | CPU | verdict of signoff/mdac.toml |
 |---|---|---|---|
+| a296f3b | 55.2 min | | FAIL: vcmo_hold 6.68 mV in a mismatch sample, and the booster fault's patch no longer applied to the redrawn layout script; spec took 3252 s with Magic's one-device-a-finger netlist of the redrawn OTA (213 fingers) and the new over-range row |
 | 1b1da8c | 23.4 min | | PASS; spec/values.csv identical to the run of 5926df2 (the datasheet's reader and the command benches' figure reader changed) |
 | 604db33 | 31.9 min | 222 min | PASS, over the 30 minute aim |
 | 614e50c | 20.6 min | 149 min | OPEN (model, logic and flow not built) |
