@@ -8,6 +8,7 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 LABEL_PURPOSE = 5
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
@@ -35,6 +36,14 @@ STACK_PITCH = 1000  # gate contacts along a bar
 LATCHUP = 14000     # diffusion to its nearest tap, under the 15 um of LU.2 and LU.3
 RING = 410          # guard ring width
 RING_GAP = 600      # guard ring to what it encloses
+
+# p+ poly resistor units (res_high_po), drawn as Magic reads them: the poly marker 66/13 spans the body,
+# and Magic counts 0.08 um of each contact head into it, so the marked length is the schematic's l
+HEAD = 2080         # poly past the marker at each end, one row of 0.19 x 2 um contact slots
+SLOT = (190, 2000)
+SLOT_SPACE = 520
+RESISTOR_GAP = 800  # between the units of a row
+RESISTOR_IMPLANT = 200
 
 
 def snap(value):
@@ -131,6 +140,7 @@ class Row:
     widths: dict = field(default_factory=dict)
     order: list = field(default_factory=list)
     axis: int = None        # the island centred on x = 0, when the row is not symmetric as a whole
+    mirrored: bool = True   # False: `up` names gate nets on both halves alike, and any bar may land on either side
 
     def mirror(self, net):
         return self.swap.get(net, net)
@@ -211,8 +221,17 @@ class Row:
             if dummy:
                 directions[id(island), x0] = "dummy"
             else:
-                directions[id(island), x0] = "up" if (net if x0 < 0 else swap(net)) in self.up else "down"
-        has_up = "up" in directions.values()
+                mirrored = net if x0 < 0 or not self.mirrored else swap(net)
+                directions[id(island), x0] = "up" if mirrored in self.up else "down"
+        # a dummy takes its pad up where the nearest real finger of its island goes down, clear of that bar
+        raised = set()
+        for island in self.islands:
+            own = [(x0, directions[id(island), x0]) for x0, _, other, _ in fingers if other is island]
+            real = [(x0, direction) for x0, direction in own if direction != "dummy"]
+            for x0, direction in own:
+                if direction == "dummy" and real and min(real, key=lambda item: abs(item[0] - x0))[1] == "down":
+                    raised.add((id(island), x0))
+        has_up = "up" in directions.values() or bool(raised)
         top = max(bottom + widest, tracks_top)
         bar_high = None
         if has_up:
@@ -257,7 +276,7 @@ class Row:
                 outer = -1 if x0 < (island.x0 + island.x1) / 2 else 1
                 pad = (x0, x0 + island.l) if island.l >= 330 else \
                     (x0 + island.l - 330, x0 + island.l) if outer < 0 else (x0, x0 + 330)
-                dummy_pads.append(((x0, net, island, outer, pad), (pad[0] + pad[1]) // 2))
+                dummy_pads.append(((x0, net, island, outer, pad, (id(island), x0) in raised), (pad[0] + pad[1]) // 2))
 
         # gate bars, split where the nets of the two halves differ
         bars = {}
@@ -305,14 +324,13 @@ class Row:
                 track = (track[0], stacks[-1] + 200) if key[2] == "left" else (stacks[0] - 200, track[1])
             canvas.box("met2", track[0], centre - TRACK // 2, track[1], centre + TRACK // 2)
             self.bars.append(Level(net, net, centre - TRACK // 2, centre + TRACK // 2, *track))
-            self.bars[-1].side = key[2] if len(key) == 3 else "both"
+            self.bars[-1].side = key[2] if len(key) == 3 and self.mirrored else "both"
             self.bars[-1].direction = direction
             self.bars[-1].contacts = stacks
             self.bars[-1].poly = (x0, x1)
         for bar, direction in ((bar_low, "down"), (bar_high, "up")):
             contacts = [cx for level in self.bars if level.direction == direction for cx in level.contacts]
-            if direction == "down":
-                contacts += [pad for _, pad in dummy_pads]
+            contacts += [pad for (*_, upward), pad in dummy_pads if upward == (direction == "up")]
             if contacts:
                 canvas.box("npc", min(contacts) - 185, bar[0] - 20, max(contacts) + 185, bar[1] + 20)
         for one in self.bars:
@@ -322,21 +340,26 @@ class Row:
                     assert one.x1 + 300 <= other.x0 or other.x1 + 300 <= one.x0, f"{pair}: tracks overlap"
                     assert one.poly[1] + 210 <= other.poly[0] or other.poly[1] + 210 <= one.poly[0], f"{pair}: bars overlap"
 
-        # dummies: gate down to a pad of its own beside the bar, tied to the net on both its sides
-        for (x0, net, island, outer, pad), px in dummy_pads:
+        # dummies: gate to a pad of its own beside the bar, tied to the net on both its sides
+        for (x0, net, island, outer, pad, upward), px in dummy_pads:
+            bar = bar_high if upward else bar_low
             for level in self.bars:
-                if level.direction == "down":
+                if level.direction == ("up" if upward else "down"):
                     assert not level.x0 - 400 < px < level.x1 + 400, f"{self.name}: a bar runs past the dummy at {px}"
-            centre = sum(bar_low) // 2
-            canvas.box("poly", x0, bar_low[0], x0 + island.l, bottom + island.w + ENDCAP)
-            canvas.box("poly", pad[0], bar_low[0], pad[1], bar_low[1])
+            centre = sum(bar) // 2
+            if upward:
+                canvas.box("poly", x0, bottom - ENDCAP, x0 + island.l, bar[1])
+            else:
+                canvas.box("poly", x0, bar[0], x0 + island.l, bottom + island.w + ENDCAP)
+            canvas.box("poly", pad[0], bar[0], pad[1], bar[1])
             canvas.square("licon", px, centre, 170)
-            if net == (island.body or self.body):
-                canvas.box("li", px - 165, TAP // 2, px + 165, bar_low[1] - 40)
+            if net == (island.body or self.body) and not upward:
+                canvas.box("li", px - 165, TAP // 2, px + 165, bar[1] - 40)
             else:
                 sx = x0 - SD // 2 if outer < 0 else x0 + island.l + SD // 2
                 canvas.box("li", min(px - 165, sx - 85), centre - 125, max(px + 165, sx + 85), centre + 125)
-                canvas.box("li", sx - 85, centre, sx + 85, bottom + 400)
+                reach = bottom + island.w - 400 if upward else bottom + 400
+                canvas.box("li", sx - 85, min(centre, reach), sx + 85, max(centre, reach))
 
         # taps, one for each well, tied to their body's track at both ends
         self.rails, self.wells = [], []
@@ -421,3 +444,89 @@ def capacitor(canvas, x, y, size):
         for cy in column(y + 200, y + size - 200, 200, 400):
             canvas.square("via3", cx, cy, 200)
     return db.Box(x - 200, y - 200, x + size + 200, y + size + 200), db.Box(x + 100, y + 100, x + size - 100, y + size - 100)
+
+
+@dataclass
+class ResistorRow:
+    """Vertical res_high_po units side by side, symmetric about x = 0: (top net, bottom net) of each unit,
+    left to right. A unit with one net at both heads is a dummy, its heads joined over its body. Each head
+    carries a metal1 stripe through the tracks on its side, with vias to its own net's track."""
+    name: str
+    units: list
+    w: int
+    l: int
+    swap: dict = field(default_factory=dict)
+    widths: dict = field(default_factory=dict)
+    order: list = field(default_factory=list)
+
+    def draw(self, layout):
+        canvas = Canvas(layout, self.name)
+        pitch = self.w + RESISTOR_GAP
+        count = len(self.units)
+        height = self.l + 2 * HEAD
+        xs = [snap(k * pitch - (count * pitch - RESISTOR_GAP) / 2) for k in range(count)]
+
+        # bodies, heads and their implants
+        for x in xs:
+            canvas.box("poly", x, 0, x + self.w, height)
+            canvas.box("polyres", x, HEAD, x + self.w, HEAD + self.l)
+            for y0 in (0, height - HEAD - 80):
+                y1 = y0 + HEAD + 80
+                for sx in column(x + 80, x + self.w - 80, SLOT[0], SLOT[0] + SLOT_SPACE):
+                    canvas.box("licon", sx - SLOT[0] // 2, y0 + 80, sx - SLOT[0] // 2 + SLOT[0], y0 + 80 + SLOT[1])
+                canvas.box("li", x, y0, x + self.w, y1)
+                for cx in column(x + 60, x + self.w - 60, 170, 360):
+                    for cy in column(y0 + 60, y1 - 60, 170, 360):
+                        canvas.square("mcon", cx, cy, 170)
+        left, right = xs[0], xs[-1] + self.w
+        for layer, grow in (("rpm", RESISTOR_IMPLANT), ("psdm", RESISTOR_IMPLANT), ("npc", 95)):
+            canvas.box(layer, left - grow, -grow, right + grow, height + grow)
+
+        # tracks: the top heads' nets stacked upwards from their heads, the bottom heads' downwards
+        heads = [[(x, unit[0]) for x, unit in zip(xs, self.units) if unit[0] != unit[1]],
+                 [(x, unit[1]) for x, unit in zip(xs, self.units)]]
+        self.levels, level_of = [], {}
+        for end, start, sign in ((0, height - HEAD - 80, 1), (1, HEAD + 80, -1)):
+            nets = list(dict.fromkeys(net for _, net in heads[end]))
+            nets = [net for net in self.order if net in nets] + [net for net in nets if net not in self.order]
+            y = start
+            for net in nets:
+                if (end, net) in level_of:
+                    continue
+                partner = self.swap.get(net, net)
+                xs_of = {name: [x for x, other in heads[end] if other == name] for name in (net, partner)}
+                size = max(self.widths.get(net, TRACK), self.widths.get(partner, TRACK))
+                y0, y1 = (y, y + size) if sign > 0 else (y - size, y)
+                if partner != net and xs_of[partner] and max(xs_of[net]) < 0 < min(xs_of[partner]):
+                    inner = max(xs_of[net]) + self.w + 160
+                    level = Level(net, partner, y0, y1, min(xs_of[net]) - 160, -min(xs_of[net]) + 160, (inner, -inner))
+                else:
+                    level = Level(net, net, y0, y1, min(xs_of[net]) - 160, max(xs_of[net]) + self.w + 160)
+                self.levels.append(level)
+                level_of[end, level.left] = level_of[end, level.right] = level
+                y += sign * (size + TRACK_SPACE)
+            if end == 0:
+                self.top = y - TRACK_SPACE
+            else:
+                self.bottom = y + TRACK_SPACE
+        for level in self.levels:
+            for net, x0, x1 in level.segments():
+                canvas.box("met2", x0, level.y0, x1, level.y1)
+
+        # head stripes, each with vias to its own track only
+        for x, (upper, lower) in zip(xs, self.units):
+            if upper != lower:
+                level = level_of[0, upper]
+                canvas.box("met1", x, min(level.y0, height - HEAD - 80), x + self.w, max(level.y1, height))
+                canvas.cuts("met1", x, level.y0, x + self.w, level.y1)
+            else:
+                canvas.box("met1", x, 0, x + self.w, height)
+            level = level_of[1, lower]
+            canvas.box("met1", x, min(level.y0, 0), x + self.w, max(level.y1, HEAD + 80))
+            canvas.cuts("met1", x, level.y0, x + self.w, level.y1)
+
+        self.bars, self.rails, self.wells = [], [], []
+        self.extent = (left - RESISTOR_IMPLANT, right + RESISTOR_IMPLANT)
+        self.cell = canvas.cell
+        self.box = canvas.cell.bbox()
+        return self

@@ -5,34 +5,44 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
-from devices import RING, RING_GAP, Canvas, Island, Row, capacitor, ring, snap  # noqa: E402
+from devices import RING, RING_GAP, Canvas, Island, ResistorRow, Row, capacitor, ring, snap  # noqa: E402
 
 # device sizes in the schematic's order: total W and L in um, and fingers. The fingers follow the
 # schematic's nf, because the models are binned by finger width.
 SIZES = {
     # ota_core
-    "xcore.XM1": (80, 0.25, 8), "xcore.XM2": (80, 0.25, 8), "xcore.XMT": (120, 1, 24),
-    "xcore.XMFP": (300, 0.5, 20), "xcore.XMFN": (300, 0.5, 20),
-    "xcore.XMCP": (70, 0.15, 10), "xcore.XMCN": (70, 0.15, 10),
-    "xcore.XMNP": (70, 0.25, 10), "xcore.XMNN": (70, 0.25, 10),
-    "xcore.XMBP": (40, 0.5, 4), "xcore.XMBN": (40, 0.5, 4), "xcore.XMKP": (30, 0.5, 4), "xcore.XMKN": (30, 0.5, 4),
+    "xcore.XM1": (360, 0.25, 36), "xcore.XM2": (360, 0.25, 36), "xcore.XMT": (195, 1, 39),
+    "xcore.XMFP": (576, 0.5, 48), "xcore.XMFN": (576, 0.5, 48),
+    "xcore.XMCP": (280, 0.15, 28), "xcore.XMCN": (280, 0.15, 28),
+    "xcore.XMNP": (140, 0.25, 14), "xcore.XMNN": (140, 0.25, 14),
+    "xcore.XMBP": (98, 0.5, 14), "xcore.XMKP": (98, 0.5, 14), "xcore.XMBN": (98, 0.5, 14), "xcore.XMKN": (98, 0.5, 14),
     # booster_n
-    "xbn.XMIA": (5, 0.25, 2), "xbn.XMIB": (5, 0.25, 2), "xbn.XMT": (5, 1, 1),
-    "xbn.XMSA": (4, 0.5, 1), "xbn.XMSB": (4, 0.5, 1), "xbn.XMSR": (8, 0.5, 1), "xbn.XMST": (10, 1, 1),
-    "xbn.XMPA": (20, 1, 2), "xbn.XMPB": (20, 1, 2), "xbn.XMCA": (10, 0.25, 1), "xbn.XMCB": (10, 0.25, 1),
+    "xbn.XMIA": (20, 0.25, 4), "xbn.XMIB": (20, 0.25, 4), "xbn.XMT": (10, 1, 2),
+    "xbn.XMSA": (4, 0.5, 1), "xbn.XMSB": (4, 0.5, 1), "xbn.XMSR": (8, 0.5, 1), "xbn.XMST": (15, 1, 3),
+    "xbn.XMPA": (30, 1, 3), "xbn.XMPB": (30, 1, 3), "xbn.XMCA": (10, 0.25, 1), "xbn.XMCB": (10, 0.25, 1),
     "xbn.XMKA": (5, 1, 1), "xbn.XMKB": (5, 1, 1),
     # booster_p
-    "xbp.XMIA": (5, 0.15, 2), "xbp.XMIB": (5, 0.15, 2), "xbp.XMT": (10, 1, 1),
-    "xbp.XMSA": (4, 0.25, 1), "xbp.XMSB": (4, 0.25, 1), "xbp.XMSR": (8, 0.25, 1), "xbp.XMST": (20, 1, 2),
-    "xbp.XMKA": (10, 1, 1), "xbp.XMKB": (10, 1, 1), "xbp.XMCA": (5, 0.5, 1), "xbp.XMCB": (5, 0.5, 1),
+    "xbp.XMIA": (20, 0.15, 4), "xbp.XMIB": (20, 0.15, 4), "xbp.XMT": (20, 1, 2),
+    "xbp.XMSA": (4, 0.25, 1), "xbp.XMSB": (4, 0.25, 1), "xbp.XMSR": (8, 0.25, 1), "xbp.XMST": (40, 1, 4),
+    "xbp.XMKA": (15, 1, 3), "xbp.XMKB": (15, 1, 3), "xbp.XMCA": (5, 0.5, 1), "xbp.XMCB": (5, 0.5, 1),
     "xbp.XMLA": (10, 1, 1), "xbp.XMLB": (10, 1, 1),
     # cmfb switches
-    **{f"xcmfb.XM{n}N": (2, 0.15, 1) for n in range(1, 9)}, **{f"xcmfb.XM{n}P": (4, 0.15, 1) for n in range(1, 9)},
+    **{f"xcmfb.XM{n}N": (6, 0.15, 1) for n in (1, 3, 5, 7)}, **{f"xcmfb.XM{n}N": (2, 0.15, 1) for n in (2, 4, 6, 8)},
+    **{f"xcmfb.XM{n}P": (12, 0.15, 1) for n in (1, 3, 5, 7)}, **{f"xcmfb.XM{n}P": (4, 0.15, 1) for n in (2, 4, 6, 8)},
+}
+
+# res_high_po units: W and L in um, the nets at their two heads
+RESISTORS = {
+    **{f"xcore.XRF{side.upper()}{k}": (2, 5.69, "vdd", f"xcore.r{side}") for side in "pn" for k in range(1, 7)},
+    **{f"xcore.XR{half}{side.upper()}{k}": (2, 6.25, f"xcore.d{half.lower()}{side}", "vss")
+       for half in "BK" for side in "pn" for k in (1, 2)},
 }
 
 # MIM capacitors: side in um, top plate net, bottom plate net
 CAPACITORS = {
-    "xbn.XCCA": (7.75, "bnp", "vss"), "xbn.XCCB": (7.75, "bnn", "vss"),
+    "xcore.XCLP": (36, "outp", "vss"), "xcore.XCLN": (36, "outn", "vss"),
+    "xbn.XCCA": (16, "bnp", "vss"), "xbn.XCCB": (16, "bnn", "vss"),
+    "xbp.XCCA": (10, "bpp", "vss"), "xbp.XCCB": (10, "bpn", "vss"),
     "xcmfb.XCCP1": (4.85, "ctl", "sensep"), "xcmfb.XCCP2": (4.85, "ctl", "sensep"),
     "xcmfb.XCCN1": (4.85, "ctl", "sensen"), "xcmfb.XCCN2": (4.85, "ctl", "sensen"),
     "xcmfb.XCSP": (3.4, "xcmfb.tcp", "xcmfb.bcp"), "xcmfb.XCSN": (3.4, "xcmfb.tcn", "xcmfb.bcn"),
@@ -41,20 +51,23 @@ CAPACITORS = {
 PORTS = ("vdd vss inp inn outp outn sensep sensen vcmo c1 c1b c2 c2b nbias pbias pfold nbot pcas ncas "
          "vrp vrn bnp bnn pgp pgn bpp bpn ngp ngn").split()
 # inner nets that the benches probe, labelled as well
-PROBED = ["fp", "fn", "sp", "sn", "ctl"]
+PROBED = ["fp", "fn", "sp", "sn", "ctl", "xcore.rp", "xcore.rn", "xcore.dbp", "xcore.dkp", "xcore.dbn", "xcore.dkn"]
 
 # the p side of each differential pair is drawn left of the axis, the n side is its mirror image
 PAIRS = [("inp", "inn"), ("fp", "fn"), ("sp", "sn"), ("outp", "outn"), ("pgp", "pgn"), ("ngp", "ngn"),
          ("bnp", "bnn"), ("bpp", "bpn"), ("sensep", "sensen"), ("xbn.fa", "xbn.fb"), ("xbp.fa", "xbp.fb"),
-         ("xcmfb.tcp", "xcmfb.tcn"), ("xcmfb.bcp", "xcmfb.bcn")]
+         ("xcmfb.tcp", "xcmfb.tcn"), ("xcmfb.bcp", "xcmfb.bcn"), ("xcore.rp", "xcore.rn"),
+         ("xcore.dbp", "xcore.dbn"), ("xcore.dkp", "xcore.dkn")]
 SWAP = {**dict(PAIRS), **{n: p for p, n in PAIRS}}
 LEFT = {p for p, _ in PAIRS}
 
 # nets that carry 100 uA or more get 2 um tracks and columns, with via arrays where they change level
-HEAVY = {net: 2000 for net in ["vdd", "vss", "xcore.tail", "fp", "fn", "sp", "sn", "outp", "outn"]}
+HEAVY = {net: 2000 for net in ["vdd", "vss", "xcore.tail", "fp", "fn", "sp", "sn", "outp", "outn", "xcore.rp",
+                               "xcore.rn", "xcore.dbp", "xcore.dbn", "xcore.dkp", "xcore.dkn"]}
 
-# fingers placed so far, checked against the table once every row is listed
+# fingers and units placed so far, checked against the tables once every row is listed
 drawn = {name: 0 for name in SIZES}
+drawn_units = {name: 0 for name in RESISTORS}
 
 
 def finger(device):
@@ -85,15 +98,27 @@ def pair(source, a, b, body=None):
     return Island(nets + [source], gates + [source], *finger(a[0]), body=body)
 
 
-def fingers(source, device, drain, gate, body=None, dummies=True):
-    """One device in finger pairs that share a drain, with a dummy at each end unless it is no pair's half."""
-    count = SIZES[device][2]
-    assert count % 2 == 0, f"{device}: an even nf"
+def fingers(source, device, drain, gate, count=None, body=None, dummies=True):
+    """Fingers of one device, source and drain in turn from the left, with a dummy at each end unless it
+    is no pair's half. An odd count ends in a drain."""
+    count = count or SIZES[device][2]
     drawn[device] += count
-    nets, gates = [source] + [drain, source] * (count // 2), [gate] * count
+    nets, gates = [(source, drain)[k % 2] for k in range(count + 1)], [gate] * count
     if dummies:
-        nets, gates = [source] + nets + [source], [source] + gates + [source]
+        nets, gates = [nets[0]] + nets + [nets[-1]], [nets[0]] + gates + [nets[-1]]
     return Island(nets, gates, *finger(device), body=body)
+
+
+def mirror(island):
+    return Island(island.nets[::-1], island.gates[::-1], island.l, island.w, island.body)
+
+
+def abba(a, b, count):
+    """Two devices without a common terminal as islands A B B A of count fingers, each with its own end
+    dummies, the right pair the mirror image of the left. a and b are (source, device, drain, gate, body)."""
+    left = [fingers(*device[:4], count=count, body=device[4]) for device in (a, b)]
+    right = [mirror(fingers(*device[:4], count=count, body=device[4])) for device in (b, a)]
+    return left + right
 
 
 def chain(*items, body=None):
@@ -113,57 +138,87 @@ def dummied(island):
     return Island([first] + island.nets + [last], [first] + island.gates + [last], island.l, island.w, island.body)
 
 
+def resistors(name, units, order):
+    """A row of resistor units, (top net, bottom net) left to right, with a dummy unit at each end."""
+    sizes = set()
+    for unit in units:
+        matches = [device for device, (w, l, *heads) in RESISTORS.items()
+                   if sorted(heads) == sorted(unit) and drawn_units[device] < 1]
+        assert matches, f"{name}: no unit left from {unit[0]} to {unit[1]}"
+        drawn_units[matches[0]] += 1
+        sizes.add(RESISTORS[matches[0]][:2])
+    assert len(sizes) == 1, f"{name}: one size a row"
+    w, l = sizes.pop()
+    dummy = (units[0][1], units[0][1])
+    return ResistorRow(name, [dummy] + list(units) + [dummy], round(w * 1000), round(l * 1000), SWAP, HEAVY, order)
+
+
 def row(name, kind, body, islands, up, **options):
     return Row(name, kind, body, islands, set(up), SWAP, **options)
 
 
 core = dict(widths=HEAVY)
+fold = [("xcore.rp", "xcore.XMFP", "fp", "pfold", None), ("xcore.rn", "xcore.XMFN", "fn", "pfold", None)]
 ROWS = {
     "tail": row("tail", "n", "vss", [fingers("vss", "xcore.XMT", "xcore.tail", "nbias", dummies=False)], ["nbias"],
                 order=["vss", "xcore.tail"], **core),
     "input": row("input", "n", "vss", [pair("xcore.tail", ("xcore.XM1", "fn", "inp"), ("xcore.XM2", "fp", "inn"))],
                  ["inp"], order=["xcore.tail", "fp", "fn", "xcore.tail"], **core),
-    "fold": row("fold", "p", "vdd", [pair("vdd", ("xcore.XMFP", "fp", "pfold"), ("xcore.XMFN", "fn", "pfold"))],
-                ["pfold"], order=["vdd", "fp", "fn", "vdd"], **core),
-    # PMOS cascodes, each in its own n-well tied to its source
-    "cascode_p": row("cascode_p", "p", "vdd", [fingers("fp", "xcore.XMCP", "outp", "pgp", body="fp"),
-                                               fingers("fn", "xcore.XMCN", "outn", "pgn", body="fn")],
-                     ["pgp"], order=["fp", "outp"], **core),
-    "cascode_n": row("cascode_n", "n", "vss", [fingers("sp", "xcore.XMNP", "outp", "ngp"),
-                                               fingers("sn", "xcore.XMNN", "outn", "ngn")],
-                     ["ngp"], order=["outp", "sp"], **core),
-    "bottom": row("bottom", "n", "vss", [pair("vss", ("xcore.XMBP", "sp", "nbot"), ("xcore.XMBN", "sn", "nbot"))],
-                  ["nbot"], order=["vss", "sp", "sn", "vss"], **core),
-    "bottom_cmfb": row("bottom_cmfb", "n", "vss", [pair("vss", ("xcore.XMKP", "sp", "ctl"), ("xcore.XMKN", "sn", "ctl"))],
-                       ["ctl"], order=["vss", "sp", "sn", "vss"], **core),
+    # folding sources, each over its own resistors: ABBA islands in two rows, A = XMFP
+    "fold_res": resistors("fold_res", [("xcore.rp", "vdd")] * 6 + [("xcore.rn", "vdd")] * 6, ["vdd"]),
+    "fold_lower": row("fold_lower", "p", "vdd", abba(*fold, 12), ["pfold"],
+                      order=["xcore.rp", "fp", "fn", "xcore.rn"], **core),
+    "fold_upper": row("fold_upper", "p", "vdd", abba(*fold, 12), ["pfold"],
+                      order=["xcore.rp", "fp", "fn", "xcore.rn"], **core),
+    # cascodes as ABBA islands, the PMOS ones each in its own n-well tied to its source. A's gates go up
+    # and B's down on both halves, so that each gate reaches its own column.
+    "cascode_p": row("cascode_p", "p", "vdd", abba(("fp", "xcore.XMCP", "outp", "pgp", "fp"),
+                                                   ("fn", "xcore.XMCN", "outn", "pgn", "fn"), 14),
+                     ["pgp"], order=["fp", "outp", "outn", "fn"], mirrored=False, **core),
+    "cascode_n": row("cascode_n", "n", "vss", abba(("sp", "xcore.XMNP", "outp", "ngp", None),
+                                                   ("sn", "xcore.XMNN", "outn", "ngn", None), 7),
+                     ["ngp"], order=["sp", "outp", "outn", "sn"], mirrored=False, **core),
+    # bottom sources, fixed half and CMFB half, each pair as ABBA islands over its own resistors
+    "bottom": row("bottom", "n", "vss", abba(("xcore.dbp", "xcore.XMBP", "sp", "nbot", None),
+                                             ("xcore.dbn", "xcore.XMBN", "sn", "nbot", None), 7),
+                  ["nbot"], order=["xcore.dbp", "sp", "sn", "xcore.dbn"], **core),
+    "bottom_cmfb": row("bottom_cmfb", "n", "vss", abba(("xcore.dkp", "xcore.XMKP", "sp", "ctl", None),
+                                                       ("xcore.dkn", "xcore.XMKN", "sn", "ctl", None), 7),
+                       ["ctl"], order=["xcore.dkp", "sp", "sn", "xcore.dkn"], **core),
+    "bottom_res": resistors("bottom_res", [("xcore.dbp", "vss")] * 2 + [("xcore.dkp", "vss")] * 2 +
+                            [("xcore.dkn", "vss")] * 2 + [("xcore.dbn", "vss")] * 2,
+                            ["xcore.dbp", "xcore.dkp", "vss"]),
     # booster_n
     "bn_sinks": row("bn_sinks", "n", "vss", [
-        chain("vdd", ("xbn.XMSR", "vrp"), "xbn.ctail"), chain("xbn.tail", ("xbn.XMT", "nbias"), "vss"),
+        chain("vdd", ("xbn.XMSR", "vrp"), "xbn.ctail"),
+        chain("xbn.tail", ("xbn.XMT", "nbias"), "vss", ("xbn.XMT", "nbias"), "xbn.tail"),
         chain("bnp", ("xbn.XMKA", "nbias"), "vss", ("xbn.XMKB", "nbias"), "bnn"),
-        chain("vss", ("xbn.XMST", "nbias"), "xbn.ctail")], ["nbias"], axis=2),
+        chain("vss", ("xbn.XMST", "nbias"), "xbn.ctail", ("xbn.XMST", "nbias"), "vss", ("xbn.XMST", "nbias"),
+              "xbn.ctail")], ["nbias"], axis=2),
     "bn_input": row("bn_input", "n", "vss", [
         dummied(chain("xbn.fa", ("xbn.XMSA", "fp"), "xbn.ctail")),
         pair("xbn.tail", ("xbn.XMIA", "xbn.fa", "fp"), ("xbn.XMIB", "xbn.fb", "fn")),
-        dummied(chain("xbn.ctail", ("xbn.XMSB", "fn"), "xbn.fb"))], ["fp"]),
+        dummied(chain("xbn.ctail", ("xbn.XMSB", "fn"), "xbn.fb"))], ["fp"], mirrored=False),
     "bn_sources": row("bn_sources", "p", "vdd", [
         chain("bnp", ("xbn.XMCA", "pcas"), "xbn.fa"),
-        chain("xbn.fa", ("xbn.XMPA", "pbias"), "vdd", ("xbn.XMPA", "pbias"), "xbn.fa"),
-        chain("xbn.fb", ("xbn.XMPB", "pbias"), "vdd", ("xbn.XMPB", "pbias"), "xbn.fb"),
+        chain("xbn.fa", ("xbn.XMPA", "pbias"), "vdd", ("xbn.XMPA", "pbias"), "xbn.fa", ("xbn.XMPA", "pbias"), "vdd",
+              ("xbn.XMPB", "pbias"), "xbn.fb", ("xbn.XMPB", "pbias"), "vdd", ("xbn.XMPB", "pbias"), "xbn.fb"),
         chain("xbn.fb", ("xbn.XMCB", "pcas"), "bnn")], ["pcas"]),
     # booster_p: the input pair in an n-well on its tail, the sense pair and reference in wells on theirs
     "bp_sinks": row("bp_sinks", "n", "vss", [
         chain("bpp", ("xbp.XMCA", "ncas"), "xbp.fa"),
-        chain("xbp.fa", ("xbp.XMKA", "nbias"), "vss", ("xbp.XMKB", "nbias"), "xbp.fb"),
+        chain("xbp.fa", ("xbp.XMKA", "nbias"), "vss", ("xbp.XMKA", "nbias"), "xbp.fa", ("xbp.XMKA", "nbias"), "vss",
+              ("xbp.XMKB", "nbias"), "xbp.fb", ("xbp.XMKB", "nbias"), "vss", ("xbp.XMKB", "nbias"), "xbp.fb"),
         chain("xbp.fb", ("xbp.XMCB", "ncas"), "bpn")], ["ncas"]),
     "bp_input": row("bp_input", "p", "vdd", [
         dummied(chain("xbp.fa", ("xbp.XMSA", "sp"), "xbp.ctail", body="xbp.ctail")),
         pair("xbp.tail", ("xbp.XMIA", "xbp.fa", "sp"), ("xbp.XMIB", "xbp.fb", "sn"), body="xbp.tail"),
         dummied(chain("xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb", body="xbp.ctail")),
-        chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss", body="xbp.ctail")], ["sp"], axis=1),
+        chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss", body="xbp.ctail")], ["sp", "vrn"], axis=1, mirrored=False),
     "bp_sources": row("bp_sources", "p", "vdd", [
-        chain("bpp", ("xbp.XMLA", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail"),
-        chain("vdd", ("xbp.XMT", "pbias"), "xbp.tail"),
-        chain("xbp.ctail", ("xbp.XMST", "pbias"), "vdd", ("xbp.XMLB", "pbias"), "bpn")], ["pbias"]),
+        chain("bpp", ("xbp.XMLA", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail", ("xbp.XMST", "pbias"), "vdd",
+              ("xbp.XMT", "pbias"), "xbp.tail", ("xbp.XMT", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail",
+              ("xbp.XMST", "pbias"), "vdd", ("xbp.XMLB", "pbias"), "bpn")], ["pbias"]),
     # cmfb switches: precharge on c1, in parallel with Cc on c2
     "cmfb_n": row("cmfb_n", "n", "vss", [
         chain("sensep", ("xcmfb.XM6N", "c2"), "xcmfb.bcp", ("xcmfb.XM2N", "c1"), "vcmo"),
@@ -178,42 +233,47 @@ ROWS = {
 }
 assert all(drawn[name] == SIZES[name][2] for name in SIZES), \
     {name: count for name, count in drawn.items() if count != SIZES[name][2]}
+assert all(drawn_units.values()), [name for name, count in drawn_units.items() if not count]
 
 # blocks from the bottom edge up, each a stack of rows, and the guard ring around it if any
 STACK = [
     ("tail", ["tail"], None),
     ("input", ["input"], "p"),
     ("booster_n", ["bn_sinks", "bn_input", "bn_sources"], "p"),
-    ("fold", ["fold"], None),
+    ("fold_res", ["fold_res"], None),
+    ("fold", ["fold_lower", "fold_upper"], None),
     ("cascode_p", ["cascode_p"], None),
     ("cascode_n", ["cascode_n"], None),
     ("booster_p", ["bp_sinks", "bp_input", "bp_sources"], "p"),
-    ("bottom", ["bottom"], None),
-    ("bottom_cmfb", ["bottom_cmfb"], None),
+    ("bottom", ["bottom", "bottom_cmfb"], None),
+    ("bottom_res", ["bottom_res"], None),
     ("cmfb", ["cmfb_n", "cmfb_p"], "p"),
 ]
 ROW_GAP = 1500
 BLOCK_GAP = 1500
 
-# vertical metal3 columns, one slot a net from the axis outwards: a p net sits left of the axis and its
+# vertical metal3 columns, one slot a net from the spine outwards: a p net sits left of the axis and its
 # n net at the mirror position, and a net that belongs to neither half gets both places. Nets that share
 # a slot follow each other from the bottom up.
 SLOTS = [
-    ["xcore.tail", "xbn.tail", "outp"],
+    ["xcore.tail", "xbn.tail", "xcore.rp", "outp"],
     ["fp", "sp", "sensep"],
-    ["inp", "xbn.fa", "ngp", "nbot"],
-    ["vrp", "pgp", "xbp.fa", "ctl"],
+    ["inp", "xbn.fa", "ngp", "xcore.dbp"],
+    ["vrp", "pgp", "xbp.fa", "xcore.dkp"],
     ["pcas", "bpp", "xcmfb.tcp"],
     ["pfold", "xbp.tail", "xcmfb.bcp"],
     ["nbias", "xbp.ctail", "vcmo"],
     ["pbias", "c1"],
     ["xbn.ctail", "ncas"],
     ["bnp", "vrn"],
+    ["ctl"], ["nbot"],
     ["vdd"], ["vss"],
     ["c2"], ["c1b"], ["c2b"],
     ["cmfb_ground"],
 ]
-AXIS_ROOM = 1600        # the crossover of the input pair's gates keeps the axis
+# The MIMs sit in a spine over the rows, clear of every column: their bottom plates are metal3.
+SPINE = 18000
+AXIS_ROOM = SPINE + 1500
 COLUMN = 400
 COLUMN_SPACE = 500
 PAD = 1600              # strap pins, with room for a via4 pad
@@ -245,15 +305,20 @@ def home(net):
     """The column of a net: its own slot, or its p partner's."""
     return net if net in LEFT or net not in SWAP else SWAP[net]
 
-# MIM units beside the rows, left of the axis (their mirror images on the right): the block whose band
-# they share, the units stacked from the bottom up, with the metal4 links of each plate to its column
-CAP_GROUPS = [
-    ("booster_n", [["xbn.XCCA"]]),
-    ("cmfb", [["xcmfb.XCCP1", "xcmfb.XCCP2"], ["xcmfb.XCSP"]]),
+
+# MIMs in the spine, from the bottom of the block named up: each line one unit on the axis, or a p unit
+# left of it and its n mirror image. Every plate reaches its column through a metal4 link.
+CAP_LINES = [
+    ("booster_n", [("xbn.XCCA", "xbn.XCCB")]),
+    ("fold", [("xcore.XCLP",)]),
+    ("cascode_n", [("xcore.XCLN",)]),
+    ("booster_p", [("xbp.XCCA", "xbp.XCCB")]),
+    ("cmfb", [("xcmfb.XCCP1", "xcmfb.XCCN1"), ("xcmfb.XCCP2", "xcmfb.XCCN2"), ("xcmfb.XCSP", "xcmfb.XCSN")]),
 ]
-CAP_CLEAR = 1400        # metal3 of other nets from a bottom plate
-TAB = 1200              # bottom plate past the unit, for its vias up to metal4
+CAP_AXIS = 1000         # capm from the axis, for a pair's two bottom plates
+TAB = 1200              # bottom plate below the unit, for its vias up to metal4
 LINK = 800
+CAP_SPACE = 1600        # between one line's tabs and the next line's plates
 
 
 def build():
@@ -282,13 +347,24 @@ def build():
         a, b = flip(side, x0, x1)
         top.box(layer, a, y0, b, y1)
 
+    links = []          # (net, box) of every metal4 link, checked for shorts at the end
+
     def link(net, side, x, y0, y1):
-        """A metal4 link from x (left of the axis, mirrored on the right) to the net's column."""
+        """A metal4 link from x across the net's column on the given side."""
         xc, width = column_x(net, side)
-        top.box("met4", -x if side > 0 else x, y0, xc - side * width // 2, y1)
+        box = db.Box(min(x, xc - width // 2), y0, max(x, xc + width // 2), y1)
+        top.box("met4", box.left, y0, box.right, y1)
         top.box("met3", xc - width // 2, y0, xc + width // 2, y1)
-        top.cuts("met3", xc - width // 2, y0, xc + width // 2, y1)
+        # a link that meets another of its net on the same column shares that one's vias
+        near = [other for name, other in links if name == net and other.left <= xc <= other.right
+                and other.bottom - 600 < y1 and y0 < other.top + 600]
+        if near:
+            top.box("met4", xc - width // 2, min([y0] + [other.bottom for other in near]),
+                    xc + width // 2, max([y1] + [other.top for other in near]))
+        else:
+            top.cuts("met3", xc - width // 2, y0, xc + width // 2, y1)
         reach.setdefault((net, side), []).extend([y0, y1])
+        links.append((net, box))
 
     # rows from the bottom up, with a guard ring round each block that has one
     y, placed, bands, rings = 0, [], {}, {}
@@ -322,8 +398,7 @@ def build():
         for bar in piece.bars:
             segments.append((bar.left, bar.x0, bar.x1, bar.y0, bar.y1, bar.side))
         for net, x0, x1, y0, y1, side in segments:
-            if home(net) not in place:
-                continue
+            assert home(net) in place, f"{piece.name}: {net} has no column"
             # a track runs out to its column only where no other track on its height stands in the way
             others = [(a, b) for other, a, b, c, d, _ in segments if other != net and c < y1 and y0 < d]
             low = max([b + 300 for a, b in others if b <= x0] + [-10 ** 9])
@@ -417,50 +492,60 @@ def build():
             top.cuts("met3", x - width // 2, top_edge - PAD, x + width // 2, top_edge)
         reach[("cmfb_ground", side)].append(top_edge)
 
-    # capacitors beside the outermost column of their band, drawn left of the axis and mirrored: one
-    # bottom plate and one top plate over each group, and a metal4 link from each plate to its column
-    edge, plates = -max(abs(band.left) for band in bands.values()) - 1000, {}
-    for block, groups in CAP_GROUPS:
-        band = bands[block]
-        right = -max(x + width // 2 for (net, _), ys in reach.items() for x, width in [place[home(net)]]
-                     if min(ys) < band.top and band.bottom < max(ys)) - CAP_CLEAR
-        y = band.bottom
-        for group in groups:
-            size = round(CAPACITORS[group[0]][0] * 1000)
-            top_net, bottom_net = CAPACITORS[group[0]][1:]
-            assert all(CAPACITORS[unit][1:] == (top_net, bottom_net) for unit in group)
-            height = len(group) * size + (len(group) - 1) * 1000
-            x = right - TAB - 200 - size
-            edge = min(edge, x - 1400)
-            plates[group[0]] = (x, y, size, height)
-            for side in (-1, 1):
-                for k in range(len(group)):
-                    capacitor(top, flip(side, x, x + size)[0], y + k * (size + 1000), size)
-                mirrored("met3", side, x - 200, y - 200, right, y + height + 200)
-                mirrored("met4", side, x + 100, y + 100, x + size - 100, y + height - 100)
-                mirrored("met4", side, right - TAB + 100, y, right - 100, y + LINK)
-                a, b = flip(side, right - TAB + 100, right - 100)
-                top.cuts("met3", a, y, b, y + LINK)
-                link(bottom_net if side < 0 else SWAP.get(bottom_net, bottom_net), side, right - TAB + 100, y, y + LINK)
-                link(top_net if side < 0 else SWAP.get(top_net, top_net), side, x + size - 200,
-                     y + height - 100 - LINK, y + height - 100)
-            y += height + 1700
+    # MIMs in the spine, each line clear of the one below; a unit's bottom plate reaches down to a tab with
+    # vias up to metal4, and both plates link out to their columns on the unit's own side (an axis unit
+    # links its top plate on the side of its net, its bottom plate on both)
+    y, plates = None, {}
+    for block, lines in CAP_LINES:
+        y = bands[block].bottom if y is None else max(bands[block].bottom, y)
+        for line in lines:
+            size = round(CAPACITORS[line[0]][0] * 1000)
+            assert all(round(CAPACITORS[unit][0] * 1000) == size for unit in line)
+            tab = (y, y + TAB)
+            base = tab[1] + 200
+            if len(line) == 1:
+                spans = [(line[0], -size // 2, size // 2, [-1, 1])]
+            else:
+                spans = [(line[0], -CAP_AXIS - size, -CAP_AXIS, [-1]), (line[1], CAP_AXIS, CAP_AXIS + size, [1])]
+            for unit, x0, x1, own in spans:
+                assert max(abs(x0), abs(x1)) <= SPINE, f"{unit}: wider than the spine"
+                top_net, bottom_net = CAPACITORS[unit][1:]
+                capacitor(top, x0, base, size)
+                top.box("met3", x0 - 200, tab[0], x1 + 200, base)
+                top.box("met4", x0 - 200, tab[0] + 100, x1 + 200, tab[1] - 100)
+                top.cuts("met3", x0, tab[0] + 100, x1, tab[1] - 100)
+                for net, y0 in ((bottom_net, tab[0] + 100), (top_net, base + size - 100 - LINK)):
+                    for side in (sides(net) if net in SWAP else own):
+                        link(net, side, x0 + 300 if side < 0 else x1 - 300, y0, y0 + LINK)
+                plates[unit] = (x0, base, size)
+            y = base + size + 200 + CAP_SPACE
 
-    # strap pins on the left edge, their mirror images on the right: bnp on its capacitor's top plate with
-    # pgp just above, and bpp and ngp in booster_p's band
-    x, y, size, height = plates["xbn.XCCA"]
-    middle = snap(bands["booster_p"].center().y)
-    straps = [("bnp", y + height - 100 - PAD), ("pgp", y + height + 1200),
-              ("bpp", middle - PAD - 600), ("ngp", middle + 600)]
+    # strap pins on the left edge beyond the outermost column, their mirror images on the right: bnp and
+    # pgp in booster_n's band, bpp and ngp in booster_p's
+    edge = -max([x + width // 2 for x, width in place.values()] + [-band.left for band in bands.values()]) - 1000 - PAD
+    straps = []
+    for block, (first, second) in (("booster_n", ("bnp", "pgp")), ("booster_p", ("bpp", "ngp"))):
+        middle = snap(bands[block].center().y)
+        straps += [(first, middle - PAD - 600), (second, middle + 600)]
     for net, pad in straps:
         for side in (-1, 1):
             name = net if side < 0 else SWAP[net]
             mirrored("met4", side, edge, pad, edge + PAD, pad + PAD)
             top.label("met4", name, side * -(edge + PAD // 2), pad + PAD // 2)
-            if net == "bnp":
-                mirrored("met4", side, edge, pad, x + 100, pad + PAD)
-            else:
-                link(name, side, edge, pad + PAD // 2 - LINK // 2, pad + PAD // 2 + LINK // 2)
+            link(name, side, side * -edge, pad + PAD // 2 - LINK // 2, pad + PAD // 2 + LINK // 2)
+
+    # no two nets' links or columns may touch
+    for k, (net, box) in enumerate(links):
+        for other, other_box in links[k + 1:]:
+            assert net == other or not box.enlarged(300, 300).overlaps(other_box), f"links of {net} and {other} touch"
+    spans = {}
+    for (net, side), ys in reach.items():
+        xc, width = column_x(net, side)
+        spans.setdefault((xc, side), []).append((min(ys), max(ys), net))
+    for (xc, side), items in spans.items():
+        items.sort()
+        for (a0, a1, a), (b0, b1, b) in zip(items, items[1:]):
+            assert a1 + 500 <= b0, f"columns of {a} and {b} overlap at x {xc}"
 
     for (net, side), ys in reach.items():
         xc, width = column_x(net, side)

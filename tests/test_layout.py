@@ -41,6 +41,11 @@ class Finger:
 def rows(gds):
     """Every diffusion of the top cell, as the fingers across it in order. A net takes its name from the
     labels that the layout's own connectivity reaches."""
+    return [fingers for _, fingers in diffusions(gds)]
+
+
+def diffusions(gds):
+    """Every diffusion of the top cell, as its box and the fingers across it in order."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -86,8 +91,8 @@ def rows(gds):
             ids = {net.expanded_name() if net else None for net in nets}
             finger = Finger(nets[0].name if nets[0] else None, len(ids) == 1 and None not in ids)
             fingers.append((centre.x if along_x else centre.y, finger))
-        found.append([finger for _, finger in sorted(fingers, key=lambda item: item[0])])
-    if not any(found):
+        found.append((island.bbox(), [finger for _, finger in sorted(fingers, key=lambda item: item[0])]))
+    if not any(fingers for _, fingers in found):
         raise ValueError(f"{gds}: no transistors")
     return found
 
@@ -96,6 +101,27 @@ def exposed(found):
     """Fingers of matched devices that end a diffusion."""
     return sorted(fingers[end].name for fingers in found if fingers for end in (0, -1)
                   if fingers[end].name in MATCHED and not fingers[end].dummy)
+
+
+def order(found, a, b):
+    """The islands whose working fingers are all gated by a or all by b, left to right within each row of
+    islands, as letters, and each device's centroid of fingers in nm from x = 0."""
+    islands = []
+    for box, fingers in found:
+        gates = {finger.name for finger in fingers if not finger.dummy}
+        if gates in ({a}, {b}):
+            count = sum(1 for finger in fingers if not finger.dummy)
+            islands.append((box.bottom, box.center().x, "A" if gates == {a} else "B", count))
+    if not islands:
+        raise ValueError(f"no island of {a} or {b}")
+    lines = {}
+    for bottom, x, letter, count in sorted(islands):
+        lines.setdefault(bottom, []).append((x, letter, count))
+    centroid = {}
+    for letter in "AB":
+        own = [(x, count) for _, x, other, count in islands if other == letter]
+        centroid[letter] = sum(x * count for x, count in own) / sum(count for _, count in own) if own else None
+    return ["".join(letter for _, letter, _ in sorted(line)) for line in lines.values()], centroid
 
 
 def names(found):
@@ -116,6 +142,16 @@ def test_every_matched_row_ends_in_dummies(tmp_path):
     assert counts == {net: sum(ota.SIZES[device][2] for device in devices) for net, devices in FINGERS.items()}
     inputs = next(fingers for fingers in names(found) if "inp" in fingers)
     assert len(inputs) == ota.SIZES["xcore.XM1"][2] + ota.SIZES["xcore.XM2"][2] + 2
+
+
+def test_cascode_pairs_are_interdigitated(tmp_path):
+    gds = tmp_path / "ota.gds"
+    draw(ROOT / "layout" / "ota.py", gds)
+    found = diffusions(gds)
+    for a, b in (("pgp", "pgn"), ("ngp", "ngn")):
+        letters, centroid = order(found, a, b)
+        assert letters == ["ABBA"], (a, b, letters)
+        assert abs(centroid["A"]) < 10 and abs(centroid["B"]) < 10, (a, b, centroid)
 
 
 def test_copy_without_the_input_dummies_fails(tmp_path):
@@ -166,6 +202,44 @@ def test_known_rows(tmp_path):
     assert exposed(rows(left)) == ["inp"]
     assert names(rows(right)) == [["vdd", "pfold", "pfold", "ngn"]]
     assert exposed(rows(right)) == ["ngn"]
+
+
+def islands_row(path, letters):
+    """Separate one-finger islands side by side, gated by A or B, each brought out to a labelled strip."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("row")
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(x0, y0, x1, y1))
+
+    for k, letter in enumerate(letters):
+        x = k * 2000
+        box((65, 20), x, 0, x + 730, 1000)
+        box((66, 20), x + 290, -130, x + 440, 1800 + 600 * "AB".index(letter) + 300)
+        y = 1800 + 600 * "AB".index(letter)
+        box((66, 20), x + 190, y, x + 540, y + 300)
+        box((66, 44), x + 280, y + 65, x + 450, y + 235)
+        box((67, 20), x + 190, y, x + 540, y + 300)
+    for k, letter in enumerate("AB"):
+        y = 1800 + 600 * k
+        box((67, 20), 0, y, len(letters) * 2000, y + 300)
+        cell.shapes(layout.layer(67, 5)).insert(db.Text("pg" + "pn"[k], 100, y + 150))
+    layout.write(str(path))
+
+
+def test_order_of_islands_in_both_arrangements(tmp_path):
+    good, bad = tmp_path / "good.gds", tmp_path / "bad.gds"
+    islands_row(good, "ABBA")
+    islands_row(bad, "ABAB")
+    letters, centroid = order(diffusions(good), "pgp", "pgn")
+    assert letters == ["ABBA"] and centroid["A"] == centroid["B"]
+    letters, centroid = order(diffusions(bad), "pgp", "pgn")
+    assert letters == ["ABAB"] and centroid["B"] - centroid["A"] == 2000
+    letters, _ = order(diffusions(bad), "pgn", "pgp")
+    assert letters == ["BABA"]
+    with pytest.raises(ValueError):
+        order(diffusions(good), "ngp", "ngn")
 
 
 def test_a_matched_gate_that_is_not_tied_to_its_sides_is_no_dummy(tmp_path):
