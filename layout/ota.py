@@ -310,8 +310,7 @@ def home(net):
 # left of it and its n mirror image. Every plate reaches its column through a metal4 link.
 CAP_LINES = [
     ("booster_n", [("xbn.XCCA", "xbn.XCCB")]),
-    ("fold", [("xcore.XCLP",)]),
-    ("cascode_n", [("xcore.XCLN",)]),
+    ("cascode_p", [("xcore.XCLP",), ("xcore.XCLN",)]),
     ("booster_p", [("xbp.XCCA", "xbp.XCCB")]),
     ("cmfb", [("xcmfb.XCCP1", "xcmfb.XCCN1"), ("xcmfb.XCCP2", "xcmfb.XCCN2"), ("xcmfb.XCSP", "xcmfb.XCSN")]),
 ]
