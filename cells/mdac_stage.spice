@@ -43,13 +43,14 @@ xsout voutp voutn c2b c2 vdd vss sw_out
 cwvip vip vss 20f
 cwvin vin vss 20f
 cwvcmi vcmi vss 15f
-* the OTA's outputs: that run to the capacitor array and the next stage (10 fF) and the strap to
-* sensep/sensen (0.5 fF, below)
+* the OTA's outputs: the run to the capacitor array and the next stage (10 fF) and the strap to
+* sensep/sensen (0.49 fF, below)
 cwotap otap vss 10.5f
 cwotan otan vss 10.5f
-* straps between the OTA's paired edge pins, drawn 2.5 um (outp to sensep), 2.9 um (bnp to pgp) and
-* 2.8 um (bpp to ngp) apart centre to centre: metal5 1.6 um wide from pad to pad, at Magic's 6.3 aF/um2
-* and 38.9 aF/um of edge for metal5 over the substrate, comes to 0.5 fF each
+* straps between the OTA's paired edge pins, drawn 2.5 um (outp to sensep, top edge), 2.8 um (bnp to
+* pgp) and 2.8 um (bpp to ngp, side edges) apart centre to centre. A metal5 strap 1.6 um wide over both
+* 1.6 um pads is then 4.1 or 4.4 um long, which at Magic's 6.3 aF/um2 and 38.9 aF/um of edge for metal5
+* over the substrate gives 0.49 and 0.51 fF, 0.5 fF each
 cwpgp pgp vss 0.5f
 cwpgn pgn vss 0.5f
 cwngp ngp vss 0.5f

@@ -13,7 +13,10 @@ MATCHED = [("inp", "inn", "summing nodes"), ("outp", "outn", "outputs"), ("sense
 LISTED = [("fp", "fn", "folding nodes"), ("sp", "sn", "NMOS cascode sources"),
           ("xbn_fa", "xbn_fb", "booster_n folding nodes"), ("xbp_fa", "xbp_fb", "booster_p folding nodes"),
           ("bnp", "bnn", "booster_n outputs, strap to pgp/pgn"), ("pgp", "pgn", "PMOS cascode gates, strap"),
-          ("bpp", "bpn", "booster_p outputs, strap to ngp/ngn"), ("ngp", "ngn", "NMOS cascode gates, strap")]
+          ("bpp", "bpn", "booster_p outputs, strap to ngp/ngn"), ("ngp", "ngn", "NMOS cascode gates, strap"),
+          ("xcore_rp", "xcore_rn", "folding sources' degeneration"),
+          ("xcore_dbp", "xcore_dbn", "fixed bottom sources' degeneration"),
+          ("xcore_dkp", "xcore_dkn", "CMFB bottom sources' degeneration")]
 LIMIT = 2.0
 SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpanu]?)F?$", re.IGNORECASE)

@@ -9,7 +9,8 @@ import pathlib
 
 HERE = pathlib.Path(__file__).parent
 PAIRS = ["inp inn", "outp outn", "sensep sensen", "xcmfb_tcp xcmfb_tcn", "xcmfb_bcp xcmfb_bcn", "fp fn", "sp sn",
-         "xbn_fa xbn_fb", "xbp_fa xbp_fb", "bnp bnn", "pgp pgn", "bpp bpn", "ngp ngn"]
+         "xbn_fa xbn_fb", "xbp_fa xbp_fb", "bnp bnn", "pgp pgn", "bpp bpn", "ngp ngn", "xcore_rp xcore_rn",
+         "xcore_dbp xcore_dbn", "xcore_dkp xcore_dkn"]
 
 
 def write(name, lines):

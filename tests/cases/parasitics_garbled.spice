@@ -40,7 +40,16 @@ Cw35 bpp bpn 1e-15
 Cw36 ngp vss 5e-15
 Cw37 ngn vss 5e-15
 Cw38 ngp ngn 1e-15
-Cw39 inp nbias 0.1f
-Cw40 vdd fn 4e-15
-Cw41 outn vss 3..1e-15
+Cw39 xcore_rp vss 5e-15
+Cw40 xcore_rn vss 5e-15
+Cw41 xcore_rp xcore_rn 1e-15
+Cw42 xcore_dbp vss 5e-15
+Cw43 xcore_dbn vss 5e-15
+Cw44 xcore_dbp xcore_dbn 1e-15
+Cw45 xcore_dkp vss 5e-15
+Cw46 xcore_dkn vss 5e-15
+Cw47 xcore_dkp xcore_dkn 1e-15
+Cw48 inp nbias 0.1f
+Cw49 vdd fn 4e-15
+Cw50 outn vss 3..1e-15
 .ends ota

@@ -192,6 +192,34 @@ With twice the fingers on the tail and the folding sources, those rows ran past 
 the taps' via arrays were drawn outside their metal2 (KLayout's via2.4_a). A tap that a supply column
 crosses now takes its vias at the crossing.
 
+The entries below come from the redraw for the resized schematic, with the same commands and the
+script's own checks.
+
+### Resistor heads without metal1 over their outer contacts
+The first resistor rows put each head's metal1 stripe from its track outwards, and the track lies over
+the head, so the contacts at the head's far end had none (180 errors each of KLayout's m1.4 and Magic's
+met1.4). The stripe now covers both the head and its track.
+
+### Two via3 arrays on one column 0.15 um apart
+booster_n's capacitor link and the bnp strap pad's link met on the bnp column, each with its own via3
+array centred on its own box (KLayout's via3.2 at x = +/-34.2 um). A link that meets another of its net
+on the same column now shares that one's vias.
+
+### booster_n's input pair with a gate bar beside a dummy
+With two finger pairs a device the booster input pairs became ABAB, so one end of the diffusion had a
+finger whose gate went down next to the dummy's pad, which the row generator refuses. The mirrored
+gates would also have needed a crossover. The gates now go the same way on both halves (fp up, fn down),
+and a dummy takes its pad on the side away from its neighbour's bar. The cascode rows use the same rule.
+
+### nbot lost its column
+Its slot went to xcore.dbp, and the script skipped any track whose net had no column, so the only sign
+was the port check (nbot had no pin). The script now stops when a net has no column.
+
+### outp against outn 3.2 % apart
+In the first cut XCLP sat over the folding sources, below where the outp column otherwise starts, and its
+link pulled that column 30 um further down over the folding rows than outn's (outp 288.1 fF against
+278.9 fF). Both load capacitors now sit where the output columns run anyway (289.2 fF against 286.8 fF).
+
 ## Comparator and dacctl
 
 ### Preamplifier input pair had no headroom at L 1 um
@@ -253,6 +281,10 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
 - When testmux stopped being a listed cell (it is now included by the stage, so that signoff netlists
   tgate once), the comparator bench, which instantiates testmux, failed with an unknown subcircuit at the
   crossings (runs/crossings.md). It includes cells/testmux.spice itself now.
+- The OTA's gain bench read the folding and bottom sources' gm and gds from the schematic's device names
+  (@m.xdut.xcore...) to say which side limits the output resistance. On the extracted OTA those devices
+  do not exist, and the errors voided the run of ota_block_dc_gain. That breakdown is now a deck of its
+  own, benches/block/ota_gain_breakdown.sp, run with --schematic.
 - Icarus 13 returns 1 from $isunknown on a concatenation of known bits, and a testbench that declares
   `logic rst_n = 1'b0` gives the asynchronous reset no edge. The reset test (benches/logic/reset_tb.sv)
   tests each output bit on its own with === and starts rst_n high or unknown before it falls.
