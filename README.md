@@ -84,16 +84,16 @@ The project's own rows, from the reviews of the plan and of the first landing:
 | conversions with a driven CMBIAS (cmbias_converts) | 0 | 25 conversions at each drive level, every corner | 0 |
 | residues outside +/-Vref near the decision point (overrange_mismatch) | 0 | conversions at +/-2, +/-6 and +/-11 mV, 3 mismatch samples of the whole stage at tt and ss_cold | 0 in every sample, largest residue 477.7 mV (not yet in a CI run, runs/overrange.md) |
 
-The OTA was redrawn after that run (see The drawn OTA), so the stage's figures above still come from
-the previous drawing until the next CI run. The drawn OTA has a configuration of its own,
-signoff/ota.toml (kind analog). Its `signoff run` on the new drawing (commit 4f9c1d9) ends in SIGNOFF
-PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 55
-MOSFETs, 8 MIM capacitors and 29 ports, and the row ota_block_dc_gain (80 dB or more for the OTA alone,
-extracted, with the stage's feedback factor and load) at 89.0 dB at tt, 89.5 dB at ss_hot, 91.0 dB at
-ss_cold and 86.3 dB at ff_cold. The cell is 62 x 194 um (doc/ota_layout.png). On the new drawing, and
-outside CI, the stage's settle, gain, loop, cmloop and boost benches were run once at tt, and boost at
-the other three corners, all without mismatch: every row holds. The booster loops' lowest margins are
-64.4 deg (booster_n) and 62.2 deg (booster_p), both at ss_cold, against 69.3 and 63.1 deg in the CI run.
+The OTA was resized for noise and redrawn after that run (see The drawn OTA), so the stage's figures
+above still come from the previous design until the next CI run. The drawn OTA has a configuration of its
+own, signoff/ota.toml (kind analog). Its `signoff run` on the redrawn cell (commit fb35a1d) ends in
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 87
+devices (55 MOSFETs, 12 MIM capacitors and 20 res_high_po units) and 29 ports, and the row
+ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's feedback factor and load)
+at 95.2 dB at tt, 94.8 dB at ss_hot, 97.7 dB at ss_cold and 93.8 dB at ff_cold. The cell is 94.8 x
+241.7 um (doc/ota_layout.png). On this drawing, and outside CI, only the stage's settle bench has run,
+once at tt without mismatch: a settling error of 0.0105 mV at 45 ns for either polarity, with a time
+constant of 3.92 ns.
 
 Both configurations end in SIGNOFF PASS in the CI run, and signoff/pending is empty. The four planted
 faults are caught:
@@ -196,49 +196,76 @@ bootstrapped input switch.
 
 ## The drawn OTA
 
-The OTA is one cell, 62 x 194 um, drawn by layout/ota.py from the kit's layers and rules with its own row
-generator (layout/devices.py). Device sizes sit in one table at the top of the script, in the schematic's
-order (total W, L and fingers), and the script draws whatever that table holds. With twice the fingers on
-the input pair, the folding sources, the bottom sources and the tail it still draws and passes both DRC
-decks (a local edit, not kept).
+The OTA is one cell, 94.8 x 241.7 um, drawn by layout/ota.py from the kit's layers and rules with its
+own generator of transistor and resistor rows (layout/devices.py). Device sizes sit in tables at the top
+of the script, in the schematic's order (total W, L and fingers for the transistors, W and L for the
+res_high_po units, the side for the MIMs), and the script stops if a row draws more or fewer fingers or
+units than a table holds.
 
 The cell is symmetric about a vertical axis. The p half of every differential pair (inp, fp, sp, outp,
-and the booster and CMFB nets ending in p or a) lies left of it and the n half is its mirror image; a
-device that serves both halves sits on the axis. Rows are stacked from the bottom edge up, each centred
-on the axis:
+and the booster, CMFB and degeneration nets ending in p or a) lies left of it and the n half is its
+mirror image, and a device that serves both halves sits on the axis. An interdigitated pair has both
+halves on both sides, and there the pattern itself is mirrored. Rows are stacked from the bottom edge
+up, each centred on the axis:
 
 | block | rows | guard ring |
 |---|---|---|
-| tail | XMT, 24 fingers | |
-| input pair | XM1 and XM2 in one diffusion, ABBA on the left and BAAB on the right | p+, to vss |
-| booster_n | sinks with the sense tail and reference; input pair with the sense pair; PMOS sources and cascodes; XCCA and XCCB beside | p+, to vss |
-| folding sources | XMFP and XMFN in one diffusion, interleaved the same way | |
-| PMOS cascodes | XMCP left and XMCN right, each in its own n-well tied to its source | |
-| NMOS cascodes | XMNP left and XMNN right | |
-| booster_p | sinks and NMOS cascodes; input pair in an n-well on its tail, with the sense pair and reference in n-wells on theirs; PMOS tails and loads | p+, to vss |
-| bottom sources | XMBP and XMBN, ABAB | |
-| bottom sources, CMFB part | XMKP and XMKN, ABAB | |
-| CMFB | NMOS and PMOS switch rows; Cc and the switched capacitors beside | p+, on a line of its own |
+| tail | XMT, 39 fingers of 5 um | |
+| input pair | XM1 and XM2 in one diffusion, 36 fingers each, ABBA on the left and BAAB on the right | p+, to vss |
+| booster_n | sinks with the sense tail and reference; input pair (ABAB) between the two sense devices; PMOS sources and cascodes | p+, to vss |
+| folding resistors | XRFP1 to XRFP6 left, XRFN1 to XRFN6 right, a dummy unit at each end | |
+| folding sources | two rows of islands A B B A, 12 fingers an island, A being XMFP | |
+| PMOS cascodes | islands A B B A of 14 fingers, XMCP outside in an n-well each on fp, XMCN in the middle in one n-well on fn | |
+| NMOS cascodes | islands A B B A of 7 fingers, XMNP outside | |
+| booster_p | sinks and NMOS cascodes; input pair (ABAB) in an n-well on its tail, the sense pair and reference in n-wells on theirs; PMOS tails and loads | p+, to vss |
+| bottom sources | XMBP and XMBN as islands A B B A of 7 fingers; XMKP and XMKN the same in a second row | |
+| bottom resistors | XRBP, XRKP left and XRKN, XRBN right, two units each, a dummy unit at each end | |
+| CMFB | NMOS and PMOS switch rows | p+, on a line of its own |
 
-Every matched diffusion ends in a dummy finger: the input pair, the folding sources, both bottom source
-pairs, both cascode pairs, and the input and sense pairs of both boosters. A dummy's gate and both sides
-are on one net, the net at that end of the diffusion (a common source, a supply or a drain), because
-signoff's LVS drops only a device whose drain, gate and source are one net; a dummy with its gate on the
-rail and its sides on the source is kept and fails LVS. The interleaving puts both centroids of the input
-pair on the axis (ABBA needs a multiple of 8 fingers a device); those of the folding sources are 0.3 um
-apart, and those of the bottom sources, whose 4 fingers leave ABAB as the only mirrored order, 1.6 um.
-The cascode pairs are mirrored rather than interleaved: the PMOS cascodes need an n-well each on their
-own source, the NMOS cascodes share no terminal, and interleaving either would cost outp and outn their
-mirror symmetry for a mismatch that their own gain divides down.
+The input pair shares one source, so its fingers are interleaved in one diffusion, and its centroids
+are 0.12 um apart. The folding sources, the bottom sources and both cascode pairs have no terminal in
+common (the degeneration gives each source its own net), so they are interdigitated as islands, each a
+diffusion of its own: A B B A, with the right pair the mirror image of the left, puts both centroids on
+the axis. For the PMOS cascodes the islands are also their wells, each tied to its own source. The
+booster input pairs, two finger pairs a device, are ABAB (centroids one finger pair apart).
+
+Every matched diffusion ends in a dummy finger: the input pair, every island of the folding sources,
+the bottom sources and both cascode pairs, and the input and sense pairs of both boosters. A dummy's gate
+and both sides are on one net, the net at that end of the diffusion (a source, a supply or, for an island
+with an odd number of fingers, the drain), because signoff's LVS drops only a device whose drain, gate
+and source are one net. A dummy's gate goes to a pad of its own below the diffusion, or above it where
+the neighbouring finger's gate goes down. The resistor rows end in a dummy unit each side, its two heads joined over its
+body and tied to the row's supply (vdd for the folding resistors, vss for the bottom ones), which LVS
+drops as shorted. The p+ poly resistors are drawn as Magic reads them: the poly resistor marker (66/13)
+spans the body at the schematic's length, with one row of 0.19 x 2 um contact slots in each 2.08 um head.
 
 Each row carries a metal2 track across its diffusion for every source and drain net, and one along each
 poly gate bar. Where each half of a row holds one net of a pair, both share the track, one half each.
 Between rows the nets run on vertical metal3 columns at fixed slots either side of the axis (the p net
-left, the n net at the mirror position, any other net at both), and metal4 takes the capacitor plates and
-the pins on the side edges. The routes of a pair's two halves differ in one place only: under the input
-pair, where inp (top bar left, bottom bar right) and inn cross over, inp in metal2 and inn in metal3. The
-extracted capacitance of every pair is in runs/ota_parasitics.md (`make parasitics`); the summing nodes,
-outputs, sensing and CMFB nodes match within 0.2 % and every other pair within 1 %.
+left, the n net at the mirror position, any other net at both). The columns start 19.5 um from the axis,
+so that the MIMs' bottom plates, which are metal3, can sit in a 36 um spine over the rows:
+
+| MIMs | over |
+|---|---|
+| booster_n's XCCA (left) and XCCB (right), 16 x 16 um | booster_n's sinks and input pair |
+| XCLP, 36 x 36 um, on the axis | both cascode rows and booster_p's sinks |
+| XCLN, 36 x 36 um, on the axis | the rest of booster_p and the fixed bottom sources |
+| booster_p's XCCA and XCCB, 10 x 10 um | the CMFB half of the bottom sources |
+| the CMFB's Cc (XCCP1 and XCCP2 left, XCCN1 and XCCN2 right) and switched capacitors (XCSP, XCSN) | the CMFB's switch rows |
+
+Each plate reaches its column through a metal4 link, the top plate from its top edge and the bottom plate
+from a tab below the unit. The load capacitors sit where the outp and outn columns run anyway, so that
+both columns stay the same length. Note that the MIMs lie over active rows. The kit's KLayout deck and
+Magic's full rules both allow it, but neither checks the periphery rule capm.10 (capm must not straddle
+nwell, diff, tap, poly, li1 or met1), and the spine's capacitor edges do cross rows.
+
+The routes of a pair's two halves differ in three places. Under the input pair inp (top bar left,
+bottom bar right) and inn cross over, inp in metal2 and inn in metal3. In both cascode rows the A
+islands' gates go up and the B islands' gates down on both halves, so that each gate bar reaches its own
+column without a crossover, and the booster input pairs do the same. The extracted capacitance of every
+pair is in runs/ota_parasitics.md (`make parasitics`). The summing nodes, outputs, sensing and CMFB nodes
+match within 0.9 %. Among the listed pairs the PMOS cascode gates (5.7 %), booster_p's folding nodes
+(8.2 %) and the NMOS cascode sources (4.1 %) differ most.
 
 Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for a
 via4:
@@ -247,12 +274,13 @@ via4:
 |---|---|
 | bottom | inp (left), inn (right); nbias, pbias, pfold, pcas, vrp |
 | top | outp and sensep (left), outn and sensen (right), strap pads; vdd, vss, nbot, vcmo, c1, c1b, c2, c2b, ncas, vrn |
-| left | bnp and pgp, bpp and ngp, strap pads |
+| left | bnp and pgp in booster_n's band, bpp and ngp in booster_p's band, strap pads |
 | right | bnn and pgn, bpn and ngn, strap pads |
 
 Each local loop of the OTA is left open inside the cell and closed one level up, in mdac_core, so that
 the stability benches can break it with probes on the extracted netlist. Whoever places the OTA must
-therefore close six straps, each between two neighbouring pads (2.5 to 2.9 um apart):
+therefore close six straps, each between two neighbouring pads (2.5 um apart on the top edge, 2.8 um on
+the side edges):
 
 | OTA side | closed to | loop |
 |---|---|---|
@@ -263,28 +291,33 @@ therefore close six straps, each between two neighbouring pads (2.5 to 2.9 um ap
 The cell's LVS cannot see a swapped strap, because the straps are not in it. A swapped booster strap
 turns the booster's loop positive, so keep each pair on its own side. In the stage such a swap latches the
 output at -1.1 V or beyond and fails the settling row, while the AC benches, which close their own
-straps, read a normal gain (runs/booster_strap_swap.md, one run at tt).
+straps, read a normal gain (runs/booster_strap_swap.md, one run at tt, on the previous drawing).
 
 Every net that carries 100 uA or more runs on 2 um metal2 tracks and 2 um metal3 columns, with 5 x 5 via2
 arrays where they meet and six via1 from each of its stripes to each of its tracks. The kit's limits are
-given at 90 C only; for 125 C we take a quarter of them (Black's equation with an activation energy of
+given at 90 C only. For 125 C we take a quarter of them (Black's equation with an activation energy of
 0.9 eV gives 0.28), that is 0.7 mA/um on metal2, 1.7 mA/um on metal3, 0.07 mA a via1 and 0.12 mA a via2:
 
 | net | current (design) | narrowest strap, its limit at 125 C | via2 array, its limit at 125 C |
 |---|---|---|---|
-| vdd, vss | 0.7 mA, the whole OTA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
-| fp, fn | 300 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
-| xcore.tail | 240 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
-| outp, outn, sp, sn | 175 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| vdd, vss | 1.1 mA, the whole OTA (1.096 mA at tt, extracted) | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| fp, fn, xcore.rp, xcore.rn | 474 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| xcore.tail | 390 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| outp, outn | 284 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| sp, sn | 280 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| xcore.dbp, dkp, dbn, dkn | 140 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 
-The taps carry no current: every source goes to its track, and the taps only tie the substrate and the
-wells. Each tap joins its body's track at both ends of the row where the row has one, and the supply taps
-reach their columns as well. In a ringed block the substrate taps join the ring, and the CMFB's ring and
-taps go to the vss pin on their own column, apart from the ring of the input pair.
+A resistor unit carries 79 uA (folding) or 70 uA (bottom), and each head reaches its track through 36
+via1. The stripe with the most current, an NMOS cascode's drain, carries about 36 uA against 0.42 mA for
+its six via1. The taps carry no current: every source goes to its track, and the taps only tie the substrate
+and the wells. Each tap joins its body's track at both ends of the row where the row has one, and the
+supply taps reach their columns as well. In a ringed block the substrate taps join the ring, and the
+CMFB's ring and taps go to the vss pin on their own column, apart from the ring of the input pair.
 
 tests/test_layout.py draws the cell, reads every diffusion back from the GDS with the nets of its gates
 (KLayout's connectivity and the cell's labels), and fails where a finger of a matched device ends a
-diffusion; a copy of the script without the input pair's dummies must fail it.
+diffusion. A copy of the script without the input pair's dummies must fail it. It also reads the order
+of the cascode islands and fails unless both pairs are A B B A with their centroids on the axis.
 
 ## Layout of the repository
 
