@@ -73,12 +73,20 @@ XMNC ncas ncas nc1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 XMD2 vcmi vcmi cmbias vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 XMD1 cmbias cmbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * The pad can override CMBIAS; the filter keeps pad noise off the CMFB caps.
-XRF cmbias vcmo vss sky130_fd_pr__res_high_po w=0.69 l=41
-* decoupling, about 2 pF on VCMO and 2 pF on VCMI
-* VCMO refills the CMFB's switched capacitors at every P1; with 1 pF it moved 5 mV over five
-* conversions in a mismatch sample of the resized OTA
+* A third of the former length with three times the capacitance: the same 0.24 us, and a third of the
+* step on VCMO when the CMFB's switched caps refill from it
+XRF cmbias vcmo vss sky130_fd_pr__res_high_po w=0.69 l=13.7
+* decoupling, about 6 pF on VCMO and 2 pF on VCMI
+* Each P1 the switched caps and their bottom-plate wiring (about 50 fF a side, extracted) return to
+* VCMO from the outputs, and while the CMFB settles out a mismatch the output CM sits up to 0.1 V off.
+* With 2 pF VCMO moved 7.3 mV over five conversions in a mismatch sample of the extracted OTA, 4.3 mV
+* with 4 pF.
 XCO1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 XCO2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+XCO3 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+XCO4 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+XCO5 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+XCO6 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 XCI1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 XCI2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 

@@ -375,8 +375,12 @@ worked cases through it, with single-device and small-circuit runs of the kit's 
      - A device with nf=2 in the schematic simulates 4 to 6 % apart from the two separate fingers that the
        extraction gives (the reviewer's runs at L 0.15 to 0.5).
      - minor
-     - No change: every stage row runs on the extracted OTA, where each finger is its own device as drawn.
-       The block benches and crossings, on the schematic, carry the difference.
+     - Every stage row runs on the extracted OTA. Since the redraw for noise, the fingers that share all
+       four nets are merged into one device with m and mult set to their count, which keeps each
+       finger's own model bin (nf with the summed width moves fingers under 7 um into another bin, the
+       likely source of the 4 to 6 %). The merged and the finger-by-finger netlists give the same settle
+       figures at tt (runs/ci_times.md). The block benches and crossings, on the schematic, carry the
+       difference.
      - every stage bench
    * - E8
      - The added transients (start-up, three ramp samples, cmbias) could bring CI to 15 to 29 minutes on

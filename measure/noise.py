@@ -121,7 +121,8 @@ def read_subcircuits(*paths):
 
 
 def flatten(subcircuits, name, prefix="", nets=None):
-    """Leaf MOSFETs under one subcircuit: {path: (model, gate, {drain, source})}, nets named as extracted."""
+    """Leaf MOSFETs and resistors under one subcircuit: {path: (model, gate, {ends})}, nets named as
+    extracted; a resistor has no gate."""
     ports, body = subcircuits[name]
     nets = nets or {}
     devices = {}
@@ -137,6 +138,8 @@ def flatten(subcircuits, name, prefix="", nets=None):
         elif any(kind in target for kind in MOS_MODELS) and len(nodes) == 4:
             drain, gate, source, _ = (net(node) for node in nodes)
             devices[prefix + instance] = (target, gate, frozenset((drain, source)))
+        elif "__res_" in target and len(nodes) == 3:
+            devices[prefix + instance] = (target, None, frozenset(net(node) for node in nodes[:2]))
     return devices
 
 
@@ -171,8 +174,9 @@ def name_devices(devices, netlist, schematic):
                 raise NoiseError(f"{path}: no such device in the extracted {cell}")
             owners = [name for name, key in leaves(schematic, cell).items() if key == drawn]
             model, gate, ends = drawn
+            where = f"gate {gate} at" if gate else "between"
             label = (f"{parent}.{'/'.join(owners)}" if owners else
-                     f"{parent}.unmatched {model.split('__')[-1]} gate {gate} at {' '.join(sorted(ends))}")
+                     f"{parent}.unmatched {model.split('__')[-1]} {where} {' '.join(sorted(ends))}")
         total_sq, flicker_sq, fingers = named.get(label, (0.0, 0.0, 0))
         named[label] = (total_sq + total**2, flicker_sq + flicker**2, fingers + 1)
     return {label: (math.sqrt(t), math.sqrt(f), n) for label, (t, f, n) in named.items()}
@@ -203,7 +207,7 @@ def main(argv=None):
     ranked = sorted(named.items(), key=lambda item: -item[1][0])[:args.top]
     for rank, (label, (device_total, device_flicker, fingers)) in enumerate(ranked, start=1):
         print(f"  {rank}. {label}: {device_total / args.gain * 1e6:.2f} uV, {100 * device_total**2 / total**2:.1f} % "
-              f"of the power, flicker {device_flicker / args.gain * 1e6:.2f} uV, {fingers} finger(s)")
+              f"of the power, flicker {device_flicker / args.gain * 1e6:.2f} uV, {fingers} netlist device(s)")
     return 0
 
 

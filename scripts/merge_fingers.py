@@ -17,7 +17,8 @@ import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(ValueError):
@@ -25,9 +26,11 @@ class NetlistError(ValueError):
 
 
 def number(text, where):
-    if not NUMBER.match(text):
+    match = NUMBER.match(text)
+    if not match:
         raise NetlistError(f"{where}: '{text}' is not a number")
-    return float(text)
+    suffix = (match.group(4) or "").lower()
+    return float(match.group(1)) * SCALE.get(suffix, 1.0)
 
 
 def parse_mos(line, lineno):

@@ -45,12 +45,19 @@ def test_wiring_and_mims_are_kept():
     assert text.rstrip().endswith(".ends pair")
 
 
+def test_scale_suffixes_are_read():
+    text = ".subckt pair a b\nX0 a b a b sky130_fd_pr__nfet_01v8 ad=2.9 pd=1.01422k as=1.5 ps=500m w=10 l=0.25\n.ends\n"
+    params = devices(merge(text)[0])["X0"][1]
+    assert params["pd"] == pytest.approx(1014.22) and params["ps"] == pytest.approx(0.5)
+
+
 @pytest.mark.parametrize(
     "broken",
     [
         "",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.5\n",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=one l=0.5\n.ends\n",
+        ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=2x l=0.5\n.ends\n",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 l=0.5\n.ends\n",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n.ends\n",
         ".subckt pair a\nX0 a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5\n.ends\n",

@@ -56,10 +56,12 @@ def test_extracted_fingers_take_their_schematic_name(capsys):
                          "--netlist", CASES / "noise_deck.sp", "--schematic", CASES / "noise_ota_schematic.spice")
     assert status == 0
     lines = {line.split(":")[0].split(". ", 1)[1]: line for line in out.splitlines() if line.startswith("  ")}
-    assert "xdut.xota.xcore.xm1" in lines and "2 finger(s)" in lines["xdut.xota.xcore.xm1"]
+    assert "xdut.xota.xcore.xm1" in lines and "2 netlist device(s)" in lines["xdut.xota.xcore.xm1"]
     assert f"{math.hypot(50, 50):.2f} uV" in lines["xdut.xota.xcore.xm1"]
     assert "xdut.xota.xcore.xm2" in lines
-    assert any("unmatched" in label for label in lines)
+    assert "xdut.xota.xcore.xr1" in lines and "15.00 uV" in lines["xdut.xota.xcore.xr1"]
+    assert any("unmatched nfet_01v8 gate vss" in label for label in lines)
+    assert any("unmatched res_high_po between vss" in label for label in lines)
 
 
 def test_extracted_device_missing_from_the_netlist_fails(capsys, tmp_path):

@@ -46,9 +46,12 @@ def main():
     write("noise_summary_unknown.txt", {**mos("xdut.xota.xcore.xm1", 30e-6, 40e-6), "onoise_total_d1": 0.0})
 
     # fingers of an extracted cell: x0 and x1 are two fingers of xcore.xm1, drawn with drain and source
-    # either way round, x3 is xcore.xm2, and x2 is a dummy that the schematic does not have
+    # either way round, x3 is xcore.xm2, x2 is a dummy that the schematic does not have, x4 is the
+    # resistor xcore.xr1 and x5 a dummy resistor
     write("noise_summary_extracted.txt", {**mos("xdut.xota.x0", 30e-6, 40e-6), **mos("xdut.xota.x1", 30e-6, 40e-6),
-                                          **mos("xdut.xota.x2", 1e-6, 0.0), **mos("xdut.xota.x3", 60e-6, 80e-6)})
+                                          **mos("xdut.xota.x2", 1e-6, 0.0), **mos("xdut.xota.x3", 60e-6, 80e-6),
+                                          **resistor("onoise_total_r.xdut.xota.x4.r1", 15e-6),
+                                          **resistor("onoise_total_r.xdut.xota.x5.r1", 2e-6)})
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ SystemVerilog model of the stage for system runs. The datasheet is doc/datasheet
 
 The OTA, with both boosters and its CMFB, is drawn (layout/ota.py) and every stage bench simulates its
 extracted netlist (capacitance only). Magic writes each finger as its own transistor. `make extracted`
-merges the fingers that share all four nets into one multi-finger device (scripts/merge_fingers.py)
+merges the fingers that share all four nets into one device with m set to their count (scripts/merge_fingers.py)
 and keeps every wiring capacitor, and signoff/mdac.toml simulates that netlist. The capacitor array, bias, switches, comparator and dacctl stay
 schematic, with junction areas and estimated wire loads. The comparator and dacctl benches contain no
 OTA, so their figures are schematic alone. signoff's own table says "on the schematic" for every row of

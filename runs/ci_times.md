@@ -57,16 +57,20 @@ Three benches had been lengthened earlier in the same way (commit 614e50c and be
 ## Merged fingers
 
 Magic writes each drawn finger as its own transistor, so the stage's transients evaluate every finger
-of the OTA. scripts/merge_fingers.py writes the fingers that share drain, gate, source and bulk as one
-device with nf fingers and keeps every wiring capacitor; signoff/mdac.toml simulates that netlist
-(`make extracted`). The kit's mismatch scales with the total width, so a merged device draws the spread
-of its fingers together. The settle bench at tt on the OTA as drawn at commit a296f3b (213 fingers
-into 71 devices), both runs side by side on this machine with `signoff sim`:
+of the OTA. scripts/merge_fingers.py writes the fingers that share drain, gate, source, bulk, length and
+finger width as one finger with m and mult set to their count, and keeps every wiring capacitor;
+signoff/mdac.toml simulates that netlist (`make extracted`). The kit's models are binned by the
+instance's whole width, so nf with the summed width would move fingers under 7 um into another bin
+(10 % more current for 5 um fingers at L 0.5, in a single-device run); m keeps the finger's own bin,
+and mult scales the kit's mismatch as the fingers' total area does.
 
-| netlist | wall time | error_mv | fold_p_min | tau_ns |
+The settle bench at tt on the OTA as redrawn at commit 890f5bc (478 fingers into 78 devices), both runs
+side by side on this machine with `signoff sim ... settle --corner tt --samples 0 -j 1`:
+
+| netlist | wall time | error_mv | tau_ns | supply |
 |---|---|---|---|---|
-| Magic's, one device a finger | 542 s | 0.0001106 to 0.0001807 | 1.4873 V | 2.5340 to 2.5354 |
-| fingers merged | 343 s | 0.0001101 to 0.0001802 | 1.4875 V | 2.5344 to 2.5358 |
+| Magic's, one device a finger | 729 s | 0.01047 to 0.01052 | 3.9161 to 3.9263 | 1265.4 uA |
+| fingers merged | 220 s | 0.01046 to 0.01051 | 3.9159 to 3.9260 | 1265.4 uA |
 
 ## Earlier runs
 
