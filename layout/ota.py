@@ -235,20 +235,25 @@ assert all(drawn[name] == SIZES[name][2] for name in SIZES), \
     {name: count for name, count in drawn.items() if count != SIZES[name][2]}
 assert all(drawn_units.values()), [name for name, count in drawn_units.items() if not count]
 
-# blocks from the bottom edge up, each a stack of rows, and the guard ring around it if any
+# blocks from the bottom edge up, each a stack of rows, and the guard ring around it if any. A block
+# without rows is a band of MIMs (CAP_LINES).
 STACK = [
     ("tail", ["tail"], None),
     ("input", ["input"], "p"),
     ("booster_n", ["bn_sinks", "bn_input", "bn_sources"], "p"),
+    ("booster_n_caps", [], None),
     ("fold_res", ["fold_res"], None),
     ("fold", ["fold_lower", "fold_upper"], None),
     ("cascode_p", ["cascode_p"], None),
     ("cascode_n", ["cascode_n"], None),
+    ("load_caps", [], None),
     ("booster_p", ["bp_sinks", "bp_input", "bp_sources"], "p"),
+    ("booster_p_caps", [], None),
     ("bottom", ["bottom", "bottom_cmfb"], None),
     ("bottom_res", ["bottom_res"], None),
     ("cmfb", ["cmfb_n", "cmfb_p"], "p"),
 ]
+BANDS = {block for block, names, _ in STACK if not names}
 ROW_GAP = 1500
 BLOCK_GAP = 1500
 
@@ -271,7 +276,7 @@ SLOTS = [
     ["c2"], ["c1b"], ["c2b"],
     ["cmfb_ground"],
 ]
-# The MIMs sit in a spine over the rows, clear of every column: their bottom plates are metal3.
+# The MIMs sit in a spine clear of every column, because their bottom plates are metal3
 SPINE = 18000
 AXIS_ROOM = SPINE + 1500
 COLUMN = 400
@@ -306,18 +311,30 @@ def home(net):
     return net if net in LEFT or net not in SWAP else SWAP[net]
 
 
-# MIMs in the spine, from the bottom of the block named up: each line one unit on the axis, or a p unit
-# left of it and its n mirror image. Every plate reaches its column through a metal4 link.
+# MIMs, from the bottom of the block named up: each line one unit on the axis, or a p unit left of it
+# and its n mirror image. Every plate reaches its column through a metal4 link. No MIM may stand over
+# nwell, diff, tap, poly, li or met1 (capm.10), so the spine's units fill bands of their own between the
+# rows, and the CMFB's small units stand beside its switch rows, inside its ring's height.
 CAP_LINES = [
-    ("booster_n", [("xbn.XCCA", "xbn.XCCB")]),
-    ("cascode_p", [("xcore.XCLP",), ("xcore.XCLN",)]),
-    ("booster_p", [("xbp.XCCA", "xbp.XCCB")]),
+    ("booster_n_caps", [("xbn.XCCA", "xbn.XCCB")]),
+    ("load_caps", [("xcore.XCLP",), ("xcore.XCLN",)]),
+    ("booster_p_caps", [("xbp.XCCA", "xbp.XCCB")]),
     ("cmfb", [("xcmfb.XCCP1", "xcmfb.XCCN1"), ("xcmfb.XCCP2", "xcmfb.XCCN2"), ("xcmfb.XCSP", "xcmfb.XCSN")]),
 ]
 CAP_AXIS = 1000         # capm from the axis, for a pair's two bottom plates
+BESIDE = 1000           # capm from a ring's outer edge, for units beside a block's rows
 TAB = 1200              # bottom plate below the unit, for its vias up to metal4
 LINK = 800
 CAP_SPACE = 1600        # between one line's tabs and the next line's plates
+
+
+def line_height(line):
+    return TAB + 200 + round(CAPACITORS[line[0]][0] * 1000) + 200
+
+
+def band_height(block):
+    lines = dict(CAP_LINES).get(block, [])
+    return sum(line_height(line) for line in lines) + CAP_SPACE * max(len(lines) - 1, 0)
 
 
 def build():
@@ -368,6 +385,12 @@ def build():
     # rows from the bottom up, with a guard ring round each block that has one
     y, placed, bands, rings = 0, [], {}, {}
     for block, names, kind in STACK:
+        if not names:
+            height = band_height(block)
+            if height:
+                bands[block] = db.Box(-SPINE, y, SPINE, y + height)
+                y += height + BLOCK_GAP
+            continue
         if kind:
             y += RING_GAP + RING
         boxes = []
@@ -491,12 +514,13 @@ def build():
             top.cuts("met3", x - width // 2, top_edge - PAD, x + width // 2, top_edge)
         reach[("cmfb_ground", side)].append(top_edge)
 
-    # MIMs in the spine, each line clear of the one below; a unit's bottom plate reaches down to a tab with
-    # vias up to metal4, and both plates link out to their columns on the unit's own side (an axis unit
-    # links its top plate on the side of its net, its bottom plate on both)
-    y, plates = None, {}
+    # MIMs, each line clear of the one below; a unit's bottom plate reaches down to a tab with vias up to
+    # metal4, and both plates link out to their columns on the unit's own side (an axis unit links its top
+    # plate on the side of its net, its bottom plate on both)
     for block, lines in CAP_LINES:
-        y = bands[block].bottom if y is None else max(bands[block].bottom, y)
+        band = bands[block]
+        inner = CAP_AXIS if block in BANDS else max(-band.left, band.right) + BESIDE
+        y = band.bottom
         for line in lines:
             size = round(CAPACITORS[line[0]][0] * 1000)
             assert all(round(CAPACITORS[unit][0] * 1000) == size for unit in line)
@@ -505,7 +529,7 @@ def build():
             if len(line) == 1:
                 spans = [(line[0], -size // 2, size // 2, [-1, 1])]
             else:
-                spans = [(line[0], -CAP_AXIS - size, -CAP_AXIS, [-1]), (line[1], CAP_AXIS, CAP_AXIS + size, [1])]
+                spans = [(line[0], -inner - size, -inner, [-1]), (line[1], inner, inner + size, [1])]
             for unit, x0, x1, own in spans:
                 assert max(abs(x0), abs(x1)) <= SPINE, f"{unit}: wider than the spine"
                 top_net, bottom_net = CAPACITORS[unit][1:]
@@ -516,8 +540,8 @@ def build():
                 for net, y0 in ((bottom_net, tab[0] + 100), (top_net, base + size - 100 - LINK)):
                     for side in (sides(net) if net in SWAP else own):
                         link(net, side, x0 + 300 if side < 0 else x1 - 300, y0, y0 + LINK)
-                plates[unit] = (x0, base, size)
             y = base + size + 200 + CAP_SPACE
+        assert block not in BANDS or y - CAP_SPACE <= band.top, f"{block}: its MIMs overrun the band"
 
     # strap pins on the left edge beyond the outermost column, their mirror images on the right: bnp and
     # pgp in booster_n's band, bpp and ngp in booster_p's

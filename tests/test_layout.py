@@ -25,6 +25,10 @@ CONDUCTORS = {"poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 
               "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
               "met4": (71, 20)}
 LABELS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
+# capm.10 of the kit's own KLayout deck: no capm may straddle these layers. signoff's decks leave it out.
+CAPM = (89, 44)
+UNDER_CAPM = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li": (67, 20),
+              "met1": (68, 20)}
 
 
 class Finger:
@@ -122,6 +126,28 @@ def order(found, a, b):
         own = [(x, count) for _, x, other, count in islands if other == letter]
         centroid[letter] = sum(x * count for x, count in own) / sum(count for _, count in own) if own else None
     return ["".join(letter for _, letter, _ in sorted(line)) for line in lines.values()], centroid
+
+
+def straddles(gds):
+    """Edges of each layer inside or across a capm, as capm.and(layer).edges.not(capm.edges) finds them,
+    each as its two end points in nm, lower left first."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    if top is None:
+        raise ValueError(f"{gds}: no cell")
+
+    def region(spec):
+        return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
+
+    capm = region(CAPM)
+    if capm.is_empty():
+        raise ValueError(f"{gds}: no capm")
+    found = {}
+    for name, spec in UNDER_CAPM.items():
+        edges = (capm & region(spec)).edges() - capm.edges()
+        found[name] = sorted(tuple(sorted([(edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)])) for edge in edges.each())
+    return found
 
 
 def names(found):
@@ -265,3 +291,67 @@ def test_gds_without_transistors_fails(tmp_path):
     layout.write(str(gds))
     with pytest.raises(ValueError):
         rows(gds)
+
+
+def test_no_mim_straddles_a_lower_layer(tmp_path):
+    gds = tmp_path / "ota.gds"
+    draw(ROOT / "layout" / "ota.py", gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*CAPM))).count() == len(ota.CAPACITORS)
+    assert straddles(gds) == {name: [] for name in UNDER_CAPM}
+
+
+def test_copy_with_a_load_over_the_cascodes_fails(tmp_path):
+    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    with open(CASES / "layout_load_over_cascodes.patch") as patch:
+        subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], stdin=patch, check=True)
+    gds = tmp_path / "ota.gds"
+    draw(tmp_path / "layout" / "ota.py", gds)
+    found = straddles(gds)
+    assert all(found[name] for name in UNDER_CAPM), {name: len(edges) for name, edges in found.items()}
+
+
+def capm_over(path, spec):
+    """Two 10 um capm squares: one over the end of a 10 x 2 um strip of the given layer, the other over a
+    met2 plate, with a strip of the layer 1 um beside it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("mims")
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(x0, y0, x1, y1))
+
+    box(CAPM, 0, 0, 10000, 10000)
+    box(spec, 5000, 2000, 15000, 4000)
+    box(CAPM, 30000, 0, 40000, 10000)
+    box((69, 20), 29000, -1000, 41000, 11000)
+    box(spec, 41000, 0, 45000, 10000)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("layer", UNDER_CAPM)
+def test_known_straddle(tmp_path, layer):
+    gds = tmp_path / "mims.gds"
+    capm_over(gds, UNDER_CAPM[layer])
+    expected = {name: [] for name in UNDER_CAPM}
+    expected[layer] = [((5000, 2000), (5000, 4000)), ((5000, 2000), (10000, 2000)), ((5000, 4000), (10000, 4000))]
+    assert straddles(gds) == expected
+
+
+@pytest.mark.parametrize("content", [None, b"", b"not a stream file\n" * 20])
+def test_capm_check_on_a_missing_or_garbled_gds_fails(tmp_path, content):
+    gds = tmp_path / "ota.gds"
+    if content is not None:
+        gds.write_bytes(content)
+    with pytest.raises((RuntimeError, ValueError)):
+        straddles(gds)
+
+
+def test_capm_check_without_capm_fails(tmp_path):
+    gds = tmp_path / "bare.gds"
+    layout = db.Layout()
+    layout.create_cell("ota").shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(gds))
+    with pytest.raises(ValueError):
+        straddles(gds)
