@@ -17,7 +17,10 @@ import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(t|g|meg|k|mil|m|u|n|p|f|a)?$", re.IGNORECASE)
+# SPICE scale factors: Magic writes a large perimeter as 1.00152k, for example
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class NetlistError(ValueError):
@@ -25,9 +28,10 @@ class NetlistError(ValueError):
 
 
 def number(text, where):
-    if not NUMBER.match(text):
+    match = NUMBER.match(text)
+    if not match:
         raise NetlistError(f"{where}: '{text}' is not a number")
-    return float(text)
+    return float(match.group(1)) * SCALE.get((match.group(4) or "").lower(), 1)
 
 
 def parse_mos(line, lineno):

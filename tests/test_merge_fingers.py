@@ -45,12 +45,25 @@ def test_wiring_and_mims_are_kept():
     assert text.rstrip().endswith(".ends pair")
 
 
+def test_scale_factors_are_read():
+    text = merge(".subckt pair a b\n"
+                 "X0 a b a b sky130_fd_pr__pfet_01v8 ad=1.5 pd=12 as=141.5 ps=1.00152k w=10 l=0.15\n"
+                 "X1 a b a b sky130_fd_pr__pfet_01v8 ad=1.5 pd=12 as=1.5 ps=500 w=10 l=0.15\n"
+                 "X2 b a b a sky130_fd_pr__nfet_01v8 ad=2000m pd=4u as=2 ps=4MEG w=0.5 l=150n\n.ends\n")[0]
+    merged = devices(text)
+    assert merged["X0"][1]["m"] == 2 and merged["X0"][1]["as"] == 71.5 and merged["X0"][1]["ps"] == 750.76
+    assert merged["X2"][1]["ad"] == 2 and merged["X2"][1]["pd"] == 4e-6 and merged["X2"][1]["ps"] == 4e6
+    assert merged["X2"][1]["l"] == 1.5e-7
+
+
 @pytest.mark.parametrize(
     "broken",
     [
         "",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.5\n",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=one l=0.5\n.ends\n",
+        ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.5 ps=1.2q\n.ends\n",
+        ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.5 ps=1.2kk\n.ends\n",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 l=0.5\n.ends\n",
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n.ends\n",
         ".subckt pair a\nX0 a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5\n.ends\n",

@@ -88,14 +88,14 @@ The project's own rows, from the reviews of the plan and of the first landing:
 
 The OTA was resized for noise and redrawn after that run (see The drawn OTA), so the stage's figures
 above still come from the previous design until the next CI run. The drawn OTA has a configuration of its
-own, signoff/ota.toml (kind analog). Its `signoff run` on the redrawn cell (commit fb35a1d) ends in
-SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 87
+own, signoff/ota.toml (kind analog). Its `signoff run` on the redrawn cell with its MIMs off the rows
+(commit COMMIT) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 87
 devices (55 MOSFETs, 12 MIM capacitors and 20 res_high_po units) and 29 ports, and the row
 ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's feedback factor and load)
 at 95.2 dB at tt, 94.8 dB at ss_hot, 97.7 dB at ss_cold and 93.8 dB at ff_cold. The cell is 94.8 x
-241.7 um (doc/ota_layout.png). On this drawing, and outside CI, only the stage's settle bench has run,
-once at tt without mismatch: a settling error of 0.0105 mV at 45 ns for either polarity, with a time
-constant of 3.92 ns.
+352.2 um (doc/ota_layout.png). On this drawing, and outside CI, only the stage's settle bench has run,
+once at tt without mismatch: a settling error of 0.0102 mV at 45 ns for either polarity, with a time
+constant of 3.91 ns.
 
 Both configurations end in SIGNOFF PASS in the CI run, and signoff/pending is empty. The four planted
 faults are caught:
@@ -199,7 +199,7 @@ bootstrapped input switch.
 
 ## The drawn OTA
 
-The OTA is one cell, 94.8 x 241.7 um, drawn by layout/ota.py from the kit's layers and rules with its
+The OTA is one cell, 94.8 x 352.2 um, drawn by layout/ota.py from the kit's layers and rules with its
 own generator of transistor and resistor rows (layout/devices.py). Device sizes sit in tables at the top
 of the script, in the schematic's order (total W, L and fingers for the transistors, W and L for the
 res_high_po units, the side for the MIMs), and the script stops if a row draws more or fewer fingers or
@@ -209,7 +209,7 @@ The cell is symmetric about a vertical axis. The p half of every differential pa
 and the booster, CMFB and degeneration nets ending in p or a) lies left of it and the n half is its
 mirror image, and a device that serves both halves sits on the axis. An interdigitated pair has both
 halves on both sides, and there the pattern itself is mirrored. Rows are stacked from the bottom edge
-up, each centred on the axis:
+up, each centred on the axis, with three bands of MIMs between blocks (below):
 
 | block | rows | guard ring |
 |---|---|---|
@@ -246,29 +246,35 @@ Each row carries a metal2 track across its diffusion for every source and drain 
 poly gate bar. Where each half of a row holds one net of a pair, both share the track, one half each.
 Between rows the nets run on vertical metal3 columns at fixed slots either side of the axis (the p net
 left, the n net at the mirror position, any other net at both). The columns start 19.5 um from the axis,
-so that the MIMs' bottom plates, which are metal3, can sit in a 36 um spine over the rows:
+so that the MIMs' bottom plates, which are metal3, fit in a 36 um spine between them. No MIM stands over
+a row. The larger units fill bands of their own in the stack, with nothing under them, and the CMFB's
+small units stand beside its switch rows, within the height of its guard ring:
 
-| MIMs | over |
+| MIMs | placed |
 |---|---|
-| booster_n's XCCA (left) and XCCB (right), 16 x 16 um | booster_n's sinks and input pair |
-| XCLP, 36 x 36 um, on the axis | both cascode rows and booster_p's sinks |
-| XCLN, 36 x 36 um, on the axis | the rest of booster_p and the fixed bottom sources |
-| booster_p's XCCA and XCCB, 10 x 10 um | the CMFB half of the bottom sources |
-| the CMFB's Cc (XCCP1 and XCCP2 left, XCCN1 and XCCN2 right) and switched capacitors (XCSP, XCSN) | the CMFB's switch rows |
+| booster_n's XCCA (left) and XCCB (right), 16 x 16 um | a band between booster_n and the folding resistors |
+| XCLP and XCLN above it, 36 x 36 um, on the axis | a band between the NMOS cascodes and booster_p |
+| booster_p's XCCA and XCCB, 10 x 10 um | a band between booster_p and the bottom sources |
+| the CMFB's Cc (XCCP1 and XCCP2 left, XCCN1 and XCCN2 right) and switched capacitors (XCSP, XCSN) | beside the CMFB's switch rows, 1 um outside the ring |
 
 Each plate reaches its column through a metal4 link, the top plate from its top edge and the bottom plate
 from a tab below the unit. The load capacitors sit where the outp and outn columns run anyway, so that
-both columns stay the same length. Note that the MIMs lie over active rows. The kit's KLayout deck and
-Magic's full rules both allow it, but neither checks the periphery rule capm.10 (capm must not straddle
-nwell, diff, tap, poly, li1 or met1), and the spine's capacitor edges do cross rows.
+both columns stay the same length.
+
+The kit's periphery rule capm.10 says that capm must not straddle nwell, diff, tap, poly, li1 or met1.
+The kit's full KLayout deck checks it, but the deck that signoff runs (the kit's manufacturing rules)
+and Magic's rules do not, so signoff's DRC passes a MIM drawn over a row. We check it ourselves in
+tests/test_layout.py, which runs the rule's six expressions (capm.and(layer).edges.not(capm.edges))
+with klayout.db on the drawn cell and fails on any edge found. A copy of the script with XCLP drawn back
+over the cascode rows must fail it.
 
 The routes of a pair's two halves differ in three places. Under the input pair inp (top bar left,
 bottom bar right) and inn cross over, inp in metal2 and inn in metal3. In both cascode rows the A
 islands' gates go up and the B islands' gates down on both halves, so that each gate bar reaches its own
 column without a crossover, and the booster input pairs do the same. The extracted capacitance of every
 pair is in runs/ota_parasitics.md (`make parasitics`). The summing nodes, outputs, sensing and CMFB nodes
-match within 0.9 %. Among the listed pairs the PMOS cascode gates (5.7 %), booster_p's folding nodes
-(8.2 %) and the NMOS cascode sources (4.1 %) differ most.
+match within 0.9 %. Among the listed pairs booster_p's folding nodes (10.1 %), the NMOS cascode gates
+(5.1 %) and the NMOS cascode sources (3.5 %) differ most.
 
 Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for a
 via4:

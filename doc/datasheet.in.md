@@ -128,6 +128,6 @@ Comparator thresholds of the 30 mismatch samples at each corner (comp bench, sch
 
 ![Comparator thresholds of the mismatch samples](comp_thresholds.png)
 
-The drawn OTA, 94.8 x 241.7 um (layout/ota.py).
+The drawn OTA, 94.8 x 352.2 um (layout/ota.py).
 
 ![OTA layout](ota_layout.png)

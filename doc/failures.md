@@ -220,6 +220,15 @@ In the first cut XCLP sat over the folding sources, below where the outp column 
 link pulled that column 30 um further down over the folding rows than outn's (outp 288.1 fF against
 278.9 fF). Both load capacitors now sit where the output columns run anyway (289.2 fF against 286.8 fF).
 
+### MIMs over the active rows
+The first drawing placed every MIM in a 36 um spine over the transistor rows, so the capm edges crossed
+nwell, diff, tap, poly, li and met1. The kit's rule capm.10 forbids that, but neither the KLayout deck
+that signoff runs nor Magic's rules check it, and signoff passed the cell. A check of the six capm.10
+expressions with klayout.db found 26 nwell, 136 diff, 62 tap, 881 poly, 1413 li and 1409 met1 edges
+under the capacitors. The booster and load MIMs now sit in bands of their own between the blocks and
+the CMFB's beside its switch rows, and tests/test_layout.py runs the check on every drawing. The cell
+grew from 94.8 x 241.7 um to 94.8 x 352.2 um.
+
 ## Comparator and dacctl
 
 ### Preamplifier input pair had no headroom at L 1 um
