@@ -89,13 +89,14 @@ The project's own rows, from the reviews of the plan and of the first landing:
 The OTA was resized for noise and redrawn after that run (see The drawn OTA), so the stage's figures
 above still come from the previous design until the next CI run. The drawn OTA has a configuration of its
 own, signoff/ota.toml (kind analog). Its `signoff run` on the redrawn cell with its MIMs off the rows
-(commit COMMIT) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 87
-devices (55 MOSFETs, 12 MIM capacitors and 20 res_high_po units) and 29 ports, and the row
-ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's feedback factor and load)
-at 95.2 dB at tt, 94.8 dB at ss_hot, 97.7 dB at ss_cold and 93.8 dB at ff_cold. The cell is 94.8 x
-352.2 um (doc/ota_layout.png). On this drawing, and outside CI, only the stage's settle bench has run,
-once at tt without mismatch: a settling error of 0.0102 mV at 45 ns for either polarity, with a time
-constant of 3.91 ns.
+(commit 320d91c) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match of its 87 devices (55 MOSFETs, 12 MIM capacitors and 20 res_high_po units) and 29
+ports, and the row ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's
+feedback factor and load) at 95.2 dB at tt, 94.8 dB at ss_hot, 97.7 dB at ss_cold and 93.8 dB at
+ff_cold. Neither of the two checks capm.10, which tests/test_layout.py does (see The drawn OTA). The cell is
+94.8 x 352.2 um (doc/ota_layout.png). On this drawing, and outside CI, only the stage's settle bench has
+run, once at tt without mismatch: a settling error of 0.0102 mV at 45 ns for either polarity, with a
+time constant of 3.91 ns.
 
 Both configurations end in SIGNOFF PASS in the CI run, and signoff/pending is empty. The four planted
 faults are caught:
