@@ -139,7 +139,7 @@ Other targets:
 | `make datasheet` | writes doc/datasheet.md and its curves from a whole signoff run (BUILD, default build/signoff) |
 | `make linearity` | runs the model over 4096 points with each corner's parameters from the same run, into runs/linearity.md |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges (outside CI, about 15 minutes on 4 cores) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (outside CI, about 7 minutes on 3 cores) |
 
 ## The model
 

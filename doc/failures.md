@@ -142,6 +142,16 @@ five-conversion row, VCMO moved 5.05 mV in another sample. Each half now has its
 units, and VCMO has 2 pF instead of 1 pF: the output CM stays within 83 mV of VCMO in the five
 samples and VCMO moves 3.1 mV at most.
 
+### vcmo_hold missed again on the extracted OTA (7.3 mV)
+On the redrawn OTA's extraction, VCMO moved up to 7.3 mV in the five-conversion mismatch row, against
+3.1 mV on the schematic. Each P1 returns the CMFB's switched capacitors to VCMO from the outputs, and
+their bottom plates carry about 25 fF of extracted wiring beside the 23 fF unit. While the CMFB trims
+out a sample's common-mode current error, the output CM sits up to 0.1 V from VCMO, and each refill
+steps VCMO by roughly 2 x 50 fF x 0.1 V over its decoupling. Halving the filter resistor alone changed
+little (4.3 to 4.2 mV with 4 pF), because the step is set by the capacitance. VCMO now has 6 pF behind
+a third of the former resistor, the same 0.24 us: 3.1 mV at most in the five samples (cmshift, tt,
+OTA extracted).
+
 ## OTA layout
 
 These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was
@@ -297,6 +307,13 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
 - Icarus 13 returns 1 from $isunknown on a concatenation of known bits, and a testbench that declares
   `logic rst_n = 1'b0` gives the asynchronous reset no edge. The reset test (benches/logic/reset_tb.sv)
   tests each output bit on its own with === and starts rst_n high or unknown before it falls.
+- The first merge of the extracted OTA's fingers wrote each group as one device with nf and the summed
+  width. The kit's models pick their bin by the instance's whole width, so fingers under 7 um moved into
+  another bin: the merge test's case drew a current 4.3 % off that of its separate fingers (10 % for 5 um
+  fingers at L 0.5). Merged devices carry m and mult now, and the test compares currents within 0.1 %.
+- The noise bench's breakdown stopped on the resized OTA's extraction, because the res_high_po units'
+  noise came under instance names that it looked for among the transistors only. It names resistors by
+  their two ends now.
 
 ## Sequencer flow
 
