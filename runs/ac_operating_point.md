@@ -105,26 +105,25 @@ current through the servo resistor and the top plates' level printed after its o
 
 ## The resized OTA
 
-The OTA resized for noise (runs/noise.md) changed the offsets, and its layout has not followed yet, so
-they come from its schematic:
+The OTA resized for noise (runs/noise.md) changed the offsets. They come from its schematic, with the
+bottom sources' fixed and CMFB halves on separate resistors (commit d1c03ab); the VCMO filter that
+changed after it does not move a steady state:
 
     signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 \
-      -j 2 --out build/ota-noise/cmhold
-    signoff sim signoff/mdac.toml noise gain loop boost cmloop --corner tt,ss_hot,ss_cold,ff_cold \
-      --schematic --samples 0 -j 2 --out build/ota-noise/h1
+      -j 2 --out build/ota-noise/cmhold3
+    signoff sim signoff/mdac.toml cmloop gain --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 \
+      -j 4 --out build/acop          (commit 648531a)
 
 | corner | hold, P2 | hold, P1 | transient out CM - VCMO, P2 / P1 | AC benches out CM - VCMO, P2 / P1 |
 |---|---|---|---|---|
-| tt | 1.2 | -4.2 | 4.9 / 9.6 | 4.5 / 9.9 |
-| ss_hot | -3.4 | -6.9 | 6.3 / 9.2 | 6.1 / 9.7 |
-| ss_cold | -19.9 | -21.5 | 23.5 / 23.6 | 22.6 / 24.2 |
-| ff_cold | -4.6 | -16.2 | 14.2 / 24.7 | 13.6 / 25.2 |
+| tt | -1.0 | -18.0 | 6.9 / 22.2 | 6.0 / 23.0 |
+| ss_hot | -9.6 | -17.8 | 12.6 / 19.4 | 11.9 / 20.3 |
+| ss_cold | -8.9 | -16.2 | 12.5 / 18.3 | 11.4 / 18.7 |
+| ff_cold | -5.2 | -40.2 | 14.2 / 47.2 | 13.1 / 48.0 |
 
-The AC benches sit within 1 mV of the transient. The output CM now sits above VCMO, by up to 24 mV at
-ss_cold, and Cc was still moving after 40 conversions (by 0.9, 2.7, 3.5 and 2.0 mV over the last 30 at
-tt, ss_hot, ss_cold and ff_cold). The CMFB's devices on ctl (XMKP, XMKN) are 2.8 times wider than before
-and sit over a degeneration resistor. Their larger gate capacitance on ctl is the likely reason that the
-switched capacitors move it more slowly, but that was not run on its own.
+The AC benches sit within 1.1 mV of the transient. The output CM sits above VCMO, by up to 48 mV in P1
+at ff_cold. Cc had settled to within 0.7 mV over the last 30 of 40 conversions at tt, ss_cold and
+ff_cold, and was still moving by 5.6 mV at ss_hot.
 
 Levels from the gain bench in V:
 
@@ -134,3 +133,22 @@ Levels from the gain bench in V:
 | ss_hot | 1.343 | 0.271 | 0.765 | 0.981 | 0.763 | 0.618 | 1.210 |
 | ss_cold | 1.388 | 0.242 | 0.435 | 1.046 | 0.835 | 0.700 | 1.435 |
 | ff_cold | 1.742 | 0.213 | 1.002 | 0.987 | 0.793 | 0.674 | 1.318 |
+
+## What limits the output resistance
+
+benches/block/ota_gain_breakdown.sp reads each side's gm and gds off the schematic's devices at the gain
+bench's operating point and estimates the output resistance looking up (through the PMOS cascodes and
+booster_n) and down (through the NMOS cascodes and booster_p):
+
+    signoff sim signoff/mdac.toml ota_gain_breakdown --corner ff_cold,tt --schematic --samples 0 -j 2 \
+      --out build/gbd          (commit 648531a)
+
+| corner | up (Mohm) | down (Mohm) | PMOS cascode gm ro | booster_n (dB) | folding node (kohm) | NMOS cascode gm ro | booster_p (dB) | estimate (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 9.6 | 340 | 5.2 | 50.8 | 5.31 | 62.8 | 53.3 | 93.7 |
+| tt | 13.8 | 367 | 7.9 | 51.0 | 4.92 | 59.3 | 53.2 | 95.3 |
+
+The side looking up limits the gain at both corners, by a factor of 35 at ff_cold. The PMOS cascodes
+are 0.15 um long for the lowest threshold, and at ff_cold their gm ro falls to 5.2. Under them, the
+input pair's own output conductance is 42 % of the folding node's at ff_cold (32 % at tt). The estimate agrees
+with the gain bench (93.68 dB at ff_cold, 95.25 dB at tt).
