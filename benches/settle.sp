@@ -36,7 +36,7 @@ rp2 p2_src P2 50
 save v(VOUTP) v(VOUTN) v(DOUT) i(vdd) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xota.fp)
 + v(xdut.xcore.xota.fn) v(xdut.xcore.xota.sp) v(xdut.xcore.xota.sn) v(xdut.pgp)
 + v(xdut.pgn) v(xdut.ngp) v(xdut.ngn)
-tran 20p 1215n
+tran 50p 1215n
 let vout = v(VOUTP) - v(VOUTN)
 set wr_vecnames
 set wr_singlescale

@@ -17,27 +17,28 @@ XCSP tcp bcp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 XCSN tcn bcn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * precharge while c1 is high
-* 2/4 um at VCMO like the P2 switches: at ss_cold VCMO sits where 0.5/1 um gates barely conduct, and
-* the caps never reached vcmo - vcbias, which left the output CM 56 mV below VCMO. 6/12 um at vcbias,
-* which sits higher (0.83 V at ss_cold) over the bottom sources' degeneration.
+* 4/8 um at VCMO like the P2 switches: at ss_cold VCMO sits where narrow gates barely conduct. At 2/4 um
+* the extracted stage's output CM followed a driven CMBIAS 7.2 mV short at ss_cold (0.5/1 um left it
+* 56 mV below VCMO). 6/12 um at vcbias, which sits higher (0.83 V at ss_cold) over the bottom sources'
+* degeneration.
 XM1N tcp c1 vcbias vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM1P tcp c1b vcbias vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2N bcp c1 vcmo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2P bcp c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2N bcp c1 vcmo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2P bcp c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3N tcn c1 vcbias vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM3P tcn c1b vcbias vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM4N bcn c1 vcmo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4P bcn c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4N bcn c1 vcmo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4P bcn c1b vcmo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * in parallel with Cc while c2 is high
 * At ss_cold the outputs and ctl sit where neither half conducts well, and a weak switch leaves a slow
-* common-mode tail after each step: 2/4 um at the outputs, 6/12 um at ctl (0.83 V at ss_cold).
+* common-mode tail after each step: 4/8 um at the outputs, 6/12 um at ctl (0.83 V at ss_cold).
 XM5N tcp c2 ctl vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM5P tcp c2b ctl vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM6N bcp c2 outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6P bcp c2b outp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6N bcp c2 outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6P bcp c2b outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7N tcn c2 ctl vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM7P tcn c2b ctl vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM8N bcn c2 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8P bcn c2b outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8N bcn c2 outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8P bcn c2b outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cmfb

@@ -27,8 +27,8 @@ SIZES = {
     "xbp.XMKA": (15, 1, 3), "xbp.XMKB": (15, 1, 3), "xbp.XMCA": (5, 0.5, 1), "xbp.XMCB": (5, 0.5, 1),
     "xbp.XMLA": (10, 1, 1), "xbp.XMLB": (10, 1, 1),
     # cmfb switches
-    **{f"xcmfb.XM{n}N": (6, 0.15, 1) for n in (1, 3, 5, 7)}, **{f"xcmfb.XM{n}N": (2, 0.15, 1) for n in (2, 4, 6, 8)},
-    **{f"xcmfb.XM{n}P": (12, 0.15, 1) for n in (1, 3, 5, 7)}, **{f"xcmfb.XM{n}P": (4, 0.15, 1) for n in (2, 4, 6, 8)},
+    **{f"xcmfb.XM{n}N": (6, 0.15, 1) for n in (1, 3, 5, 7)}, **{f"xcmfb.XM{n}N": (4, 0.15, 1) for n in (2, 4, 6, 8)},
+    **{f"xcmfb.XM{n}P": (12, 0.15, 1) for n in (1, 3, 5, 7)}, **{f"xcmfb.XM{n}P": (8, 0.15, 1) for n in (2, 4, 6, 8)},
 }
 
 # res_high_po units: W and L in um, the nets at their two heads

@@ -152,6 +152,15 @@ little (4.3 to 4.2 mV with 4 pF), because the step is set by the capacitance. VC
 a third of the former resistor, the same 0.24 us: 3.1 mV at most in the five samples (cmshift, tt,
 OTA extracted).
 
+### cmbias_follow missed at ss_cold on the extracted OTA (-7.2 mV)
+In the first CI run of the redrawn OTA, the output CM followed CMBIAS driven 50 mV up by only 41.4 mV
+at ss_cold, against 45.2 mV on the schematic. The offset of the output CM from VCMO moved with VCMO's
+level (33.1, 26.0 and 31.2 mV open, up and down). Five variants of the CMFB, each run once at ss_cold
+on the extracted OTA, showed that it is the switches between the small capacitors' bottom plates and
+VCMO or the outputs that set it, not their charge injection: halving them gave -13.3 mV, doubling the
+small capacitors -10.2 mV, doubling the top-plate switches -6.9 mV, 3/6 um bottom-plate switches
+-4.8 mV and 4/8 um -3.6 mV. Those four switch pairs are 4/8 um now.
+
 ## OTA layout
 
 These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was

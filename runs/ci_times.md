@@ -30,14 +30,18 @@ take under half a minute.
 
 The same machine runs the same benches at different speeds from one run to the next: the first run with
 the model bench, on commit 604db33, took 31.9 minutes (222 minutes of CPU), and its comp and cmbias runs
-took 17 to 85 % longer than in the run of 4f87c5a. Three time steps were then lengthened where no row
-moved, each compared at tt with `signoff sim` against the run at the shorter step:
+took 17 to 85 % longer than in the run of 4f87c5a. Time steps were then lengthened where no row
+moved, each compared with `signoff sim` against the run at the shorter step:
 
-| bench | change | what moved at tt |
+| bench | change | what moved |
 |---|---|---|
 | model, step run | 20 ps to 600 ns, to 50 ps to 350 ns; final value 250 ns into the phase | tau 2.5272 to 2.5269 ns |
 | model, ramp run | 100 ps to 200 ps | the stage's output by 10 uV or less, no decision |
 | ramp | 50 ps to 100 ps | decisions and the stage's output by under 2 uV; the held value by 0.3 mV (1.17 to 1.48 mV) |
+| settle (commit 9775eaa, OTA redrawn) | 20 ps to 50 ps | error 0.01017 and 0.01023 mV to 0.01018 and 0.01023 mV at tt, 0.1979 and 0.1700 mV to 0.1980 and 0.1700 mV at ss_hot; tau by 0.0003 ns or less |
+
+The settle bench's runs went from 263 s at tt in CI to 158 s beside six other runs (25,800 points
+instead of 62,000).
 
 In CI the model bench went from 350 to 397 s a corner (604db33) to 155 to 196 s (5926df2), and the ramp
 at the three other corners from 365 to 378 s to 187 to 247 s.

@@ -117,3 +117,41 @@ booster's own noise into output current, so booster_n's share did not fall in st
 and it fell to 7 % only once the sources were saturated again in step 5 (doc/failures.md has the
 numbers). From step 6 on, noise was bought with current and load, up to 2.3 mW (we kept the redesign
 under 2.5 mW against the limit of 3.5 mW), while the settling error stayed at 0.11 mV or less.
+
+## After the redesign
+
+OTA resized and redrawn, extracted with its fingers merged, from the fresh-clone CI run of commit
+9775eaa (`.ci/run`, `signoff run signoff/mdac.toml`, noise bench at every corner):
+
+| corner | input, total | amplify | thermal | flicker | sampling | Cp a side | unit |
+|---|---|---|---|---|---|---|---|
+| tt | 118.4 uV | 83.0 uV | 72.5 uV | 40.4 uV | 84.4 uV | 641 fF | 50.0 fF |
+| ss_hot | 128.7 uV | 90.8 uV | 80.8 uV | 41.3 uV | 91.3 uV | 623 fF | 57.9 fF |
+| ss_cold | 105.9 uV | 68.9 uV | 58.6 uV | 36.3 uV | 80.5 uV | 654 fF | 57.9 fF |
+| ff_cold | 111.9 uV | 78.3 uV | 66.0 uV | 42.1 uV | 80.0 uV | 662 fF | 42.8 fF |
+
+The five largest devices of the amplify phase, input-referred, in uV (flicker part in parentheses):
+
+| corner | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| tt | XM1 41.6 (25.3) | XM2 41.6 (25.3) | XRFP1-6 18.6 | XRFN1-6 18.6 | sw_cm NMOS 13.8 |
+| ss_hot | XM1 44.9 (25.4) | XM2 44.9 (25.4) | XRFN1-6 20.7 | XRFP1-6 20.7 | XMFN 14.3 (2.1) |
+| ss_cold | XM2 33.2 (23.1) | XM1 33.2 (23.1) | sw_cm NMOS 26.4 | XRFN1-6 13.8 | XRFP1-6 13.7 |
+| ff_cold | XM1 40.1 (26.6) | XM2 40.1 (26.6) | XRFP1-6 17.8 | XRFN1-6 17.7 | XMFP 12.6 (1.8) |
+
+XRFP1-6 and XRFN1-6 are the folding sources' six degeneration units a side, taken together. The input
+pair now gives half of the amplify phase's power, and the bottom sources have left the five largest.
+Both boosters together give 11.1 % of the amplify phase's power at tt, 13.2 % at ss_hot, 9.5 % at
+ss_cold and 9.8 % at ff_cold, which is 5.5 % and 6.6 % of the whole stage's noise power at tt and
+ss_hot. These shares come from the same runs' noise summaries, with each extracted device named after
+its schematic device as in measure/noise.py.
+
+The goal of the redesign, 120 uV in all and 90 uV for the amplify phase at tt, is met (118.4 and 83.0
+uV), and the stretch row of 150 uV holds at every corner (128.7 uV at ss_hot). The price is power,
+2.30 mW at tt against 1.57 mW before (the power row's limit is 3.5 mW), and settling: the worst error at
+45 ns is 0.198 mV at ss_hot against 0.084 mV at ss_cold before, inside the 0.25 mV that the redesign
+kept as its own bound (the row's limit is 0.5 mV). The sampling phase is now as large as the amplify
+phase, because the input pair's gate adds about 0.45 pF to each side's top plate. In the amplify phase
+at ss_cold the sw_cm switch, which shorts the Cs2 bottom plates during P2, is the third largest source. A further cut would have to come
+from the sampling network (a larger array or a smaller input pair), which the specification fixes or
+the amplify phase pays for.
