@@ -1,7 +1,7 @@
 # Wiring capacitance of the OTA's differential pairs
 
 Written by scripts/parasitics.py (`make parasitics`) from the netlist that `signoff extract signoff/ota.toml
-ota` wrote on commit b1ffba5: Magic's extraction of the drawn OTA, capacitance only. A net's figure is the sum of
+ota` wrote on commit 9a1f314: Magic's extraction of the drawn OTA, capacitance only. A net's figure is the sum of
 every capacitor on it, the one between the two halves of a pair included, so it is the load that the net
 sees with all other nets held still. The asymmetry is the difference of the two halves in percent of
 their mean; the first 5 pairs must match within 2 %.
@@ -10,9 +10,9 @@ their mean; the first 5 pairs must match within 2 %.
 |---|---|---|---|---|
 | inp / inn (summing nodes) | 40.59 | 40.57 | +0.05 % | 2 % |
 | outp / outn (outputs) | 286.53 | 284.12 | +0.84 % | 2 % |
-| sensep / sensen (CMFB sensing) | 31.20 | 31.20 | +0.00 % | 2 % |
-| xcmfb_tcp / xcmfb_tcn (CMFB switched capacitor, top plates) | 26.26 | 26.26 | +0.00 % | 2 % |
-| xcmfb_bcp / xcmfb_bcn (CMFB switched capacitor, bottom plates) | 23.67 | 23.67 | +0.00 % | 2 % |
+| sensep / sensen (CMFB sensing) | 32.48 | 32.48 | +0.00 % | 2 % |
+| xcmfb_tcp / xcmfb_tcn (CMFB switched capacitor, top plates) | 26.26 | 26.25 | +0.00 % | 2 % |
+| xcmfb_bcp / xcmfb_bcn (CMFB switched capacitor, bottom plates) | 25.43 | 25.43 | +0.00 % | 2 % |
 | fp / fn (folding nodes) | 366.10 | 365.00 | +0.30 % | listed |
 | sp / sn (NMOS cascode sources) | 160.70 | 155.25 | +3.45 % | listed |
 | xbn_fa / xbn_fb (booster_n folding nodes) | 22.56 | 21.96 | +2.67 % | listed |
