@@ -388,3 +388,107 @@ worked cases through it, with single-device and small-circuit runs of the kit's 
      - minor
      - Each corner and sample is its own job under signoff; per-bench times are recorded.
      - runs/ci_times.md
+
+Review of the drawn OTA, the model, the logic and the datasheet (M)
+-------------------------------------------------------------------
+
+The signed-off stage was read again as a designer and a layout engineer read it: the netlists, the
+benches, the CI run's logs, the drawn OTA with its extraction, and the kit's diffusion-length (LOD)
+parameters applied to each drawn finger. The OTA was then resized for noise and redrawn. Figures in the
+last column come from the CI run of commit d29cb16 with the OTA extracted, unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - Input-referred noise of 186.5 uV at tt and 205.8 uV at ss_hot holds a 12-bit converter to about
+       10.5 ENOB. The amplify phase implies a noise factor of 13 to 15, because the folding sources run
+       at a Vdsat of 0.13 V with about twice the input pair's gm.
+     - serious
+     - The OTA was resized: degenerated folding and bottom sources, a 360/0.25 um input pair at 190 uA a
+       side, a 390 uA tail, 2.6 pF loads and quieter boosters (runs/noise.md has the steps and the
+       breakdown before and after). The estimate is 118.4 uV at tt, 83 uV of it from the
+       amplify phase, and 128.7 uV at ss_hot, the worst corner; the OTA's gain is 93.8 dB or more.
+     - noise bench, input_noise_stretch; runs/noise.md
+   * - M2
+     - teststep reads S1 - S2 without noise; one sequencer run of 3 reads a level scatters by 0.87 mV at
+       3 sigma against the 0.25 mV row.
+     - serious
+     - Open. Not part of this revision.
+     - none yet
+   * - M3
+     - Each matched row ended its diffusion with one device of the pair; the kit's LOD parameters give
+       up to 36 mV of gate-voltage difference, which no simulation sees.
+     - serious
+     - Every matched diffusion (input pair, folding and bottom sources, both cascode pairs, both
+       boosters' pairs) ends in a dummy finger. The cascode pairs and the degenerated sources are
+       interdigitated as A B B A islands with both centroids on the axis. tests/test_layout.py reads the
+       drawn rows from the GDS and fails where a matched finger ends a diffusion; a planted copy without
+       the input pair's dummies fails it.
+     - tests/test_layout.py; tests/cases/layout_input_without_dummies.patch
+   * - M4
+     - The layout script gave each net a trunk with a rip-up loop, no pair was routed as a pair, and the
+       extracted halves differed by up to 36 %.
+     - serious
+     - The cell is mirrored about a vertical axis, each pair's route is written once and mirrored, and
+       the trunk assignment is gone. The summing nodes, outputs, sensing nodes and CMFB nodes
+       match within 0.84 % (the outputs); among the listed pairs booster_p's folding nodes differ most
+       (10.1 %).
+     - runs/ota_parasitics.md (`make parasitics`)
+   * - M5
+     - Supply taps reached their trunks through single vias at 63 to 73 % of the kit's limit at 90 C;
+       no guard rings.
+     - serious
+     - Every net that carries 100 uA or more runs on 2 um straps with 5 x 5 via2 arrays, checked
+       against the kit's limits at 125 C in the README's table. Guard rings surround the input pair and
+       each booster, and the CMFB's switch rows have a ring on a tap line of their own.
+     - signoff/ota.toml (DRC, LVS); README, The drawn OTA
+   * - M6
+     - The over-range budget was not checked under mismatch.
+     - serious
+     - The row overrange_mismatch converts inputs at +/-2, +/-6 and +/-11 mV from zero in 3 mismatch
+       samples of the whole stage at tt and ss_cold and counts residues outside +/-Vref. None is outside in any sample; the largest residue is
+       472.7 mV and the output offset 1.55 mV at most.
+     - overrange bench; runs/overrange.md
+   * - M7
+     - The noise bench's held charge used nominal capacitances, and its sampling network lacked the
+       testmux switch and the comparator's input.
+     - minor
+     - The held charge takes each corner's unit and a top-plate capacitance measured at each corner, and
+       the sampling network carries the testmux switch and the comparator.
+     - noise bench; runs/noise.md
+   * - M8
+     - Every bench drives the input from 50 ohm, so a real driver's decision-dependent kick is not seen.
+     - minor
+     - Open. Not part of this revision.
+     - none yet
+   * - M9
+     - ff at 1.98 V and 125 C was simulated nowhere.
+     - minor
+     - The crossing x_fast_hot_high is in benches/crossings.toml and `make crossings`. On the resized OTA
+       its gain is 89.3 dB; the lowest crossing is 86.5 dB at ff, 1.62 V and 125 C.
+     - runs/crossings.md (commit ac49caa)
+   * - M10
+     - The generated datasheet named a build machine's folder, and rows run once said "tt".
+     - minor
+     - scripts/datasheet.py and scripts/linearity.py name the run by its commit and build/signoff/NAME,
+       and a row run once says "once".
+     - doc/datasheet.md; runs/linearity.md
+   * - M11
+     - The OTA's strap pins sat inside the cell, and a via4 pad fitted on 6 of 16 pins.
+     - minor
+     - Pins sit on the cell edge in pairs (inputs at the bottom, outputs and sensing pins on top, the
+       booster straps on the sides), each with room for a via4 pad. The stage's strap loads come from
+       the drawn pad distances (0.5 fF a strap, 10.5 fF on each output with its sensing pin).
+     - cells/mdac_stage.spice; README, The drawn OTA
+   * - M12
+     - The CM loop, the booster loops, start-up and the CMBIAS rows ran without mismatch.
+     - minor
+     - Open. Not part of this revision.
+     - none yet

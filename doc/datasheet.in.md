@@ -103,7 +103,7 @@ compares rtl/mdac_model.sv with the stage; "RTL in Icarus" for the sequencer's b
 
 The noise figure is an estimate from .noise of the amplify-phase circuit, because ngspice has no periodic
 noise analysis and its devices are silent in transient. Both stretch rows (90 dB of gain and 150 uV of
-noise) are missed, as printed. The capacitor array, bias block, switches, comparator and dacctl are not
+noise) are met at every corner. The capacitor array, bias block, switches, comparator and dacctl are not
 drawn, and no mismatch run was made of the CM loop, the boosters' loops, start-up or the CMBIAS rows.
 
 ## Curves

@@ -1,30 +1,41 @@
 # CPU time of the benches in CI
 
-One whole `.ci/run` in a fresh clone (empty HOME, no $PYTHON_EXE, commit 5926df2, 2026-12-21) on 8 cores:
-25.9 minutes of wall time, ending in SIGNOFF PASS for signoff/mdac.toml (its spec check took 1504 s,
-its three faults 30 s) and SIGNOFF PASS for signoff/ota.toml. Every stage bench simulates the extracted
-OTA. Times below are per bench and corner, in seconds, taken from the run folders (first file written to
-last); mismatch rows add up their samples. Together they come to 181 minutes of CPU.
+One whole `.ci/run` in a fresh clone (empty HOME, no $PYTHON_EXE, commit d29cb16, 2026-12-21) on the 8
+cores of this machine: 37.6 minutes of wall time, ending in SIGNOFF PASS for signoff/mdac.toml (its spec
+check took 2081 s, its three faults 41 s) and SIGNOFF PASS for signoff/ota.toml. This is over the aim of
+30 minutes. Every stage bench simulates the extracted OTA with its fingers merged. Times below are per
+bench and corner, in seconds, taken from the run folders (first file written to last); mismatch rows add
+up their samples. Together they come to 275 minutes of CPU.
 
 | bench | runs at each corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| comp | 30 samples | 536 | 637 | 624 | 740 |
-| ramp | 1, and 3 samples at tt | 896 (all four) | 187 | 197 | 247 |
-| cmbias | 1 (three drive levels) | 398 | 369 | 392 | 396 |
-| startup | 1 (two decks) | 346 | 336 | 349 | 359 |
-| teststep | 1 (two decks) | 286 | 290 | 281 | 285 |
-| settle | 1 | 245 | 248 | 215 | 245 |
-| model | 1 (four decks and Icarus) | 165 | 155 | 163 | 196 |
-| cmshift | 5 samples, tt only | 341 | | | |
-| power | 1, tt only | 133 | | | |
-| flow | once (OpenROAD, 2 threads) | 100 | | | |
-| gain, loop | 1 and 10 samples each | 61 | 66 | 71 | 94 |
-| dacctl | 1 | 21 | 22 | 20 | 20 |
-| cmloop, boost, noise | 1 each | 16 | 24 | 32 | 39 |
+| comp | 30 samples | 981 | 1001 | 973 | 1454 |
+| cmbias | 1 (three drive levels) | 625 | 615 | 652 | 652 |
+| ramp | 1, and 3 samples at tt | 1227 (all four) | 336 | 349 | 319 |
+| teststep | 1 (two decks) | 462 | 480 | 478 | 486 |
+| startup | 1 (two decks) | 484 | 448 | 473 | 464 |
+| model | 1 (four decks and Icarus) | 291 | 270 | 285 | 352 |
+| settle | 1 | 162 | 171 | 169 | 173 |
+| cmshift | 5 samples, tt only | 438 | | | |
+| overrange | 3 samples, tt and ss_cold | 143 | | 151 | |
+| power | 1, tt only | 213 | | | |
+| flow | once (OpenROAD, 2 threads) | 147 | | | |
+| gain, loop | 1 and 10 samples each | 78 | 70 | 65 | 85 |
+| dacctl | 1 | 33 | 33 | 31 | 33 |
+| cmloop, boost, noise | 1 each | 40 | 32 | 27 | 39 |
 | logic | once (Icarus) | under 1 | | | |
 
+The machine was slower during this run than during the run of commit 9775eaa 40 minutes earlier
+(33.6 minutes, FAIL on cmbias_follow, 223 minutes of CPU): the comp bench, which holds no OTA and did not
+change between the two, took 23 % more CPU. Scaled by that, this run's CPU is the same as the earlier
+one's, and the settle bench's longer step (below) saved what the wider CMFB switches added. With perfect
+packing on 8 cores the spec check cannot end before its CPU divided by 8, which was 28 minutes in the
+earlier run, so the aim of 30 minutes for the whole of CI is not met on this machine. The comparator's
+30-sample runs are a quarter of the CPU, and each spends most of its time outside the bisection's
+transients: 8 bisection steps instead of 10 took the same time, so that change was not kept.
+
 The layout checks of signoff/ota.toml (DRC in both decks, LVS, extraction, its gain row and its fault)
-take under half a minute.
+take under two minutes.
 
 ## Shortened benches
 
@@ -80,6 +91,8 @@ side by side on this machine with `signoff sim ... settle --corner tt --samples 
 
 | commit | wall time | CPU | verdict of signoff/mdac.toml |
 |---|---|---|---|
+| d29cb16 | 37.6 min | 275 min | PASS (this record) |
+| 9775eaa | 33.6 min | 223 min | FAIL: cmbias_follow -7.2 mV at ss_cold on the first extraction of the redrawn OTA (doc/failures.md) |
 | a296f3b | 55.2 min | | FAIL: vcmo_hold 6.68 mV in a mismatch sample, and the booster fault's patch no longer applied to the redrawn layout script; spec took 3252 s with Magic's one-device-a-finger netlist of the redrawn OTA (213 fingers) and the new over-range row |
 | 1b1da8c | 23.4 min | | PASS; spec/values.csv identical to the run of 5926df2 (the datasheet's reader and the command benches' figure reader changed) |
 | 604db33 | 31.9 min | 222 min | PASS, over the 30 minute aim |

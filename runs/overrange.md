@@ -44,6 +44,25 @@ With a 6.5 mV output offset, a wrong decision at 11 mV would leave the range by 
 6 mV would stay 7.1 mV inside. At these offsets only a comparator error of more than 11 mV takes a
 residue out of range, and none of these samples comes near it.
 
+## On the resized and redrawn OTA
+
+The same six samples in the fresh-clone CI run of commit d29cb16, with the OTA resized for noise and
+redrawn (extracted, fingers merged):
+
+| corner, sample | output offset (mV) | largest residue (mV) | room to Vref (mV) | wrong decisions | outside +/-Vref |
+|---|---|---|---|---|---|
+| tt, 1 | -1.28 | 472.48 | 27.5 | 0 | 0 |
+| tt, 2 | +0.47 | 471.57 | 28.4 | 0 | 0 |
+| tt, 3 | -0.53 | 471.51 | 28.5 | 0 | 0 |
+| ss_cold, 1 | -1.55 | 472.68 | 27.3 | 0 | 0 |
+| ss_cold, 2 | +0.20 | 471.31 | 28.7 | 0 | 0 |
+| ss_cold, 3 | -0.43 | 471.37 | 28.6 | 0 | 0 |
+
+The output offset is a quarter of what it was, 1.55 mV at most, with the larger input pair (360/0.25 um
+a side). The simulation does not see the diffusion-length offset that the new dummy fingers remove,
+because the extracted netlist carries no SA/SB. With 1.55 mV of output offset, a wrong decision at
+11 mV would stay 2.6 mV inside Vref (475 + 1.9 x 11 + 1.55 = 497.4 mV).
+
 ## Time
 
 One sample at tt (760 ns at a 200 ps step) takes 60 s of CPU in ngspice alone. Under `signoff sim -j 2` on the shared machine the samples took 67 to 73 s
