@@ -1,4 +1,4 @@
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
+"""Merge the parallel fingers of an extracted cell into one device each.
 
 Magic writes each finger of a drawn transistor as its own device. Fingers that share their drain,
 gate, source and bulk nets, model, length and finger width are written as one finger with m set to
@@ -60,8 +60,8 @@ def parse_mos(line, lineno):
 def merge(text):
     """The netlist with parallel fingers merged; raises NetlistError on what it can't read."""
     lines = text.splitlines()
-    if not any(l.lower().startswith(".subckt") for l in lines):
-        raise NetlistError("no .subckt line")
+    if sum(l.lower().startswith(".subckt") for l in lines) != 1:
+        raise NetlistError("the netlist must hold exactly one .subckt")
     if not any(l.lower().startswith(".ends") for l in lines):
         raise NetlistError("no .ends line")
     if any(l.startswith("+") for l in lines):

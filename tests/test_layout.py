@@ -275,13 +275,14 @@ def test_a_matched_gate_that_is_not_tied_to_its_sides_is_no_dummy(tmp_path):
     assert exposed(rows(row)) == ["fp"]
 
 
+@pytest.mark.parametrize("check", ["rows", "straddles"])
 @pytest.mark.parametrize("content", [None, b"", b"not a stream file\n" * 20])
-def test_missing_or_garbled_gds_fails(tmp_path, content):
+def test_missing_or_garbled_gds_fails(tmp_path, content, check):
     gds = tmp_path / "ota.gds"
     if content is not None:
         gds.write_bytes(content)
     with pytest.raises((RuntimeError, ValueError)):
-        rows(gds)
+        {"rows": rows, "straddles": straddles}[check](gds)
 
 
 def test_gds_without_transistors_fails(tmp_path):
@@ -337,15 +338,6 @@ def test_known_straddle(tmp_path, layer):
     expected = {name: [] for name in UNDER_CAPM}
     expected[layer] = [((5000, 2000), (5000, 4000)), ((5000, 2000), (10000, 2000)), ((5000, 4000), (10000, 4000))]
     assert straddles(gds) == expected
-
-
-@pytest.mark.parametrize("content", [None, b"", b"not a stream file\n" * 20])
-def test_capm_check_on_a_missing_or_garbled_gds_fails(tmp_path, content):
-    gds = tmp_path / "ota.gds"
-    if content is not None:
-        gds.write_bytes(content)
-    with pytest.raises((RuntimeError, ValueError)):
-        straddles(gds)
 
 
 def test_capm_check_without_capm_fails(tmp_path):

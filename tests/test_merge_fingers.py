@@ -62,6 +62,7 @@ def test_scale_suffixes_are_read():
         ".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2\n.ends\n",
         ".subckt pair a\nX0 a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5\n.ends\n",
         ".subckt pair a\nC0 a 0 1f\n.ends\n",
+        ".subckt one a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5\n.ends\n.subckt two a\n.ends\n",
     ],
 )
 def test_garbled_netlists_fail(broken):
@@ -75,7 +76,8 @@ def test_missing_file_fails(tmp_path):
 
 def test_merged_device_carries_its_fingers_current(tmp_path):
     # the kit's own models: a merged device must draw what its fingers draw, to well under a percent
-    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
     assert pdk.exists(), f"no kit models at {pdk}"
     original = (CASES / "fingers_extracted.spice").read_text()
     merged = merge(original)[0].replace(".subckt pair ", ".subckt pair_merged ").replace(".ends pair", ".ends pair_merged")

@@ -1,5 +1,5 @@
 noise bench of the extracted case
 .include noise_cells.spice
-.include /opt/nokit/models.spice
+.include /nokit/models.spice
 xdut inp inn 0 core
 .end

@@ -277,8 +277,8 @@ The routes of a pair's two halves differ in three places. Under the input pair i
 bottom bar right) and inn cross over, inp in metal2 and inn in metal3. In both cascode rows the A
 islands' gates go up and the B islands' gates down on both halves, so that each gate bar reaches its own
 column without a crossover, and the booster input pairs do the same. The extracted capacitance of every
-pair is in runs/ota_parasitics.md (`make parasitics`). The summing nodes, outputs, sensing and CMFB nodes
-match within 0.9 %. Among the listed pairs booster_p's folding nodes (10.1 %), the NMOS cascode gates
+pair is in runs/ota_parasitics.md (`make parasitics` on commit 9a1f314, extracted). The summing nodes,
+outputs, sensing and CMFB nodes match within 0.9 %. Among the listed pairs booster_p's folding nodes (10.1 %), the NMOS cascode gates
 (5.1 %) and the NMOS cascode sources (3.5 %) differ most.
 
 Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for a
@@ -314,7 +314,7 @@ given at 90 C only. For 125 C we take a quarter of them (Black's equation with a
 
 | net | current (design) | narrowest strap, its limit at 125 C | via2 array, its limit at 125 C |
 |---|---|---|---|
-| vdd, vss | 1.1 mA, the whole OTA (1.096 mA at tt, extracted) | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| vdd, vss | 1.1 mA, the whole OTA (1.096 mA at tt, extracted, ota_gain in the CI run of d29cb16) | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 | fp, fn, xcore.rp, xcore.rn | 474 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 | xcore.tail | 390 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 | outp, outn | 284 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |

@@ -143,23 +143,26 @@ units, and VCMO has 2 pF instead of 1 pF: the output CM stays within 83 mV of VC
 samples and VCMO moves 3.1 mV at most.
 
 ### vcmo_hold missed again on the extracted OTA (7.3 mV)
-On the redrawn OTA's extraction, VCMO moved up to 7.3 mV in the five-conversion mismatch row, against
-3.1 mV on the schematic. Each P1 returns the CMFB's switched capacitors to VCMO from the outputs, and
+On the redrawn OTA's extraction (cmshift at tt, commit 890f5bc), VCMO moved up to 7.3 mV in the
+five-conversion mismatch row, against 3.1 mV on the schematic. Each P1 returns the CMFB's switched capacitors to VCMO from the outputs, and
 their bottom plates carry about 25 fF of extracted wiring beside the 23 fF unit. While the CMFB trims
 out a sample's common-mode current error, the output CM sits up to 0.1 V from VCMO, and each refill
 steps VCMO by roughly 2 x 50 fF x 0.1 V over its decoupling. Halving the filter resistor alone changed
 little (4.3 to 4.2 mV with 4 pF), because the step is set by the capacitance. VCMO now has 6 pF behind
 a third of the former resistor, the same 0.24 us: 3.1 mV at most in the five samples (cmshift, tt,
-OTA extracted).
+OTA extracted), and 3.6 mV in the CI run of d29cb16 after the CMFB switches below were widened.
 
 ### cmbias_follow missed at ss_cold on the extracted OTA (-7.2 mV)
-In the first CI run of the redrawn OTA, the output CM followed CMBIAS driven 50 mV up by only 41.4 mV
-at ss_cold, against 45.2 mV on the schematic. The offset of the output CM from VCMO moved with VCMO's
-level (33.1, 26.0 and 31.2 mV open, up and down). Five variants of the CMFB, each run once at ss_cold
-on the extracted OTA, showed that it is the switches between the small capacitors' bottom plates and
-VCMO or the outputs that set it, not their charge injection: halving them gave -13.3 mV, doubling the
-small capacitors -10.2 mV, doubling the top-plate switches -6.9 mV, 3/6 um bottom-plate switches
--4.8 mV and 4/8 um -3.6 mV. Those four switch pairs are 4/8 um now.
+In the fresh-clone CI run of commit 9775eaa, the output CM followed CMBIAS driven 50 mV up by only
+41.4 mV at ss_cold, against 45.2 mV on the schematic of the same commit. The offset of the output CM
+from VCMO moved with VCMO's level (33.1, 26.0 and 31.2 mV open, up and down). Seven variants of the
+CMFB were run once each with the cmbias bench at ss_cold, on that commit's merged extraction edited by
+hand and the schematic to match. They point to the conduction of the switches between the small
+capacitors' bottom plates and VCMO or the outputs, rather than to their charge injection: halving those
+switches gave -13.3 mV, doubling the small capacitors -10.2 mV and both together -13.7 mV, doubling the
+top-plate switches -6.9 mV, 3/6 um bottom-plate switches -4.8 mV, 4/8 um -3.6 mV, and 4/8 um with
+doubled top-plate switches -3.5 mV. Those four bottom-plate switch pairs are 4/8 um now (-3.6 mV at
+ss_cold in the CI run of d29cb16).
 
 ## OTA layout
 
@@ -320,6 +323,9 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
   width. The kit's models pick their bin by the instance's whole width, so fingers under 7 um moved into
   another bin: the merge test's case drew a current 4.3 % off that of its separate fingers (10 % for 5 um
   fingers at L 0.5). Merged devices carry m and mult now, and the test compares currents within 0.1 %.
+- On the redrawn OTA, Magic wrote one dummy's perimeter as `ps=1.00152k`, and the finger merge refused
+  the suffix, so `make extracted` stopped. scripts/merge_fingers.py reads SPICE scale factors now, with
+  a test case.
 - The noise bench's breakdown stopped on the resized OTA's extraction, because the res_high_po units'
   noise came under instance names that it looked for among the transistors only. It names resistors by
   their two ends now.
