@@ -40,7 +40,7 @@ netlist. The capacitor array, bias, switches, comparator and dacctl stay schemat
 areas and estimated wire loads. The comparator and dacctl benches contain no OTA, so their figures are
 schematic alone. signoff's own table says "on the schematic" for every row of
 this mixed netlist; its notes name the cells simulated without a layout. All figures come from the run
-of `.ci/run` in a fresh clone on commit d29cb16 (2026-12-21), with per-bench times in
+of `.ci/run` in a fresh clone on commit 6a73456 (2026-12-21), with per-bench times in
 runs/ci_times.md. The worst corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold
 (ss, 1.62 V, -40 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). doc/datasheet.md has
 the same table for every row, generated from that run.
@@ -314,7 +314,7 @@ given at 90 C only. For 125 C we take a quarter of them (Black's equation with a
 
 | net | current (design) | narrowest strap, its limit at 125 C | via2 array, its limit at 125 C |
 |---|---|---|---|
-| vdd, vss | 1.1 mA, the whole OTA (1.096 mA at tt, extracted, ota_gain in the CI run of d29cb16) | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| vdd, vss | 1.1 mA, the whole OTA (1.096 mA at tt, extracted, ota_gain in the CI run of 6a73456) | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 | fp, fn, xcore.rp, xcore.rn | 474 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 | xcore.tail | 390 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 | outp, outn | 284 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |

@@ -1,6 +1,14 @@
 # CPU time of the benches in CI
 
-One whole `.ci/run` in a fresh clone (empty HOME, no $PYTHON_EXE, commit d29cb16, 2026-12-21) on the 8
+The last whole `.ci/run`, in a fresh clone (empty HOME, no $PYTHON_EXE) of commit 6a73456 with
+../shared beside it, took 29.95 minutes on the 8 cores of this machine (1797 s), with 218 minutes of CPU.
+Both configurations end in SIGNOFF PASS; the spec check of signoff/mdac.toml took 1658 s and its three
+faults 34 s. Its figures are those of the run of d29cb16 below, whose design it shares (it changes only
+tests, notes and the input check of the finger merge). It is within the 30 minute aim by 3 seconds. The
+same design took 37.6 minutes in the run of d29cb16, and the design before the last CMFB change 33.6
+minutes, so the aim holds only when the machine runs at its faster speed.
+
+The run before it, of d29cb16, in the same way on the 8
 cores of this machine: 37.6 minutes of wall time, ending in SIGNOFF PASS for signoff/mdac.toml (its spec
 check took 2081 s, its three faults 41 s) and SIGNOFF PASS for signoff/ota.toml. This is over the aim of
 30 minutes. Every stage bench simulates the extracted OTA with its fingers merged. Times below are per
@@ -91,7 +99,8 @@ side by side on this machine with `signoff sim ... settle --corner tt --samples 
 
 | commit | wall time | CPU | verdict of signoff/mdac.toml |
 |---|---|---|---|
-| d29cb16 | 37.6 min | 275 min | PASS (this record) |
+| 6a73456 | 29.95 min | 218 min | PASS, the same figures as d29cb16 |
+| d29cb16 | 37.6 min | 275 min | PASS (the per-bench table above) |
 | 9775eaa | 33.6 min | 223 min | FAIL: cmbias_follow -7.2 mV at ss_cold on the first extraction of the redrawn OTA (doc/failures.md) |
 | a296f3b | 55.2 min | | FAIL: vcmo_hold 6.68 mV in a mismatch sample, and the booster fault's patch no longer applied to the redrawn layout script; spec took 3252 s with Magic's one-device-a-finger netlist of the redrawn OTA (213 fingers) and the new over-range row |
 | 1b1da8c | 23.4 min | | PASS; spec/values.csv identical to the run of 5926df2 (the datasheet's reader and the command benches' figure reader changed) |
