@@ -33,6 +33,31 @@ vcp cp_ratio 0 0
 bheld held 0 v = 0.95*(2*v(xdut.xp) - v(xdut.b1p) - v(xdut.b2p)) + v(xdut.xp) - v(voutp) + v(cp_ratio)*v(xdut.xp)
 + - 0.95*(2*v(xdut.xn) - v(xdut.b1n) - v(xdut.b2n)) - v(xdut.xn) + v(voutn) - v(cp_ratio)*v(xdut.xn)
 
+* Switch copies for the amplify phase. The kit's MOS models give a conducting switch at Vds = 0 less
+* thermal noise than 4kT times its conductance, so each switch half that conducts in P2 is copied onto a
+* node of its own at the stage's level, its partner held off. measure/noise.py scales the stage device's
+* share by 4kTR over the copy's noise density at 1 Hz, with R read from a 1 A test current.
+vlevel_refp level_refp 0 0.65
+vlevel_refn level_refn 0 0.15
+vlevel_cm level_cm 0 0.4
+xrep_xrhp_xmn level_refp z_xrhp_xmn VDD VDD VDD 0 sw_refp
+xrep_xrhp_xmp level_refp z_xrhp_xmp 0 0 VDD 0 sw_refp
+xrep_xrhn_xmn level_refn z_xrhn_xmn VDD VDD VDD 0 sw_refn
+xrep_xrhn_xmp level_refn z_xrhn_xmp 0 0 VDD 0 sw_refn
+xrep_xscm_xmn level_cm z_xscm_xmn VDD VDD VDD 0 sw_cm
+xrep_xscm_xmp level_cm z_xscm_xmp 0 0 VDD 0 sw_cm
+itest_xrhp_xmn 0 z_xrhp_xmn dc 0 ac 1
+itest_xrhp_xmp 0 z_xrhp_xmp dc 0 ac 1
+itest_xrhn_xmn 0 z_xrhn_xmn dc 0 ac 1
+itest_xrhn_xmp 0 z_xrhn_xmp dc 0 ac 1
+itest_xscm_xmn 0 z_xscm_xmn dc 0 ac 1
+itest_xscm_xmp 0 z_xscm_xmp dc 0 ac 1
+bcopies copies 0 v = v(z_xrhp_xmn) + v(z_xrhp_xmp) + v(z_xrhn_xmn) + v(z_xrhn_xmp) + v(z_xscm_xmn) + v(z_xscm_xmp)
+vcopies_in copies_in 0 dc 0 ac 1
+
+* the corner's temperature, for the sampling floor
+btemperature temperature 0 v = temper
+
 .control
 let band_low_hz = 1e3
 let band_high_hz = 20e9
@@ -52,6 +77,13 @@ let fold_p = v(xdut.xota.fp)
 let pgate_p = v(pgp)
 let ngate_p = v(ngp)
 print outcm_mv fold_p pgate_p ngate_p
+let temperature_c = v(temperature)
+set temperature = $&temperature_c
+let levels = vector(3)
+let levels[0] = v(xdut.b1p)
+let levels[1] = v(xdut.b1n)
+let levels[2] = v(xdut.b2p)
+set level_values = ( $&levels )
 let unit_ff = @c.xunit.c1[capacitance] * 1e15
 print unit_ff
 set unit = $&unit_ff
@@ -99,16 +131,32 @@ if unsettled gt 1e-6
 end
 let outcm_sampling_mv = ((v(voutp) + v(voutn)) / 2 - v(xdut.vcmo)) * 1e3
 print outcm_sampling_mv
-noise v(held) vrefp dec 20 $band_low $band_high
+noise v(held) vrefp dec 20 $band_low $band_high 1
 setplot noise4
 let sampling_out_uv = onoise_total * 1e6
 print sampling_out_uv
-set sampling = $&sampling_out_uv
+wrdata noise_sampling.txt all
 
-* both referred to the input through the stage gain of 1.9
-let input_uv_rms = sqrt($amplify^2 + $sampling^2) / 1.9
-let amplify_input_uv = $amplify / 1.9
-let sampling_input_uv = $sampling / 1.9
-print input_uv_rms amplify_input_uv sampling_input_uv
+* the sampling floor's inputs: the corner's temperature, unit and top-plate parasitic
+let temperature_c = $temperature
+let unit_capacitance_ff = $unit
+let top_parasitic_capacitance_ff = $parasitic
+wrdata noise_network.txt temperature_c unit_capacitance_ff top_parasitic_capacitance_ff
+
+* switch copies at the amplify phase's levels: R at 1 Hz, then each copy's noise density there
+alter vlevel_refp dc = $level_values[1]
+alter vlevel_refn dc = $level_values[2]
+alter vlevel_cm dc = $level_values[3]
+ac lin 1 1 1
+let r_xrhp_xmn = real(v(z_xrhp_xmn))
+let r_xrhp_xmp = real(v(z_xrhp_xmp))
+let r_xrhn_xmn = real(v(z_xrhn_xmn))
+let r_xrhn_xmp = real(v(z_xrhn_xmp))
+let r_xscm_xmn = real(v(z_xscm_xmn))
+let r_xscm_xmp = real(v(z_xscm_xmp))
+wrdata noise_copies_resistance.txt r_xrhp_xmn r_xrhp_xmp r_xrhn_xmn r_xrhn_xmp r_xscm_xmn r_xscm_xmp
+noise v(copies) vcopies_in lin 1 1 1 1
+setplot noise5
+wrdata noise_copies_density.txt all
 .endc
 .end
