@@ -33,8 +33,10 @@ vrlb rlb 0 {vdd}
 .param dc_path_henry=1e12
 etrimp trimsrcp 0 vol='v(xdut.vcmi) + 0.5*(v(voutp)-v(voutn))'
 etrimn trimsrcn 0 vol='v(xdut.vcmi) - 0.5*(v(voutp)-v(voutn))'
-vsplitp trimp trimsrcp dc 0
-vsplitn trimn trimsrcn dc 0
+* output_swing sets the differential output the trim holds, for the gain at the residue's extremes
+.param output_swing=0
+vsplitp trimp trimsrcp dc {-output_swing/2}
+vsplitn trimn trimsrcn dc {output_swing/2}
 ltrimp trimp xdut.xp {dc_path_henry}
 ltrimn trimn xdut.xn {dc_path_henry}
 
@@ -49,8 +51,11 @@ bservo servo 0 v=min(max(v(xdut.nbot) + 0.5*(v(voutp)+v(voutn)) - v(xdut.vcmo)
 lservo servo xdut.xota.ctl {dc_path_henry}
 
 * With both paths stiff at DC, the operating point from zero fails at ss_cold and falls back to a transient
-* one that has not settled. A first guess near the levels and more Newton steps avoid gmin stepping.
-.nodeset v(voutp)=0.62 v(voutn)=0.62 v(xdut.xp)=1.3 v(xdut.xn)=1.3
+* one that has not settled. A first guess near the levels and more Newton steps avoid gmin stepping. The
+* trim path has a second, false solution with VCMI pulled below ground through an open sw_top's NMOS,
+* which the ff_cold operating point at a 0.55 V output found from a guess without VCMI.
+.nodeset v(voutp)={0.62+output_swing/2} v(voutn)={0.62-output_swing/2} v(xdut.xp)=1.3 v(xdut.xn)=1.3
++ v(xdut.vcmi)=1.3 v(xdut.vcmo)=0.65
 .options itl1=500
 
 * next-stage sampling capacitance; the cmloop bench opens rloadp and rloadn where the next stage holds
