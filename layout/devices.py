@@ -9,6 +9,9 @@ LAYERS = {
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
     "rpm": (86, 20), "polyres": (66, 13),
+    # the kit's fill-block (waffle drop) layers, one for each level that chip-level fill writes
+    "diff_block": (22, 24), "poly_block": (33, 24), "met1_block": (62, 24), "met2_block": (105, 52),
+    "met3_block": (107, 24), "met4_block": (112, 4),
 }
 LABEL_PURPOSE = 5
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
@@ -141,6 +144,8 @@ class Row:
     order: list = field(default_factory=list)
     axis: int = None        # the island centred on x = 0, when the row is not symmetric as a whole
     mirrored: bool = True   # False: `up` names gate nets on both halves alike, and any bar may land on either side
+    up_islands: tuple = ()  # islands whose gates all go up, the others' down, in place of `up`
+    tap_above: bool = False # a second tap above the row however short it is, for the same surroundings on both sides
 
     def mirror(self, net):
         return self.swap.get(net, net)
@@ -203,7 +208,10 @@ class Row:
         widest = max(island.w for island in self.islands)
         bar_low = (TAP + TAP_GAP, TAP + TAP_GAP + BAR)
         bottom = bar_low[1] + BAR_GAP
-        y, self.levels, level_of = bottom, [], {}
+        # tracks shorter than the diffusion sit in its middle, as far from the lower gate bar as from the upper
+        heights = [max(self.widths.get(left, TRACK), self.widths.get(right, TRACK)) for left, right in levels]
+        spare = widest - sum(heights) - TRACK_SPACE * (len(heights) - 1)
+        y, self.levels, level_of = bottom + max(0, snap(spare / 2)), [], {}
         for left, right in levels:
             height = max(self.widths.get(left, TRACK), self.widths.get(right, TRACK))
             level = Level(left, right, y, y + height, *self.extent)
@@ -220,17 +228,45 @@ class Row:
         for x0, net, island, dummy in fingers:
             if dummy:
                 directions[id(island), x0] = "dummy"
+            elif self.up_islands:
+                index = next(k for k, other in enumerate(self.islands) if other is island)
+                directions[id(island), x0] = "up" if index in self.up_islands else "down"
             else:
                 mirrored = net if x0 < 0 or not self.mirrored else swap(net)
                 directions[id(island), x0] = "up" if mirrored in self.up else "down"
-        # a dummy takes its pad up where the nearest real finger of its island goes down, clear of that bar
-        raised = set()
+        # gate bars, split where the nets of the two halves differ
+        bars = {}
+        for x0, net, island, dummy in fingers:
+            direction = directions[id(island), x0]
+            if direction != "dummy":
+                side = "left" if x0 + island.l // 2 <= 0 else "right"
+                key = (direction, net) if swap(net) == net and not self.up_islands else (direction, net, side)
+                bars.setdefault(key, []).append((x0, island))
+        spans = {"up": [], "down": []}
+        for (direction, *_), group in bars.items():
+            spans[direction].append((min(x0 for x0, _ in group), max(x0 + island.l for x0, island in group)))
+
+        # a dummy takes its pad up where the nearest real finger of its island goes down, clear of that
+        # bar, unless another bar of the row runs across it there
+        dummy_pads, raised = [], set()
         for island in self.islands:
             own = [(x0, directions[id(island), x0]) for x0, _, other, _ in fingers if other is island]
             real = [(x0, direction) for x0, direction in own if direction != "dummy"]
-            for x0, direction in own:
-                if direction == "dummy" and real and min(real, key=lambda item: abs(item[0] - x0))[1] == "down":
+            for x0, net, other, dummy in fingers:
+                if other is not island or not dummy:
+                    continue
+                outer = -1 if x0 < (island.x0 + island.x1) / 2 else 1
+                pad = (x0, x0 + island.l) if island.l >= 330 else \
+                    (x0 + island.l - 330, x0 + island.l) if outer < 0 else (x0, x0 + 330)
+                px = (pad[0] + pad[1]) // 2
+                blocked = {direction for direction, found in spans.items()
+                           if any(a < px < b for a, b in found)}
+                upward = bool(real) and min(real, key=lambda item: abs(item[0] - x0))[1] == "down"
+                if ("up" if upward else "down") in blocked and ("down" if upward else "up") not in blocked:
+                    upward = not upward
+                if upward:
                     raised.add((id(island), x0))
+                dummy_pads.append(((x0, net, island, outer, pad, upward), px))
         has_up = "up" in directions.values() or bool(raised)
         top = max(bottom + widest, tracks_top)
         bar_high = None
@@ -270,22 +306,6 @@ class Row:
                 canvas.cuts("met1", sd - STRIPE // 2, level.y0, sd + STRIPE // 2, level.y1)
             self.stripes.append((sd, net, island))
 
-        dummy_pads = []
-        for x0, net, island, dummy in fingers:
-            if dummy:
-                outer = -1 if x0 < (island.x0 + island.x1) / 2 else 1
-                pad = (x0, x0 + island.l) if island.l >= 330 else \
-                    (x0 + island.l - 330, x0 + island.l) if outer < 0 else (x0, x0 + 330)
-                dummy_pads.append(((x0, net, island, outer, pad, (id(island), x0) in raised), (pad[0] + pad[1]) // 2))
-
-        # gate bars, split where the nets of the two halves differ
-        bars = {}
-        for x0, net, island, dummy in fingers:
-            direction = directions[id(island), x0]
-            if direction != "dummy":
-                side = "left" if x0 + island.l // 2 <= 0 else "right"
-                key = (direction, net) if swap(net) == net else (direction, net, side)
-                bars.setdefault(key, []).append((x0, island))
         self.bars = []
         for key, group in bars.items():
             direction, net = key[:2]
@@ -324,7 +344,7 @@ class Row:
                 track = (track[0], stacks[-1] + 200) if key[2] == "left" else (stacks[0] - 200, track[1])
             canvas.box("met2", track[0], centre - TRACK // 2, track[1], centre + TRACK // 2)
             self.bars.append(Level(net, net, centre - TRACK // 2, centre + TRACK // 2, *track))
-            self.bars[-1].side = key[2] if len(key) == 3 and self.mirrored else "both"
+            self.bars[-1].side = key[2] if len(key) == 3 and self.mirrored and swap(net) != net else "both"
             self.bars[-1].direction = direction
             self.bars[-1].contacts = stacks
             self.bars[-1].poly = (x0, x1)
@@ -364,7 +384,7 @@ class Row:
         # taps, one for each well, tied to their body's track at both ends
         self.rails, self.wells = [], []
         tap_rows = [0]
-        if bottom + widest - TAP > LATCHUP:
+        if bottom + widest - TAP > LATCHUP or self.tap_above:
             tap_rows.append(top + TAP_GAP)
             top = tap_rows[-1] + TAP
         for body, first, last in groups:

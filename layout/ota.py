@@ -1,11 +1,13 @@
 # Layout of the gain-boosted OTA (cells/ota.spice), written to build/gds/ota.gds
+import re
 import sys
+from itertools import combinations
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
-from devices import RING, RING_GAP, Canvas, Island, ResistorRow, Row, capacitor, ring, snap  # noqa: E402
+from devices import LAYERS, RING, RING_GAP, Canvas, Island, ResistorRow, Row, capacitor, ring, snap  # noqa: E402
 
 # device sizes in the schematic's order: total W and L in um, and fingers. The fingers follow the
 # schematic's nf, because the models are binned by finger width.
@@ -77,20 +79,44 @@ def finger(device):
     return round(length * 1000), w
 
 
-def interleave(count):
-    """A and B, count of each, so that the right half is the left half mirrored with A and B swapped.
-    With ABBA repeated on the left, both centroids sit on the axis when count is a multiple of 4."""
-    left = ("ABBA" * count)[:count]
-    return left + left[::-1].translate(str.maketrans("AB", "BA"))
+SWAP_LETTERS = {"A": "B", "B": "A"}
 
 
-def pair(source, a, b, body=None):
+def interleave(count, mirrored=True):
+    """A and B finger pairs, count of each, left to right. In a mirrored row the right half is the left
+    half mirrored with A and B swapped, and the left half is the ABBA pattern with the fewest letters
+    changed so that the distances of its A pairs from the axis add up to those of its B pairs, which puts
+    both centroids exactly on the axis. Elsewhere the right half is the left half mirrored as it is."""
+    base = ("ABBA" * count)[:count]
+    if not mirrored:
+        assert base.count("A") == base.count("B"), f"{count} finger pairs a device do not split in halves"
+        return base + base[::-1]
+
+    def balanced(left):
+        return sum((2 * (count - k) - 1) * (1 if letter == "A" else -1) for k, letter in enumerate(left)) == 0
+
+    def runs(left):
+        return max(len(run) for run in re.findall(r"A+|B+", left))
+
+    for flips in range(count + 1):
+        found = []
+        for places in combinations(range(count), flips):
+            left = "".join(SWAP_LETTERS[letter] if k in places else letter for k, letter in enumerate(base))
+            if balanced(left) and runs(left) <= 2:
+                found.append(left)
+        if found:
+            left = min(found)
+            return left + "".join(SWAP_LETTERS[letter] for letter in left[::-1])
+    raise ValueError(f"no common-centroid pattern of {count} finger pairs a device")
+
+
+def pair(source, a, b, body=None, mirrored=True):
     """Two devices on a common source, in finger pairs that share a drain, interleaved, with a dummy at
     each end. a and b are (device, drain, gate)."""
     assert SIZES[a[0]][2] == SIZES[b[0]][2] and SIZES[a[0]][2] % 2 == 0, f"{a[0]}, {b[0]}: an even, equal nf"
     assert finger(a[0]) == finger(b[0])
     nets, gates = [source, source], [source]
-    for letter in interleave(SIZES[a[0]][2] // 2):
+    for letter in interleave(SIZES[a[0]][2] // 2, mirrored):
         device, drain, gate = a if letter == "A" else b
         drawn[device] += 2
         nets += [drain, source]
@@ -115,10 +141,14 @@ def mirror(island):
 
 def abba(a, b, count):
     """Two devices without a common terminal as islands A B B A of count fingers, each with its own end
-    dummies, the right pair the mirror image of the left. a and b are (source, device, drain, gate, body)."""
-    left = [fingers(*device[:4], count=count, body=device[4]) for device in (a, b)]
-    right = [mirror(fingers(*device[:4], count=count, body=device[4])) for device in (b, a)]
-    return left + right
+    dummies, the right pair the mirror image of the left. a and b are (source, device, drain, gate, body).
+    An odd count ends an island in its drain: A's drains then face outwards and B's inwards, so that
+    neighbouring islands meet on like nets (A's source beside B's, or B's drains together)."""
+    def island(device):
+        return fingers(*device[:4], count=count, body=device[4])
+
+    outward = mirror if count % 2 else (lambda island: island)
+    return [outward(island(a)), island(b), mirror(island(b)), mirror(outward(island(a)))]
 
 
 def chain(*items, body=None):
@@ -158,6 +188,11 @@ def row(name, kind, body, islands, up, **options):
 
 
 core = dict(widths=HEAVY)
+# In the ABBA rows of one gate net the gates of the left A and the right B island go up and the others'
+# down, so that each end track runs beside bars over both devices. Matched rows get a tap above as well
+# as below, so that the top bar and track see what the bottom ones see.
+CROSSED = (0, 2)
+matched = dict(core, tap_above=True)
 fold = [("xcore.rp", "xcore.XMFP", "fp", "pfold", None), ("xcore.rn", "xcore.XMFN", "fn", "pfold", None)]
 ROWS = {
     "tail": row("tail", "n", "vss", [fingers("vss", "xcore.XMT", "xcore.tail", "nbias", dummies=False)], ["nbias"],
@@ -166,25 +201,25 @@ ROWS = {
                  ["inp"], order=["xcore.tail", "fp", "fn", "xcore.tail"], **core),
     # folding sources, each over its own resistors: ABBA islands in two rows, A = XMFP
     "fold_res": resistors("fold_res", [("xcore.rp", "vdd")] * 6 + [("xcore.rn", "vdd")] * 6, ["vdd"]),
-    "fold_lower": row("fold_lower", "p", "vdd", abba(*fold, 12), ["pfold"],
-                      order=["xcore.rp", "fp", "fn", "xcore.rn"], **core),
-    "fold_upper": row("fold_upper", "p", "vdd", abba(*fold, 12), ["pfold"],
-                      order=["xcore.rp", "fp", "fn", "xcore.rn"], **core),
+    "fold_lower": row("fold_lower", "p", "vdd", abba(*fold, 12), [], up_islands=CROSSED,
+                      order=["xcore.rp", "fp", "fn", "xcore.rn"], **matched),
+    "fold_upper": row("fold_upper", "p", "vdd", abba(*fold, 12), [], up_islands=CROSSED,
+                      order=["xcore.rp", "fp", "fn", "xcore.rn"], **matched),
     # cascodes as ABBA islands, the PMOS ones each in its own n-well tied to its source. A's gates go up
     # and B's down on both halves, so that each gate reaches its own column.
     "cascode_p": row("cascode_p", "p", "vdd", abba(("fp", "xcore.XMCP", "outp", "pgp", "fp"),
                                                    ("fn", "xcore.XMCN", "outn", "pgn", "fn"), 14),
-                     ["pgp"], order=["fp", "outp", "outn", "fn"], mirrored=False, **core),
+                     ["pgp"], order=["fp", "outp", "outn", "fn"], mirrored=False, **matched),
     "cascode_n": row("cascode_n", "n", "vss", abba(("sp", "xcore.XMNP", "outp", "ngp", None),
                                                    ("sn", "xcore.XMNN", "outn", "ngn", None), 7),
-                     ["ngp"], order=["sp", "outp", "outn", "sn"], mirrored=False, **core),
+                     ["ngp"], order=["sp", "outp", "outn", "sn"], mirrored=False, **matched),
     # bottom sources, fixed half and CMFB half, each pair as ABBA islands over its own resistors
     "bottom": row("bottom", "n", "vss", abba(("xcore.dbp", "xcore.XMBP", "sp", "nbot", None),
                                              ("xcore.dbn", "xcore.XMBN", "sn", "nbot", None), 7),
-                  ["nbot"], order=["xcore.dbp", "sp", "sn", "xcore.dbn"], **core),
+                  [], up_islands=CROSSED, order=["xcore.dbp", "sp", "sn", "xcore.dbn"], **matched),
     "bottom_cmfb": row("bottom_cmfb", "n", "vss", abba(("xcore.dkp", "xcore.XMKP", "sp", "ctl", None),
                                                        ("xcore.dkn", "xcore.XMKN", "sn", "ctl", None), 7),
-                       ["ctl"], order=["xcore.dkp", "sp", "sn", "xcore.dkn"], **core),
+                       [], up_islands=CROSSED, order=["xcore.dkp", "sp", "sn", "xcore.dkn"], **matched),
     "bottom_res": resistors("bottom_res", [("xcore.dbp", "vss")] * 2 + [("xcore.dkp", "vss")] * 2 +
                             [("xcore.dkn", "vss")] * 2 + [("xcore.dbn", "vss")] * 2,
                             ["xcore.dbp", "xcore.dkp", "vss"]),
@@ -197,7 +232,7 @@ ROWS = {
               "xbn.ctail")], ["nbias"], axis=2),
     "bn_input": row("bn_input", "n", "vss", [
         dummied(chain("xbn.fa", ("xbn.XMSA", "fp"), "xbn.ctail")),
-        pair("xbn.tail", ("xbn.XMIA", "xbn.fa", "fp"), ("xbn.XMIB", "xbn.fb", "fn")),
+        pair("xbn.tail", ("xbn.XMIA", "xbn.fa", "fp"), ("xbn.XMIB", "xbn.fb", "fn"), mirrored=False),
         dummied(chain("xbn.ctail", ("xbn.XMSB", "fn"), "xbn.fb"))], ["fp"], mirrored=False),
     "bn_sources": row("bn_sources", "p", "vdd", [
         chain("bnp", ("xbn.XMCA", "pcas"), "xbn.fa"),
@@ -212,7 +247,7 @@ ROWS = {
         chain("xbp.fb", ("xbp.XMCB", "ncas"), "bpn")], ["ncas"]),
     "bp_input": row("bp_input", "p", "vdd", [
         dummied(chain("xbp.fa", ("xbp.XMSA", "sp"), "xbp.ctail", body="xbp.ctail")),
-        pair("xbp.tail", ("xbp.XMIA", "xbp.fa", "sp"), ("xbp.XMIB", "xbp.fb", "sn"), body="xbp.tail"),
+        pair("xbp.tail", ("xbp.XMIA", "xbp.fa", "sp"), ("xbp.XMIB", "xbp.fb", "sn"), body="xbp.tail", mirrored=False),
         dummied(chain("xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb", body="xbp.ctail")),
         chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss", body="xbp.ctail")], ["sp", "vrn"], axis=1, mirrored=False),
     "bp_sources": row("bp_sources", "p", "vdd", [
@@ -285,6 +320,26 @@ PAD = 1600              # strap pins, with room for a via4 pad
 EDGE_PINS = {"bottom": ["inp", "vrp", "pcas", "pfold", "nbias", "pbias"],
              "top": ["outp", "sensep", "nbot", "vcmo", "c1", "ncas", "vrn", "c2", "c1b", "c2b", "vdd", "vss"]}
 STRAP_PADS = ["outp", "sensep"]
+
+# Chip-level fill keeps clear of drawn diff, poly, li and metal but not of capm, and its grid is not
+# centred on our axis, so it would land under the MIMs (capm.10) and unevenly over the matched rows. The
+# kit's fill-block layers stop it: under every MIM unit on the levels below its bottom plate, around the
+# units on met3, over the matched rows' stretch of the spine on met3 and met4, and over the resistor
+# bodies on met1 and met2. Magic reads a block as an obstruction on its layer's own plane: it checks the
+# metal spacing against it, erases diffusion and poly under it, and leaves the wires beside it out of the
+# extracted capacitance. Each block therefore keeps the metal spacing (0.5 and 1 um for diff and poly)
+# from the shapes of its own level, a gap too narrow for a fill shape, and blocks that would hide more
+# than a fraction of a percent of a wire's capacitance are left out (met1 and met2 over the transistor
+# rows, met4 over the MIM bands).
+FILL_BLOCKS = {"mims": ["diff_block", "poly_block", "met1_block", "met2_block"], "bands": ["met3_block"],
+               "rows": ["met3_block", "met4_block"], "resistors": ["met1_block", "met2_block"]}
+MATCHED_BLOCKS = ["input", "booster_n", "fold_res", "fold", "cascode_p", "cascode_n", "booster_p", "bottom",
+                  "bottom_res"]
+# the shapes that each block keeps clear of, and by how much
+FILL_LEVELS = {"diff_block": ["diff", "tap", "poly"], "poly_block": ["diff", "tap", "poly"], "met1_block": ["met1"],
+               "met2_block": ["met2"], "met3_block": ["met3"], "met4_block": ["met4"]}
+FILL_CLEARANCE = {"diff_block": 500, "poly_block": 1000, "met1_block": 280, "met2_block": 280, "met3_block": 400,
+                  "met4_block": 400}
 
 
 def columns():
@@ -419,6 +474,9 @@ def build():
                 segments.append((net, x0, x1, level.y0, level.y1, "both" if len(pieces) == 1 else ("left", "right")[k]))
         for bar in piece.bars:
             segments.append((bar.left, bar.x0, bar.x1, bar.y0, bar.y1, bar.side))
+        # where a pair's gates go up on one net and down on the other across the whole row, each bar's
+        # track runs the row's length as far as it is free, so that both nets pass over the same taps
+        spread = {bar.left for bar in piece.bars if bar.side == "both" and bar.left in SWAP}
         for net, x0, x1, y0, y1, side in segments:
             assert home(net) in place, f"{piece.name}: {net} has no column"
             # a track runs out to its column only where no other track on its height stands in the way
@@ -432,6 +490,9 @@ def build():
                 if (side == "both" or (side == "left") == (s < 0)) and free:
                     land(net, s, x0, x1, y0 + dy, y1 + dy)
                     landed = True
+            if net in spread and (net, x0, x1, y0, y1, side) in [(bar.left, bar.x0, bar.x1, bar.y0, bar.y1, bar.side)
+                                                                  for bar in piece.bars]:
+                top.box("met2", max(piece.extent[0], low), y0 + dy, min(piece.extent[1], high), y1 + dy)
             crossed = net in SWAP and side != "both" and (side == "left") != (net in LEFT)
             assert landed or crossed, f"{piece.name}: the track of {net} reaches none of its columns"
 
@@ -517,6 +578,7 @@ def build():
     # MIMs, each line clear of the one below; a unit's bottom plate reaches down to a tab with vias up to
     # metal4, and both plates link out to their columns on the unit's own side (an axis unit links its top
     # plate on the side of its net, its bottom plate on both)
+    plates = []
     for block, lines in CAP_LINES:
         band = bands[block]
         inner = CAP_AXIS if block in BANDS else max(-band.left, band.right) + BESIDE
@@ -534,6 +596,7 @@ def build():
                 assert max(abs(x0), abs(x1)) <= SPINE, f"{unit}: wider than the spine"
                 top_net, bottom_net = CAPACITORS[unit][1:]
                 capacitor(top, x0, base, size)
+                plates.append(db.Box(x0 - 200, tab[0], x1 + 200, base + size + 200))
                 top.box("met3", x0 - 200, tab[0], x1 + 200, base)
                 top.box("met4", x0 - 200, tab[0] + 100, x1 + 200, tab[1] - 100)
                 top.cuts("met3", x0, tab[0] + 100, x1, tab[1] - 100)
@@ -578,6 +641,23 @@ def build():
             xc, _ = column_x(net, side)
             ys = reach[(net, side)]
             top.label("met3", net, xc, (min(ys) + max(ys)) // 2)
+    # fill blocks, each clear of its own level's shapes (the diff and poly blocks also keep Magic from
+    # erasing the diffusion and poly under them)
+    spine = {block: box & db.Box(-SPINE, box.bottom, SPINE, box.top) for block, box in bands.items()}
+    regions = {"mims": db.Region(plates), "bands": db.Region([spine[block] for block in sorted(BANDS)]),
+               "rows": db.Region([spine[block] for block in MATCHED_BLOCKS]),
+               "resistors": db.Region(top.cell.begin_shapes_rec(layout.layer(*LAYERS["polyres"])))}
+    covers = {}
+    for name, layers in FILL_BLOCKS.items():
+        for layer in layers:
+            covers.setdefault(layer, db.Region()).insert(regions[name])
+    for layer, region in covers.items():
+        drawn = db.Region()
+        for level in FILL_LEVELS[layer]:
+            drawn.insert(top.cell.begin_shapes_rec(layout.layer(*LAYERS[level])))
+        cover = (region - drawn.sized(FILL_CLEARANCE[layer])).merged().sized(-150).sized(150)
+        top.cell.shapes(layout.layer(*LAYERS[layer])).insert(cover.with_area(250000, None, False))
+
     labels = {shape.text.string for index in layout.layer_indexes() for shape in top.cell.shapes(index).each()
               if shape.is_text()}
     assert labels >= set(PORTS), f"ports with no pin: {set(PORTS) - labels}"
