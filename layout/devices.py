@@ -319,7 +319,7 @@ class Row:
             for cx in centres:
                 if both and (cx > 0 or 0 < -cx < STACK_PITCH // 2):
                     continue
-                if (both or abs(cx) >= 400) and all(abs(cx - other) >= STACK_PITCH for other in stacks):
+                if (both or abs(cx) >= 400 or len(centres) == 1) and all(abs(cx - other) >= STACK_PITCH for other in stacks):
                     stacks.append(cx)
             if both:
                 stacks += [-cx for cx in stacks if cx and -cx in centres]
@@ -397,7 +397,7 @@ class Row:
                     canvas.square("licon", cx, ty + TAP // 2, 170)
                     canvas.square("mcon", cx, ty + TAP // 2, 170)
                 canvas.box("li", cuts[0] - 165, ty + TAP // 2 - 85, cuts[-1] + 165, ty + TAP // 2 + 85)
-                canvas.box("met1", x0, ty, x1, ty + TAP)
+                canvas.stack("met1", "met2" if self.tap_above else "met1", x0, ty, x1, ty + TAP)
                 self.rails.append((body, db.Box(x0, ty, x1, ty + TAP)))
             for level in level_of.get(body, []):
                 for tx in (x0 + 200, x1 - 200):

@@ -216,10 +216,10 @@ ROWS = {
     # bottom sources, fixed half and CMFB half, each pair as ABBA islands over its own resistors
     "bottom": row("bottom", "n", "vss", abba(("xcore.dbp", "xcore.XMBP", "sp", "nbot", None),
                                              ("xcore.dbn", "xcore.XMBN", "sn", "nbot", None), 7),
-                  [], up_islands=CROSSED, order=["xcore.dbp", "sp", "sn", "xcore.dbn"], **matched),
+                  [], up_islands=CROSSED, order=["sp", "xcore.dbp", "xcore.dbn", "sn"], **matched),
     "bottom_cmfb": row("bottom_cmfb", "n", "vss", abba(("xcore.dkp", "xcore.XMKP", "sp", "ctl", None),
                                                        ("xcore.dkn", "xcore.XMKN", "sn", "ctl", None), 7),
-                       [], up_islands=CROSSED, order=["xcore.dkp", "sp", "sn", "xcore.dkn"], **matched),
+                       [], up_islands=CROSSED, order=["sp", "xcore.dkp", "xcore.dkn", "sn"], **matched),
     "bottom_res": resistors("bottom_res", [("xcore.dbp", "vss")] * 2 + [("xcore.dkp", "vss")] * 2 +
                             [("xcore.dkn", "vss")] * 2 + [("xcore.dbn", "vss")] * 2,
                             ["xcore.dbp", "xcore.dkp", "vss"]),
@@ -248,8 +248,10 @@ ROWS = {
     "bp_input": row("bp_input", "p", "vdd", [
         dummied(chain("xbp.fa", ("xbp.XMSA", "sp"), "xbp.ctail", body="xbp.ctail")),
         pair("xbp.tail", ("xbp.XMIA", "xbp.fa", "sp"), ("xbp.XMIB", "xbp.fb", "sn"), body="xbp.tail", mirrored=False),
-        dummied(chain("xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb", body="xbp.ctail")),
-        chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss", body="xbp.ctail")], ["sp", "vrn"], axis=1, mirrored=False),
+        dummied(chain("xbp.ctail", ("xbp.XMSB", "sn"), "xbp.fb", body="xbp.ctail"))], ["sp"], mirrored=False),
+    # the reference on the axis of a row of its own, so that the input row is symmetric
+    "bp_reference": row("bp_reference", "p", "vdd", [chain("xbp.ctail", ("xbp.XMSR", "vrn"), "vss", body="xbp.ctail")],
+                        ["vrn"]),
     "bp_sources": row("bp_sources", "p", "vdd", [
         chain("bpp", ("xbp.XMLA", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail", ("xbp.XMST", "pbias"), "vdd",
               ("xbp.XMT", "pbias"), "xbp.tail", ("xbp.XMT", "pbias"), "vdd", ("xbp.XMST", "pbias"), "xbp.ctail",
@@ -282,7 +284,7 @@ STACK = [
     ("cascode_p", ["cascode_p"], None),
     ("cascode_n", ["cascode_n"], None),
     ("load_caps", [], None),
-    ("booster_p", ["bp_sinks", "bp_input", "bp_sources"], "p"),
+    ("booster_p", ["bp_sinks", "bp_input", "bp_sources", "bp_reference"], "p"),
     ("booster_p_caps", [], None),
     ("bottom", ["bottom", "bottom_cmfb"], None),
     ("bottom_res", ["bottom_res"], None),
