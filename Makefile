@@ -24,11 +24,13 @@ extracted: gds
 layout-plot: gds
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png --width 400
 
-# the extracted OTA's capacitance on both halves of each differential pair, into runs/ota_parasitics.md
+# the extracted OTA's capacitance on both halves of each differential pair, into runs/ota_parasitics.md;
+# a pair over the limit is recorded there and fails the target
 parasitics: gds
 	signoff extract signoff/ota.toml ota
-	$(PYTHON) scripts/parasitics.py build/extracted/ota.spice --commit $$(git rev-parse --short HEAD) > build/ota_parasitics.md
-	mv build/ota_parasitics.md runs/ota_parasitics.md
+	@status=0; $(PYTHON) scripts/parasitics.py build/extracted/ota.spice --commit $$(git rev-parse --short HEAD) \
+	  > build/ota_parasitics.md || status=$$?; \
+	if [ -s build/ota_parasitics.md ]; then mv build/ota_parasitics.md runs/ota_parasitics.md; fi; exit $$status
 
 test: all pytest signoff
 

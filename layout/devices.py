@@ -397,7 +397,13 @@ class Row:
                     canvas.square("licon", cx, ty + TAP // 2, 170)
                     canvas.square("mcon", cx, ty + TAP // 2, 170)
                 canvas.box("li", cuts[0] - 165, ty + TAP // 2 - 85, cuts[-1] + 165, ty + TAP // 2 + 85)
-                canvas.stack("met1", "met2" if self.tap_above else "met1", x0, ty, x1, ty + TAP)
+                canvas.box("met1", x0, ty, x1, ty + TAP)
+                # a matched row's taps carry metal2 as well, the same screen above and below its bars; its
+                # vias sit in the middle, clear of the supply stacks that the top level puts at the ends
+                if self.tap_above:
+                    middle = snap((x0 + x1) / 2)
+                    canvas.box("met2", x0, ty, x1, ty + TAP)
+                    canvas.cuts("met1", middle - 500, ty, middle + 500, ty + TAP)
                 self.rails.append((body, db.Box(x0, ty, x1, ty + TAP)))
             for level in level_of.get(body, []):
                 for tx in (x0 + 200, x1 - 200):

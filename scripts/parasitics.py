@@ -6,17 +6,17 @@ import re
 import sys
 from collections import defaultdict
 
-# pairs whose halves must match within LIMIT percent, then the others, as Magic names them
-MATCHED = [("inp", "inn", "summing nodes"), ("outp", "outn", "outputs"), ("sensep", "sensen", "CMFB sensing"),
-           ("xcmfb_tcp", "xcmfb_tcn", "CMFB switched capacitor, top plates"),
-           ("xcmfb_bcp", "xcmfb_bcn", "CMFB switched capacitor, bottom plates")]
-LISTED = [("fp", "fn", "folding nodes"), ("sp", "sn", "NMOS cascode sources"),
-          ("xbn_fa", "xbn_fb", "booster_n folding nodes"), ("xbp_fa", "xbp_fb", "booster_p folding nodes"),
-          ("bnp", "bnn", "booster_n outputs, strap to pgp/pgn"), ("pgp", "pgn", "PMOS cascode gates, strap"),
-          ("bpp", "bpn", "booster_p outputs, strap to ngp/ngn"), ("ngp", "ngn", "NMOS cascode gates, strap"),
-          ("xcore_rp", "xcore_rn", "folding sources' degeneration"),
-          ("xcore_dbp", "xcore_dbn", "fixed bottom sources' degeneration"),
-          ("xcore_dkp", "xcore_dkn", "CMFB bottom sources' degeneration")]
+# every differential pair, as Magic names its halves; each must match within LIMIT percent
+PAIRS = [("inp", "inn", "summing nodes"), ("outp", "outn", "outputs"), ("sensep", "sensen", "CMFB sensing"),
+         ("xcmfb_tcp", "xcmfb_tcn", "CMFB switched capacitor, top plates"),
+         ("xcmfb_bcp", "xcmfb_bcn", "CMFB switched capacitor, bottom plates"),
+         ("fp", "fn", "folding nodes"), ("sp", "sn", "NMOS cascode sources"),
+         ("xbn_fa", "xbn_fb", "booster_n folding nodes"), ("xbp_fa", "xbp_fb", "booster_p folding nodes"),
+         ("bnp", "bnn", "booster_n outputs, strap to pgp/pgn"), ("pgp", "pgn", "PMOS cascode gates, strap"),
+         ("bpp", "bpn", "booster_p outputs, strap to ngp/ngn"), ("ngp", "ngn", "NMOS cascode gates, strap"),
+         ("xcore_rp", "xcore_rn", "folding sources' degeneration"),
+         ("xcore_dbp", "xcore_dbn", "fixed bottom sources' degeneration"),
+         ("xcore_dkp", "xcore_dkn", "CMFB bottom sources' degeneration")]
 LIMIT = 2.0
 SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpanu]?)F?$", re.IGNORECASE)
@@ -54,19 +54,18 @@ def asymmetry(first, second):
 
 
 def table(total):
-    """Markdown rows for every pair, and the largest asymmetry among the matched ones."""
-    lines = ["| pair | p side (fF) | n side (fF) | asymmetry | limit |", "|---|---|---|---|---|"]
-    worst = 0.0
-    for pairs, limit in ((MATCHED, f"{LIMIT:g} %"), (LISTED, "listed")):
-        for p, n, what in pairs:
-            missing = [net for net in (p, n) if net not in total]
-            if missing:
-                raise ValueError(f"no capacitance on {', '.join(missing)}")
-            share = asymmetry(total[p], total[n])
-            if pairs is MATCHED:
-                worst = max(worst, abs(share))
-            sizes = f"{total[p] * 1e15:.2f} | {total[n] * 1e15:.2f}"
-            lines.append(f"| {p} / {n} ({what}) | {sizes} | {share:+.2f} % | {limit} |")
+    """Markdown rows for every pair, and the pair with the largest asymmetry."""
+    lines = ["| pair | p side (fF) | n side (fF) | asymmetry | within the limit |", "|---|---|---|---|---|"]
+    worst = (0.0, None)
+    for p, n, what in PAIRS:
+        missing = [net for net in (p, n) if net not in total]
+        if missing:
+            raise ValueError(f"no capacitance on {', '.join(missing)}")
+        share = asymmetry(total[p], total[n])
+        if abs(share) > abs(worst[0]):
+            worst = (share, f"{p} / {n}")
+        sizes = f"{total[p] * 1e15:.2f} | {total[n] * 1e15:.2f}"
+        lines.append(f"| {p} / {n} ({what}) | {sizes} | {share:+.2f} % | {'yes' if abs(share) <= LIMIT else 'no'} |")
     return lines, worst
 
 
@@ -87,11 +86,13 @@ Written by scripts/parasitics.py (`make parasitics`) from the netlist that `sign
 ota` wrote{source}: Magic's extraction of the drawn OTA, capacitance only. A net's figure is the sum of
 every capacitor on it, the one between the two halves of a pair included, so it is the load that the net
 sees with all other nets held still. The asymmetry is the difference of the two halves in percent of
-their mean; the first {len(MATCHED)} pairs must match within {LIMIT:g} %.
+their mean, and every pair must match within {LIMIT:g} %.
 """)
     print("\n".join(lines))
-    print(f"\nThe largest asymmetry of a matched pair is {worst:.2f} %.")
-    return 0 if worst <= LIMIT else 1
+    misses = [line.split(" (")[0].lstrip("| ") for line in lines[2:] if line.endswith("| no |")]
+    print(f"\nThe largest asymmetry is {worst[0]:+.2f} % ({worst[1]}).", end=" ")
+    print(f"Over the limit: {', '.join(misses)}." if misses else "Every pair is within the limit.")
+    return 0 if not misses else 1
 
 
 if __name__ == "__main__":

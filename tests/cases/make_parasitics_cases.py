@@ -1,8 +1,9 @@
 """Writes the small extracted netlists in this folder (generated files, committed with this script).
 
 Each net of every pair has 5 fF to vss and 1 fF to its partner, 6 fF in all. parasitics_good.spice adds
-0.1 fF from inp to nbias (inp 6.1 fF against inn 6.0, +1.65 %) and 4 fF from fn to vdd (fp 6 fF against
-fn 10). parasitics_outn_heavy.spice adds 0.25 fF to outn as well (outp 6.0 against 6.25, -4.08 %).
+0.1 fF from inp to nbias (inp 6.1 fF against inn 6.0, +1.65 %). parasitics_outn_heavy.spice adds 0.25 fF to
+outn as well (outp 6.0 against 6.25, -4.08 %), and parasitics_fn_heavy.spice 4 fF from fn to vdd (fp 6 fF
+against fn 10, -50 %).
 """
 
 import pathlib
@@ -24,9 +25,10 @@ def main():
     for pair in PAIRS:
         p, n = pair.split()
         lines += [f"Cw{len(lines)} {p} vss 5e-15", f"Cw{len(lines) + 1} {n} vss 5e-15", f"Cw{len(lines) + 2} {p} {n} 1e-15"]
-    lines += [f"Cw{len(lines)} inp nbias 0.1f", f"Cw{len(lines) + 1} vdd fn 4e-15"]
+    lines += [f"Cw{len(lines)} inp nbias 0.1f"]
     write("parasitics_good.spice", lines)
     write("parasitics_outn_heavy.spice", lines + [f"Cw{len(lines)} outn vss 0.25e-15"])
+    write("parasitics_fn_heavy.spice", lines + [f"Cw{len(lines)} vdd fn 4e-15"])
     write("parasitics_garbled.spice", lines + [f"Cw{len(lines)} outn vss 3..1e-15"])
     write("parasitics_no_sensen.spice", [line for line in lines if "sensen" not in line])
     write("parasitics_empty.spice", [])

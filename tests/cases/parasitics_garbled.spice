@@ -50,6 +50,5 @@ Cw45 xcore_dkp vss 5e-15
 Cw46 xcore_dkn vss 5e-15
 Cw47 xcore_dkp xcore_dkn 1e-15
 Cw48 inp nbias 0.1f
-Cw49 vdd fn 4e-15
-Cw50 outn vss 3..1e-15
+Cw49 outn vss 3..1e-15
 .ends ota
