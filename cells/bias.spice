@@ -28,20 +28,22 @@ XMQ5 vcmi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=2
 XMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * folding-source replica
-* One finger of the main source over eight of its six parallel resistor units, with its drain held at
-* VRP by a low-voltage cascode, so pfold sets 48 times 10 uA at the folding nodes' own Vds.
-* VRP = VDD - 10 uA * 26 kohm: 89 mV across the degeneration and about 0.17 V across the source.
-XRP vdd pr1 vss sky130_fd_pr__res_high_po w=0.69 l=54.1
+* One finger of the main source over ten of its five parallel resistor units, with its drain held at
+* VRP by a low-voltage cascode, so pfold sets 50 times 10 uA at the folding nodes' own Vds.
+* VRP = VDD - 10 uA * 35 kohm: 168 mV across the degeneration and about 0.17 V across the source.
+XRP vdd pr1 vss sky130_fd_pr__res_high_po w=0.69 l=73
 XMPD pcr pcr pr1 pr1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPS1 vdd prs1 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XRPS2 prs1 prs2 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XRPS3 prs2 prs3 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XRPS4 prs3 prs4 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XRPS5 prs4 prs5 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XRPS6 prs5 prs6 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XRPS7 prs6 prs7 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XRPS8 prs7 prs8 vss sky130_fd_pr__res_high_po w=2 l=5.69
-XMRP vrp pfold prs8 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRPS1 vdd prs1 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS2 prs1 prs2 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS3 prs2 prs3 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS4 prs3 prs4 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS5 prs4 prs5 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS6 prs5 prs6 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS7 prs6 prs7 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS8 prs7 prs8 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS9 prs8 prs9 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XRPS10 prs9 prs10 vss sky130_fd_pr__res_high_po w=2 l=9.26
+XMRP vrp pfold prs10 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMRC pfold pcr vrp vrp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bottom-source replica

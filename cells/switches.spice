@@ -23,11 +23,15 @@ xtg a b en enb vdd vss tgate wn=6 wp=1
 .ends sw_refn
 
 * Cs2p to Cs2n, 0.4 V
+* In series with Cs2 through the whole amplify phase, so its resistance is seen in the output noise
+* (15 uV at the input at tt at wn=8, a third of that at 24)
 .subckt sw_cm a b en enb vdd vss
-xtg a b en enb vdd vss tgate wn=8 wp=1
+xtg a b en enb vdd vss tgate wn=24 wp=1
 .ends sw_cm
 
 * output short, 0.65 V
+* The OTA's own noise current crosses it while P1E falls and is held on Cf, so the sampled noise
+* grows with its resistance (15.5 uV at the input at tt at wn=20, 13 uV at 40)
 .subckt sw_out a b en enb vdd vss
-xtg a b en enb vdd vss tgate wn=20 wp=1
+xtg a b en enb vdd vss tgate wn=40 wp=1
 .ends sw_out
