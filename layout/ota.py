@@ -13,10 +13,10 @@ from devices import LAYERS, RING, RING_GAP, Canvas, Island, ResistorRow, Row, ca
 # schematic's nf, because the models are binned by finger width.
 SIZES = {
     # ota_core
-    "xcore.XM1": (360, 0.25, 36), "xcore.XM2": (360, 0.25, 36), "xcore.XMT": (195, 1, 39),
-    "xcore.XMFP": (576, 0.5, 48), "xcore.XMFN": (576, 0.5, 48),
+    "xcore.XM1": (360, 0.25, 36), "xcore.XM2": (360, 0.25, 36), "xcore.XMT": (205, 1, 41),
+    "xcore.XMFP": (600, 0.5, 50), "xcore.XMFN": (600, 0.5, 50),
     "xcore.XMCP": (280, 0.15, 28), "xcore.XMCN": (280, 0.15, 28),
-    "xcore.XMNP": (140, 0.25, 14), "xcore.XMNN": (140, 0.25, 14),
+    "xcore.XMNP": (180, 0.18, 18), "xcore.XMNN": (180, 0.18, 18),
     "xcore.XMBP": (98, 0.5, 14), "xcore.XMKP": (98, 0.5, 14), "xcore.XMBN": (98, 0.5, 14), "xcore.XMKN": (98, 0.5, 14),
     # booster_n
     "xbn.XMIA": (20, 0.25, 4), "xbn.XMIB": (20, 0.25, 4), "xbn.XMT": (10, 1, 2),
@@ -35,14 +35,14 @@ SIZES = {
 
 # res_high_po units: W and L in um, the nets at their two heads
 RESISTORS = {
-    **{f"xcore.XRF{side.upper()}{k}": (2, 5.69, "vdd", f"xcore.r{side}") for side in "pn" for k in range(1, 7)},
+    **{f"xcore.XRF{side.upper()}{k}": (2, 9.26, "vdd", f"xcore.r{side}") for side in "pn" for k in range(1, 6)},
     **{f"xcore.XR{half}{side.upper()}{k}": (2, 6.25, f"xcore.d{half.lower()}{side}", "vss")
        for half in "BK" for side in "pn" for k in (1, 2)},
 }
 
 # MIM capacitors: side in um, top plate net, bottom plate net
 CAPACITORS = {
-    "xcore.XCLP": (36, "outp", "vss"), "xcore.XCLN": (36, "outn", "vss"),
+    "xcore.XCLP": (39, "outp", "vss"), "xcore.XCLN": (39, "outn", "vss"),
     "xbn.XCCA": (16, "bnp", "vss"), "xbn.XCCB": (16, "bnn", "vss"),
     "xbp.XCCA": (10, "bpp", "vss"), "xbp.XCCB": (10, "bpn", "vss"),
     "xcmfb.XCCP1": (4.85, "ctl", "sensep"), "xcmfb.XCCP2": (4.85, "ctl", "sensep"),
@@ -199,20 +199,22 @@ ROWS = {
                 order=["vss", "xcore.tail"], **core),
     "input": row("input", "n", "vss", [pair("xcore.tail", ("xcore.XM1", "fn", "inp"), ("xcore.XM2", "fp", "inn"))],
                  ["inp"], order=["xcore.tail", "fp", "fn", "xcore.tail"], **core),
-    # folding sources, each over its own resistors: ABBA islands in two rows, A = XMFP
-    "fold_res": resistors("fold_res", [("xcore.rp", "vdd")] * 6 + [("xcore.rn", "vdd")] * 6, ["vdd"]),
-    "fold_lower": row("fold_lower", "p", "vdd", abba(*fold, 12), [], up_islands=CROSSED,
+    # folding sources, each over its own resistors: ABBA islands in two rows, A = XMFP, 13 fingers an
+    # island below and 12 above
+    "fold_res": resistors("fold_res", [("xcore.rp", "vdd")] * 5 + [("xcore.rn", "vdd")] * 5, ["vdd"]),
+    "fold_lower": row("fold_lower", "p", "vdd", abba(*fold, 13), [], up_islands=CROSSED,
                       order=["xcore.rp", "fp", "fn", "xcore.rn"], **matched),
     "fold_upper": row("fold_upper", "p", "vdd", abba(*fold, 12), [], up_islands=CROSSED,
                       order=["xcore.rp", "fp", "fn", "xcore.rn"], **matched),
-    # cascodes as ABBA islands, the PMOS ones each in its own n-well tied to its source. A's gates go up
-    # and B's down on both halves, so that each gate reaches its own column.
+    # cascodes as ABBA islands, the PMOS ones each in its own n-well tied to its source. Each gate net
+    # takes the top bar on its own half and the bottom bar on the other, and the two bottom bars swap
+    # halves in the spine (TWISTED), so that both gates see the rows above and below alike.
     "cascode_p": row("cascode_p", "p", "vdd", abba(("fp", "xcore.XMCP", "outp", "pgp", "fp"),
                                                    ("fn", "xcore.XMCN", "outn", "pgn", "fn"), 14),
-                     ["pgp"], order=["fp", "outp", "outn", "fn"], mirrored=False, **matched),
+                     [], up_islands=CROSSED, order=["fp", "outp", "outn", "fn"], **matched),
     "cascode_n": row("cascode_n", "n", "vss", abba(("sp", "xcore.XMNP", "outp", "ngp", None),
-                                                   ("sn", "xcore.XMNN", "outn", "ngn", None), 7),
-                     ["ngp"], order=["sp", "outp", "outn", "sn"], mirrored=False, **matched),
+                                                   ("sn", "xcore.XMNN", "outn", "ngn", None), 9),
+                     [], up_islands=CROSSED, order=["sp", "outp", "outn", "sn"], **matched),
     # bottom sources, fixed half and CMFB half, each pair as ABBA islands over its own resistors
     "bottom": row("bottom", "n", "vss", abba(("xcore.dbp", "xcore.XMBP", "sp", "nbot", None),
                                              ("xcore.dbn", "xcore.XMBN", "sn", "nbot", None), 7),
@@ -291,6 +293,14 @@ STACK = [
     ("cmfb", ["cmfb_n", "cmfb_p"], "p"),
 ]
 BANDS = {block for block, names, _ in STACK if not names}
+# rows whose bottom gate bars swap halves in the spine: the gap between the halves' tracks, and the x of
+# the two climbs from the axis. The far climb stands 1.2 um out because a metal3 gap of 0.7 to 1.1 um
+# between climbs holds no fill block and still leaves room for fill.
+TWISTED = ["cascode_p", "cascode_n"]
+TWIST_GAP = 400
+TWIST_WIRE = 400
+TWIST_NEAR = 400
+TWIST_FAR = 1200
 ROW_GAP = 1500
 BLOCK_GAP = 1500
 
@@ -314,7 +324,7 @@ SLOTS = [
     ["cmfb_ground"],
 ]
 # The MIMs sit in a spine clear of every column, because their bottom plates are metal3
-SPINE = 18000
+SPINE = 19500
 AXIS_ROOM = SPINE + 1500
 COLUMN = 400
 COLUMN_SPACE = 500
@@ -515,6 +525,33 @@ def build():
     top.box("met3", -bridge - 200, y0, 200, y1)
     top.box("met3", -200, below[0], 200, y1)
     top.box("met3", -200, below[0], bridge + 200, below[1])
+
+    # the cascode gates: every bar's track runs over its own half from the row's end to the spine, and
+    # there each bottom bar's net climbs to its top bar on the other half. The net of the bottom right
+    # bar climbs on metal3 next to the axis, the other further out, crossing over it on metal4.
+    for block, piece, dy in placed:
+        if piece.name not in TWISTED:
+            continue
+        bars = {(bar.direction, bar.side): bar for bar in piece.bars}
+        assert len(piece.bars) == 4 and sorted(bars) == [("down", "left"), ("down", "right"), ("up", "left"), ("up", "right")]
+        assert bars["up", "left"].left == bars["down", "right"].left == SWAP[bars["up", "right"].left]
+        for (direction, side), bar in bars.items():
+            x0, x1 = (piece.extent[0], -TWIST_GAP // 2) if side == "left" else (TWIST_GAP // 2, piece.extent[1])
+            top.box("met2", x0, bar.y0 + dy, x1, bar.y1 + dy)
+        low = (bars["down", "left"].y0 + bars["down", "left"].y1) // 2 + dy
+        high = (bars["up", "left"].y0 + bars["up", "left"].y1) // 2 + dy
+        middle = snap((piece.levels[0].y0 + piece.levels[-1].y1) / 2) + dy
+        half = TWIST_WIRE // 2
+        for x in (TWIST_NEAR, -TWIST_FAR):
+            top.stack("met2", "met3", x - half, low - half, x + half, low + half)
+            top.box("met3", x - half, low, x + half, middle + half)
+        for x in (-TWIST_NEAR, TWIST_FAR):
+            top.stack("met2", "met3", x - half, high - half, x + half, high + half)
+            top.box("met3", x - half, middle - half, x + half, high)
+        top.box("met3", -TWIST_NEAR - half, middle - half, TWIST_NEAR + half, middle + half)
+        for x in (-TWIST_FAR, TWIST_FAR):
+            top.stack("met3", "met4", x - half, middle - half, x + half, middle + half)
+        top.box("met4", -TWIST_FAR - half, middle - half, TWIST_FAR + half, middle + half)
 
     # taps: in a ring the substrate taps join it, elsewhere each tap goes to its supply's columns
     for block, piece, dy in placed:
