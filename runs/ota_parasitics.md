@@ -1,28 +1,28 @@
 # Wiring capacitance of the OTA's differential pairs
 
 Written by scripts/parasitics.py (`make parasitics`) from the netlist that `signoff extract signoff/ota.toml
-ota` wrote on commit 241e5d2: Magic's extraction of the drawn OTA, capacitance only. A net's figure is the sum of
+ota` wrote on commit 633a404: Magic's extraction of the drawn OTA, capacitance only. A net's figure is the sum of
 every capacitor on it, the one between the two halves of a pair included, so it is the load that the net
 sees with all other nets held still. The asymmetry is the difference of the two halves in percent of
 their mean, and every pair must match within 2 %.
 
 | pair | p side (fF) | n side (fF) | asymmetry | within the limit |
 |---|---|---|---|---|
-| inp / inn (summing nodes) | 39.99 | 39.97 | +0.06 % | yes |
-| outp / outn (outputs) | 289.80 | 288.19 | +0.56 % | yes |
-| sensep / sensen (CMFB sensing) | 30.31 | 30.31 | +0.00 % | yes |
-| xcmfb_tcp / xcmfb_tcn (CMFB switched capacitor, top plates) | 26.10 | 26.10 | +0.00 % | yes |
-| xcmfb_bcp / xcmfb_bcn (CMFB switched capacitor, bottom plates) | 25.49 | 25.49 | +0.00 % | yes |
-| fp / fn (folding nodes) | 379.17 | 375.39 | +1.00 % | yes |
-| sp / sn (NMOS cascode sources) | 162.99 | 161.39 | +0.98 % | yes |
-| xbn_fa / xbn_fb (booster_n folding nodes) | 22.62 | 22.34 | +1.27 % | yes |
-| xbp_fa / xbp_fb (booster_p folding nodes) | 21.18 | 21.42 | -1.13 % | yes |
-| bnp / bnn (booster_n outputs, strap to pgp/pgn) | 49.24 | 49.18 | +0.13 % | yes |
-| pgp / pgn (PMOS cascode gates, strap) | 31.97 | 31.13 | +2.65 % | no |
-| bpp / bpn (booster_p outputs, strap to ngp/ngn) | 33.96 | 33.99 | -0.10 % | yes |
-| ngp / ngn (NMOS cascode gates, strap) | 29.27 | 30.01 | -2.49 % | no |
-| xcore_rp / xcore_rn (folding sources' degeneration) | 172.50 | 170.00 | +1.46 % | yes |
-| xcore_dbp / xcore_dbn (fixed bottom sources' degeneration) | 54.88 | 54.71 | +0.31 % | yes |
-| xcore_dkp / xcore_dkn (CMFB bottom sources' degeneration) | 53.13 | 53.17 | -0.07 % | yes |
+| inp / inn (summing nodes) | 40.21 | 40.19 | +0.05 % | yes |
+| outp / outn (outputs) | 322.57 | 321.49 | +0.33 % | yes |
+| sensep / sensen (CMFB sensing) | 31.02 | 31.02 | +0.00 % | yes |
+| xcmfb_tcp / xcmfb_tcn (CMFB switched capacitor, top plates) | 26.79 | 26.79 | +0.00 % | yes |
+| xcmfb_bcp / xcmfb_bcn (CMFB switched capacitor, bottom plates) | 26.19 | 26.19 | +0.00 % | yes |
+| fp / fn (folding nodes) | 389.40 | 384.15 | +1.36 % | yes |
+| sp / sn (NMOS cascode sources) | 175.74 | 174.52 | +0.70 % | yes |
+| xbn_fa / xbn_fb (booster_n folding nodes) | 23.08 | 22.80 | +1.25 % | yes |
+| xbp_fa / xbp_fb (booster_p folding nodes) | 21.64 | 21.88 | -1.11 % | yes |
+| bnp / bnn (booster_n outputs, strap to pgp/pgn) | 49.77 | 49.70 | +0.13 % | yes |
+| pgp / pgn (PMOS cascode gates, strap) | 35.03 | 35.11 | -0.25 % | yes |
+| bpp / bpn (booster_p outputs, strap to ngp/ngn) | 34.47 | 34.50 | -0.10 % | yes |
+| ngp / ngn (NMOS cascode gates, strap) | 32.65 | 32.89 | -0.72 % | yes |
+| xcore_rp / xcore_rn (folding sources' degeneration) | 171.67 | 171.65 | +0.01 % | yes |
+| xcore_dbp / xcore_dbn (fixed bottom sources' degeneration) | 55.35 | 55.18 | +0.31 % | yes |
+| xcore_dkp / xcore_dkn (CMFB bottom sources' degeneration) | 53.62 | 53.66 | -0.07 % | yes |
 
-The largest asymmetry is +2.65 % (pgp / pgn). Over the limit: pgp / pgn, ngp / ngn.
+The largest asymmetry is +1.36 % (fp / fn). Every pair is within the limit.
