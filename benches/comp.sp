@@ -1,7 +1,7 @@
-comparator threshold by bisection, with the real strobe and the stage's input network
+comparator threshold by successive approximation in one transient, with the real strobe and the stage's input network
 .include ../cells/testmux.spice
 
-.param test_diff=0 prime_diff=0
+.param span = 0.025
 
 * supplies, comparator on its own so that its current can be read
 vcmp vdd_cmp 0 {vdd}
@@ -14,19 +14,40 @@ ibias vbench ibias 20u
 ccmbias cmbias 0 2p
 xbias vdd_bias 0 ibias cmbias vcmo vcmi pbc nbias pbias pfold nbot pcas ncas vrp vrn bias
 
-* Every step starts from the operating point at zero input, in the sampling phase, where the
-* preamplifier offset is read as the mismatch check. Then one short conversion at prime_diff and one
-* at test_diff. The second P1E falls at 50 ns, which stands for 97 ns of a real conversion.
-vinp source_p 0 pwl(0 0.4 0.4n 0.4 0.6n {0.4+prime_diff/2} 13.9n {0.4+prime_diff/2} 14.1n {0.4+test_diff/2})
-vinn source_n 0 pwl(0 0.4 0.4n 0.4 0.6n {0.4-prime_diff/2} 13.9n {0.4-prime_diff/2} 14.1n {0.4-test_diff/2})
+* search register
+* est holds the bisection's middle, 0 at the operating point. While P2 is high, next is driven to est
+* plus step, down if d is high, and while P1 is high est follows next, so the input moves early in the
+* sampling phase and has settled long before P1E falls. step halves at every conversion from span/2
+* and is zero after the tenth, so est then holds the threshold found.
+* The 10 fF capacitors hold less charge than ngspice's charge tolerance, so the register never sets
+* the time step. Its moves are exponential (0.2 and 0.5 ns) and end well inside each clock phase.
+vstep step 0 pwl(0 {span/2} 20.4n {span/2} 20.6n {span/4} 60.4n {span/4} 60.6n {span/8}
++ 100.4n {span/8} 100.6n {span/16} 140.4n {span/16} 140.6n {span/32} 180.4n {span/32}
++ 180.6n {span/64} 220.4n {span/64} 220.6n {span/128} 260.4n {span/128} 260.6n {span/256}
++ 300.4n {span/256} 300.6n {span/512} 340.4n {span/512} 340.6n {span/1024} 380.4n {span/1024}
++ 380.6n 0)
+bnext 0 next i = 50u * v(p2_src) / v(vdd_dac) * (v(est) + v(step) * tanh(50 * (0.5 * v(vdd_cmp) - v(d))) - v(next))
+cnext next 0 10f
+rnext next 0 1e12
+best 0 est i = 20u * v(p1_src) / v(vdd_dac) * (v(next) - v(est))
+cest est 0 10f
+rest est 0 1e12
+
+* after the search, four conversions from the threshold found: -20 mV, +1 mV, +20 mV, -1 mV
+voffset offset 0 pwl(0 0 375.4n 0 375.6n -0.02 415.4n -0.02 415.6n 0.001 455.4n 0.001 455.6n 0.02
++ 495.4n 0.02 495.6n -0.001)
+
+binp source_p 0 v = 0.4 + (v(est) + v(offset)) / 2
+binn source_n 0 v = 0.4 - (v(est) + v(offset)) / 2
 rsp source_p pad_p 50
 rsn source_n pad_n 50
 
-* clocks, 200 ps edges through 50 ohm
-* P1 and P1E are high until 10 ns, P2 from 13 to 18 ns, then P1 and P1E again from 20.5 ns.
-vp1 p1_src 0 pwl(0 {vdd} 10.4n {vdd} 10.6n 0 20.4n 0 20.6n {vdd} 50.4n {vdd} 50.6n 0)
-vp1e p1e_src 0 pwl(0 {vdd} 9.9n {vdd} 10.1n 0 20.4n 0 20.6n {vdd} 49.9n {vdd} 50.1n 0)
-vp2 p2_src 0 pwl(0 0 12.9n 0 13.1n {vdd} 17.9n {vdd} 18.1n 0 52.9n 0 53.1n {vdd})
+* clocks, 200 ps edges through 50 ohm, one conversion every 40 ns
+* P1E falls at 10 ns and every 40 ns after, P1 0.5 ns later, P2 from 13 to 18 ns, then P1 and P1E
+* again from 20.5 ns, as in the bisection deck. Each P1E fall stands for 97 ns of a real conversion.
+vp1 p1_src 0 pulse({vdd} 0 10.4n 0.2n 0.2n 9.8n 40n)
+vp1e p1e_src 0 pulse({vdd} 0 9.9n 0.2n 0.2n 10.3n 40n)
+vp2 p2_src 0 pulse(0 {vdd} 12.9n 0.2n 0.2n 4.8n 40n)
 rp1 p1_src p1 50
 rp1e p1e_src p1e 50
 rp2 p2_src p2 50
@@ -66,143 +87,122 @@ crl rl 0 30f
 crlb rlb 0 30f
 
 .control
-save vdd_cmp d stb in_p in_n xdut.preamp_p xdut.preamp_n xdut.tail i(vcmp)
+save vdd_cmp d stb in_p in_n source_p source_n est xdut.preamp_p xdut.preamp_n xdut.tail i(vcmp)
+
+* One transient and no reset, so the mismatch drawn when the deck was read holds throughout, and the
+* bisection deck's check that it held across resets has nothing to compare here. preamp_zero_mv is
+* printed so that the draws of the two decks can be compared sample by sample.
+tran 0.2n 535n
+let half = v(vdd_cmp)[0] / 2
+let input_diff = v(in_p) - v(in_n)
+let source_diff = v(source_p) - v(source_n)
+let preamp_out = v(xdut.preamp_p) - v(xdut.preamp_n)
+
+* operating point: zero input, sampling phase
+let tail_vds_mv = 1000 * (v(vdd_cmp)[0] - v(xdut.tail)[0])
+let preamp_zero_mv = 1000 * preamp_out[0]
+
+* the ten steps, as the bisection would take them
+* The input at each sampling instant must be the bisection's middle to within a microvolt, and d must
+* sit at a rail from before P2 rises until after it falls, while next reads it.
 set lower = -0.025
 set upper = 0.025
-set first_step = 1
-set check_held = ( )
-set decided_right = ( )
-
-* bisection, 10 steps of the differential input
-* The preamplifier output at the operating point, before any input, must be the same in every
-* step. If reset drew the mismatch anew, it would move by millivolts.
+set followed = ( )
+set settled = ( )
+let step = 0
 repeat 10
+  let sampled = 10e-9 + 40e-9 * step
+  let read = sampled + 2.8e-9
+  let after = sampled + 8.3e-9
+  meas tran applied find source_diff at=$&sampled
+  meas tran decided find v(d) at=$&read
+  meas tran kept find v(d) at=$&after
   let middle = ($lower + $upper) / 2
   set middle_value = "$&middle"
-  alterparam test_diff = $middle_value
-  reset
-  tran 0.2n 55n
-  let preamp_out = v(xdut.preamp_p) - v(xdut.preamp_n)
-  let check = preamp_out[0]
-  meas tran decided find v(d) at=54.9n
-  if $first_step
-    set first_step = 0
-    set check_reference = "$&check"
-    let tail_vds = 1000 * (v(vdd_cmp)[0] - v(xdut.tail)[0])
-    set tail_vds_value = "$&tail_vds"
+  if abs(applied - middle) lt 1e-6
+    set followed = ( $followed 1 )
   end
-  let drift = abs(check - $check_reference)
-  if drift < 1e-6
-    set check_held = ( $check_held 1 )
+  if abs(decided - half) gt 0.8 * half and abs(kept - half) gt 0.8 * half
+    set settled = ( $settled 1 )
   end
-  if decided > 0.5 * v(vdd_cmp)[0]
+  if decided gt half
     set upper = "$middle_value"
   else
     set lower = "$middle_value"
   end
+  let step = step + 1
 end
 let threshold = ($lower + $upper) / 2
 set threshold_value = "$&threshold"
+meas tran found find v(est) at=400n
+if abs(found - threshold) lt 1e-6
+  set followed = ( $followed 1 )
+end
 
-* 1 mV either side of the threshold, each after a 20 mV conversion of the other sign, so that d toggles
-let step_up = $threshold_value + 0.001
-let prime_up = $threshold_value - 0.02
-set step_up_value = "$&step_up"
-set prime_up_value = "$&prime_up"
-alterparam test_diff = $step_up_value
-alterparam prime_diff = $prime_up_value
-reset
-tran 50p 55n
-let preamp_out = v(xdut.preamp_p) - v(xdut.preamp_n)
-let check = preamp_out[0]
-meas tran decided find v(d) at=54.9n
-meas tran out_up find preamp_out at=49.9n
-let half = v(vdd_cmp)[0] / 2
-let strobe_up = 1
-let d_up = 2
-meas tran strobe_up when v(stb)=$&half rise=1 td=45n
-meas tran d_up when v(d)=$&half rise=1 td=45n
-let drift = abs(check - $check_reference)
-if drift < 1e-6
-  set check_held = ( $check_held 1 )
-end
-if decided > half
-  set decided_right = ( $decided_right 1 )
-end
+* 1 mV above the threshold, after 20 mV below it
+meas tran decided_up find v(d) at=454.9n
+meas tran out_up find preamp_out at=449.9n
+let strobe_up = -1
+let d_up = -1
+meas tran strobe_up when v(stb)=$&half rise=1 td=445n
+meas tran d_up when v(d)=$&half rise=1 td=445n
 
 * kickback on the comparator inputs, from just before the strobe
-let input_diff = v(in_p) - v(in_n)
 let input_cm = (v(in_p) + v(in_n)) / 2
-meas tran diff_before find input_diff at=50.2n
-meas tran diff_high max input_diff from=50.2n to=55n
-meas tran diff_low min input_diff from=50.2n to=55n
-meas tran cm_before find input_cm at=50.2n
-meas tran cm_high max input_cm from=50.2n to=55n
-meas tran cm_low min input_cm from=50.2n to=55n
-let kick_diff = max(diff_high - diff_before, diff_before - diff_low)
-let kick_cm = max(cm_high - cm_before, cm_before - cm_low)
-set kick_diff_value = "$&kick_diff"
-set kick_cm_value = "$&kick_cm"
+meas tran diff_before find input_diff at=450.2n
+meas tran diff_high max input_diff from=450.2n to=455n
+meas tran diff_low min input_diff from=450.2n to=455n
+meas tran cm_before find input_cm at=450.2n
+meas tran cm_high max input_cm from=450.2n to=455n
+meas tran cm_low min input_cm from=450.2n to=455n
+let kick_diff_mv = 1000 * max(diff_high - diff_before, diff_before - diff_low)
+let kick_cm_mv = 1000 * max(cm_high - cm_before, cm_before - cm_low)
 
-let up_ns = 1e9 * (d_up - strobe_up)
-let up_valid = 1e9 * d_up + 47
-set out_up_value = "$&out_up"
-set up_ns_value = "$&up_ns"
-set up_valid_value = "$&up_valid"
+* 1 mV below the threshold, after 20 mV above it
+meas tran decided_down find v(d) at=534.9n
+meas tran out_down find preamp_out at=529.9n
+let strobe_down = -1
+let d_down = -1
+meas tran strobe_down when v(stb)=$&half rise=1 td=525n
+meas tran d_down when v(d)=$&half fall=1 td=525n
+meas tran comp_current avg i(vcmp) from=498n to=535n
 
-let step_down = $threshold_value - 0.001
-let prime_down = $threshold_value + 0.02
-set step_down_value = "$&step_down"
-set prime_down_value = "$&prime_down"
-alterparam test_diff = $step_down_value
-alterparam prime_diff = $prime_down_value
-reset
-tran 50p 55n
-let preamp_out = v(xdut.preamp_p) - v(xdut.preamp_n)
-let check = preamp_out[0]
-meas tran decided find v(d) at=54.9n
-meas tran out_down find preamp_out at=49.9n
-let half = v(vdd_cmp)[0] / 2
-let strobe_down = 1
-let d_down = 2
-meas tran strobe_down when v(stb)=$&half rise=1 td=45n
-meas tran d_down when v(d)=$&half fall=1 td=45n
-let drift = abs(check - $check_reference)
-if drift < 1e-6
-  set check_held = ( $check_held 1 )
-end
-if decided < half
-  set decided_right = ( $decided_right 1 )
-end
-meas tran comp_current avg i(vcmp) from=18n to=55n
-let down_ns = 1e9 * (d_down - strobe_down)
-let down_valid = 1e9 * d_down + 47
-
-* figures, with decision times of 1e9 ns where d never toggled
-let preamp_gain = (out_down - $out_up_value) / 0.002
-compose decision_times values $&down_ns $up_ns_value
-compose valid_times values $&down_valid $up_valid_value
-let decision_ns = vecmax(decision_times)
-let d_valid_ns = vecmax(valid_times)
-let tail_vds_mv = $tail_vds_value
+* figures
+* The conversion times count from the P1E fall of that conversion, which stands for 97 ns.
+let preamp_gain = (out_down - out_up) / 0.002
 let comp_ua = -1e6 * comp_current
-let kick_diff_mv = 1000 * $kick_diff_value
-let kick_cm_mv = 1000 * $kick_cm_value
-print tail_vds_mv preamp_gain decision_ns d_valid_ns comp_ua kick_diff_mv kick_cm_mv
-let bracket_margin = 0.025 - abs($threshold_value)
-let held = $#check_held
-let right = $#decided_right
-if held < 12
-  echo "ERROR: the preamplifier offset at zero input changed between steps, so the mismatch draw did not hold; no threshold"
+print tail_vds_mv preamp_zero_mv preamp_gain comp_ua kick_diff_mv kick_cm_mv
+* d must follow the strobe within the 5 ns read after each P1E fall
+let up_found = strobe_up gt 0 and d_up gt strobe_up and d_up lt 455e-9
+let down_found = strobe_down gt 0 and d_down gt strobe_down and d_down lt 535e-9
+let toggled = up_found and down_found
+if toggled
+  let up_ns = 1e9 * (d_up - strobe_up)
+  let down_ns = 1e9 * (d_down - strobe_down)
+  let decision_ns = max(up_ns, down_ns)
+  let d_valid_ns = max(1e9 * (d_up - 400e-9), 1e9 * (d_down - 480e-9)) + 47
+  print decision_ns d_valid_ns
+end
+
+let bracket_margin = 0.025 - abs(threshold)
+let held = $#followed
+let sure = $#settled
+let right = decided_up gt half and decided_down lt half
+if held lt 11
+  echo "ERROR: the input at a sampling instant was not the bisection's middle; no threshold"
 else
-  if bracket_margin < 0.0002
-    echo "ERROR: the threshold lies outside the search range of +/-25 mV; no threshold"
+  if sure lt 10
+    echo "ERROR: d was not at a rail when the search read it; no threshold"
   else
-    if right < 2
-      echo "ERROR: a decision 1 mV from the threshold came out wrong; no threshold"
+    if bracket_margin lt 0.0002
+      echo "ERROR: the threshold lies outside the search range of +/-25 mV; no threshold"
     else
-      let threshold_mv = 1000 * $threshold_value
-      print threshold_mv
+      if right eq 0 or toggled eq 0
+        echo "ERROR: a decision 1 mV from the threshold came out wrong; no threshold"
+      else
+        let threshold_mv = 1000 * threshold
+        print threshold_mv
+      end
     end
   end
 end
