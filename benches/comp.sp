@@ -103,8 +103,10 @@ let tail_vds_mv = 1000 * (v(vdd_cmp)[0] - v(xdut.tail)[0])
 let preamp_zero_mv = 1000 * preamp_out[0]
 
 * the ten steps, as the bisection would take them
-* The input at each sampling instant must be the bisection's middle to within a microvolt, and d must
-* sit at a rail from before P2 rises until after it falls, while next reads it.
+* The input at each sampling instant must be the bisection's middle to within a microvolt. d is read
+* 4.9 ns after P1E falls, as the bisection deck reads it, and must sit at the same rail then and after
+* P2 falls, because next settles on the value d has late in P2. Without mismatch the first conversion
+* at zero input can take until P2 to resolve.
 set lower = -0.025
 set upper = 0.025
 set followed = ( )
@@ -112,7 +114,7 @@ set settled = ( )
 let step = 0
 repeat 10
   let sampled = 10e-9 + 40e-9 * step
-  let read = sampled + 2.8e-9
+  let read = sampled + 4.9e-9
   let after = sampled + 8.3e-9
   meas tran applied find source_diff at=$&sampled
   meas tran decided find v(d) at=$&read
@@ -122,7 +124,8 @@ repeat 10
   if abs(applied - middle) lt 1e-6
     set followed = ( $followed 1 )
   end
-  if abs(decided - half) gt 0.8 * half and abs(kept - half) gt 0.8 * half
+  let same = (decided - half) * (kept - half) gt 0
+  if abs(decided - half) gt 0.8 * half and abs(kept - half) gt 0.8 * half and same
     set settled = ( $settled 1 )
   end
   if decided gt half
