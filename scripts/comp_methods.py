@@ -91,18 +91,23 @@ def spread(values):
     return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
 
 
+def shown(difference):
+    """A difference as printed, with no sign on the print-outs' rounding noise around zero."""
+    return round(difference, 4) + 0.0
+
+
 def table(pairs, names):
     """Markdown lines: the per-sample table, the largest difference and each method's spread."""
     lines = [f"| corner | sample | seed | {names[0]} (mV) | {names[1]} (mV) | difference (mV) |",
              "|---|---|---|---|---|---|"]
     for (corner, number), first, second in pairs:
-        difference = first["threshold"] - second["threshold"]
+        difference = shown(first["threshold"] - second["threshold"])
         lines.append(f"| {corner} | {number} | {first['seed']} | {first['threshold']:.4f} | "
                      f"{second['threshold']:.4f} | {difference:+.4f} |")
     (corner, number), first, second = max(pairs, key=lambda item: abs(item[1]["threshold"] - item[2]["threshold"]))
     largest = first["threshold"] - second["threshold"]
     differing = sum(abs(first["threshold"] - second["threshold"]) >= SAME_MV for _, first, second in pairs)
-    lines += ["", f"Largest difference: {largest:+.4f} mV ({corner} sample {number}); "
+    lines += ["", f"Largest difference: {shown(largest):+.4f} mV ({corner} sample {number}); "
               f"{differing} of {len(pairs)} samples differ.", "",
               "| method | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |",
               "|---|---|---|---|---|"]

@@ -62,8 +62,16 @@ def test_samples_sort_by_number_not_name(tmp_path, capsys):
     assert [row.split("|")[2].strip() for row in rows] == ["1", "2", "10"]
 
 
+def test_equal_runs_show_no_negative_zero(tmp_path, capsys):
+    new, old = copy_runs(tmp_path)
+    edit(new / "tt_sample_2" / "run.log", "threshold_mv = 0.000000000e+00", "threshold_mv = -1.0e-08")
+    assert compare(new, old) == 0
+    assert "| tt | 2 | 2 | -0.0000 | 0.0000 | +0.0000 |" in capsys.readouterr().out.splitlines()
+
+
 def test_tolerance_is_a_bound(capsys):
     assert compare(CASES / "new", CASES / "old", "--tolerance", "0.15") == 0
+    assert compare(CASES / "new", CASES / "old", "--tolerance", "0.14996") == 1
     assert compare(CASES / "new", CASES / "old", "--tolerance", "0.149") == 1
     assert "0.1500 mV apart, more than 0.149 mV" in capsys.readouterr().err
 

@@ -2,7 +2,9 @@
 
 These block runs used stand-ins for the stage's input network and for pbc. benches/comp.sp now drives
 the comparator through the real test mux, sampling switches, capacitor array and bias block; its CI
-figures are in the README.
+figures are in the README. It also no longer searches by bisection with a reset a step, as these runs
+did, but in one transient. The bisection deck is kept as benches/comp_bisection.sp, and
+runs/comp_methods.md compares the two.
 
 All figures come from the schematic (cells/comp.spice, cells/dacctl.spice) with the kit's device models,
 junction areas on every device and the estimated wire loads in the cells and testbenches. The comparator
