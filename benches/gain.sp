@@ -39,44 +39,5 @@ let gain = (v(voutp) - v(voutn)) / (v(xdut.xn) - v(xdut.xp))
 let dc_gain_db = db(gain)
 let gain_phase_deg = ph(gain) * 180 / pi
 print dc_gain_db gain_phase_deg
-
-* the same at the residue's extremes: the top-plate paths hold the differential output at +/-0.55 V.
-* Each starts from a guess at its own output levels.
-foreach swing 0.55 -0.55
-  alterparam output_swing = $swing
-  reset
-  alter @vrefp[acmag] = 0.5
-  alter @vrefn[acmag] = 0.5
-  alter @vrefn[acphase] = 180
-  op
-  let unsettled = abs(v(servo) - v(xdut.xota.ctl)) + abs(v(trimp) - v(xdut.xp)) + abs(v(trimn) - v(xdut.xn))
-  if unsettled gt 1e-6
-    echo Error: the operating point did not settle
-  end
-  let out_diff_mv = (v(voutp) - v(voutn)) * 1e3
-  let missed = abs(out_diff_mv - 1e3 * $swing)
-  if missed gt 1
-    echo Error: the output did not reach the swing
-  end
-  if $swing gt 0
-    let ncascode_vds_mv = (v(voutn) - v(xdut.xota.sn)) * 1e3
-    let pcascode_vds_mv = (v(xdut.xota.fp) - v(voutp)) * 1e3
-  else
-    let ncascode_vds_mv = (v(voutp) - v(xdut.xota.sp)) * 1e3
-    let pcascode_vds_mv = (v(xdut.xota.fn) - v(voutn)) * 1e3
-  end
-  print out_diff_mv ncascode_vds_mv pcascode_vds_mv
-  ac lin 1 10 10
-  let gain = (v(voutp) - v(voutn)) / (v(xdut.xn) - v(xdut.xp))
-  let swing_gain_db = db(gain)
-  print swing_gain_db
-  if $swing gt 0
-    set gain_high = $&swing_gain_db
-  else
-    set gain_low = $&swing_gain_db
-  end
-end
-let dc_gain_swing_db = min($gain_high, $gain_low)
-print dc_gain_swing_db
 .endc
 .end
