@@ -33,7 +33,8 @@ rp2 p2_src P2 50
 
 .control
 save v(xdut.xcore.vcmo) v(VOUTP) v(VOUTN)
-tran 50p 550n
+* 100 ps moves the drift by under 0.1 mV against 50 ps (runs/ci_times.md)
+tran 100p 550n
 let vcmo = v(xdut.xcore.vcmo)
 let outcm = (v(VOUTP) + v(VOUTN)) / 2 - vcmo
 meas tran vcmo_high max vcmo from=50n to=550n

@@ -33,7 +33,7 @@ rp2 p2_src P2 50
 
 .control
 save i(vdd) i(vrefp) i(vrefn) v(REFP) v(REFN) v(IBIAS) v(VDD)
-tran 50p 1300n
+tran 100p 1300n
 let p_vdd = -v(VDD) * i(vdd)
 let p_ref = -v(REFP) * i(vrefp) - v(REFN) * i(vrefn)
 let p_bias = v(IBIAS) * 20e-6

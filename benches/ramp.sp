@@ -75,7 +75,8 @@ vinn vinn_src 0 pwl(0 0.3000
 .control
 save v(VINP) v(VINN) v(DOUT) v(VDD) v(LOADP) v(LOADN) v(VOUTP) v(VOUTN) v(xdut.xcore.xota.fp)
 + v(xdut.xcore.xota.fn) v(xdut.pgp) v(xdut.pgn) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi)
-tran 100p 3360n
+* 200 ps moves the stage's output by 0.06 mV or less and no decision against 100 ps (runs/ci_times.md)
+tran 200p 3360n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
 let vres = v(LOADP) - v(LOADN)

@@ -77,6 +77,26 @@ Three benches had been lengthened earlier in the same way (commit 614e50c and be
 | startup | 100 ps | 1, 6, 1 conversions; first error -10.954 mV at tt | 1, 6, 1; -10.959 mV | 430 to 270 s |
 | teststep | 100 ps | step difference -0.00175, -0.01801, -0.00249 mV | -0.0017, -0.01804, -0.00249 mV | 350 to 265 s |
 
+## Longer steps for the 25 minute aim
+
+With the comparator's 30 mismatch samples cheaper (runs/comp_methods.md), three more benches were run at
+a longer time step, each compared with `signoff sim` against the step in use, both decks side by side on
+this machine on commit ef9f576 (the resized OTA, extracted; the rest schematic). A profile of the ramp
+deck at 100 ps (ngspice's rusage) put 202 s of its 272 s of transient analysis into device evaluation,
+with 36,462 accepted time points over 3,360 ns, nearly all at the maximum step, so the step sets the
+cost of these benches.
+
+| bench | change | what moved | CPU a run |
+|---|---|---|---|
+| ramp, tt | 100 ps to 200 ps | the stage's output by 2 uV or less, no decision; the held value by up to 0.66 mV | 275 to 210 s |
+| ramp, ff_cold | 100 ps to 200 ps | the stage's output by 0.057 mV or less (peak error 0.103 to 0.061 mV), no decision; the held value by up to 2.1 mV; bad points 0 in both | 354 to 261 s |
+| power, tt | 50 ps to 100 ps | 2.3627 to 2.3628 mW | 274 to 150 s |
+| cmshift, tt, samples 1 and 2 | 50 ps to 100 ps | drift 3.212 and 3.305 mV to 3.289 and 3.267 mV | 120 to 73 s |
+
+The ramp's rows count wrong decisions and residues outside +/-500 mV, whose largest is 454 mV, and the
+held value moves with the bench's next-stage switch's charge injection, as it did from 50 to 100 ps. The
+model row does not read the ramp bench (its own ramp already runs at 200 ps).
+
 ## Merged fingers
 
 Magic writes each drawn finger as its own transistor, so the stage's transients evaluate every finger
