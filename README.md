@@ -204,7 +204,7 @@ bootstrapped input switch.
 
 ## The drawn OTA
 
-The OTA is one cell, 94.8 x 352.2 um, drawn by layout/ota.py from the kit's layers and rules with its
+The OTA is one cell, 97.8 x 376.0 um, drawn by layout/ota.py from the kit's layers and rules with its
 own generator of transistor and resistor rows (layout/devices.py). Device sizes sit in tables at the top
 of the script, in the schematic's order (total W, L and fingers for the transistors, W and L for the
 res_high_po units, the side for the MIMs), and the script stops if a row draws more or fewer fingers or
@@ -218,24 +218,25 @@ up, each centred on the axis, with three bands of MIMs between blocks (below):
 
 | block | rows | guard ring |
 |---|---|---|
-| tail | XMT, 39 fingers of 5 um | |
-| input pair | XM1 and XM2 in one diffusion, 36 fingers each, ABBA on the left and BAAB on the right | p+, to vss |
-| booster_n | sinks with the sense tail and reference; input pair (ABAB) between the two sense devices; PMOS sources and cascodes | p+, to vss |
-| folding resistors | XRFP1 to XRFP6 left, XRFN1 to XRFN6 right, a dummy unit at each end | |
-| folding sources | two rows of islands A B B A, 12 fingers an island, A being XMFP | |
+| tail | XMT, 41 fingers of 5 um | |
+| input pair | XM1 and XM2 in one diffusion, 36 fingers each in finger pairs, ABABABBAABBAABBABB on the left and its mirror with A and B swapped on the right | p+, to vss |
+| booster_n | sinks with the sense tail and reference; input pair (ABBA) between the two sense devices; PMOS sources and cascodes | p+, to vss |
+| folding resistors | XRFP1 to XRFP5 left, XRFN1 to XRFN5 right, a dummy unit at each end | |
+| folding sources | two rows of islands A B B A, 13 fingers an island below and 12 above, A being XMFP | |
 | PMOS cascodes | islands A B B A of 14 fingers, XMCP outside in an n-well each on fp, XMCN in the middle in one n-well on fn | |
-| NMOS cascodes | islands A B B A of 7 fingers, XMNP outside | |
-| booster_p | sinks and NMOS cascodes; input pair (ABAB) in an n-well on its tail, the sense pair and reference in n-wells on theirs; PMOS tails and loads | p+, to vss |
+| NMOS cascodes | islands A B B A of 9 fingers, XMNP outside | |
+| booster_p | sinks and NMOS cascodes; input pair (ABBA) in an n-well on its tail, the sense pair in n-wells on theirs, the reference in a row of its own on the axis; PMOS tails and loads | p+, to vss |
 | bottom sources | XMBP and XMBN as islands A B B A of 7 fingers; XMKP and XMKN the same in a second row | |
 | bottom resistors | XRBP, XRKP left and XRKN, XRBN right, two units each, a dummy unit at each end | |
 | CMFB | NMOS and PMOS switch rows | p+, on a line of its own |
 
-The input pair shares one source, so its fingers are interleaved in one diffusion, and its centroids
-are 0.12 um apart. The folding sources, the bottom sources and both cascode pairs have no terminal in
+The input pair shares one source, so its fingers are interleaved in one diffusion. With 18 finger pairs a
+side no nine-and-nine split balances, so each half holds eight pairs of one device and ten of the other,
+placed so that both centroids lie on the axis (tests/test_layout.py reads them from the drawn cell). The folding sources, the bottom sources and both cascode pairs have no terminal in
 common (the degeneration gives each source its own net), so they are interdigitated as islands, each a
 diffusion of its own: A B B A, with the right pair the mirror image of the left, puts both centroids on
 the axis. For the PMOS cascodes the islands are also their wells, each tied to its own source. The
-booster input pairs, two finger pairs a device, are ABAB (centroids one finger pair apart).
+booster input pairs, two finger pairs a device, are ABBA, with both centroids on the axis.
 
 Every matched diffusion ends in a dummy finger: the input pair, every island of the folding sources,
 the bottom sources and both cascode pairs, and the input and sense pairs of both boosters. A dummy's gate
@@ -250,15 +251,15 @@ spans the body at the schematic's length, with one row of 0.19 x 2 um contact sl
 Each row carries a metal2 track across its diffusion for every source and drain net, and one along each
 poly gate bar. Where each half of a row holds one net of a pair, both share the track, one half each.
 Between rows the nets run on vertical metal3 columns at fixed slots either side of the axis (the p net
-left, the n net at the mirror position, any other net at both). The columns start 19.5 um from the axis,
-so that the MIMs' bottom plates, which are metal3, fit in a 36 um spine between them. No MIM stands over
+left, the n net at the mirror position, any other net at both). The columns start 21 um from the axis,
+so that the MIMs' bottom plates, which are metal3, fit in a 39 um spine between them. No MIM stands over
 a row. The larger units fill bands of their own in the stack, with nothing under them, and the CMFB's
 small units stand beside its switch rows, within the height of its guard ring:
 
 | MIMs | placed |
 |---|---|
 | booster_n's XCCA (left) and XCCB (right), 16 x 16 um | a band between booster_n and the folding resistors |
-| XCLP and XCLN above it, 36 x 36 um, on the axis | a band between the NMOS cascodes and booster_p |
+| XCLP and XCLN above it, 39 x 39 um, on the axis | a band between the NMOS cascodes and booster_p |
 | booster_p's XCCA and XCCB, 10 x 10 um | a band between booster_p and the bottom sources |
 | the CMFB's Cc (XCCP1 and XCCP2 left, XCCN1 and XCCN2 right) and switched capacitors (XCSP, XCSN) | beside the CMFB's switch rows, 1 um outside the ring |
 
@@ -273,13 +274,36 @@ tests/test_layout.py, which runs the rule's six expressions (capm.and(layer).edg
 with klayout.db on the drawn cell and fails on any edge found. A copy of the script with XCLP drawn back
 over the cascode rows must fail it.
 
+The cell carries the kit's fill-block (waffle drop) layers, so that chip-level fill stays out from under
+its MIMs and off its matched rows: diff 22/24, poly 33/24, met1 62/24, met2 105/52, met3 107/24 and met4
+112/4. The diff, poly, met1 and met2 blocks lie under every MIM unit's bottom plate, the met3 block covers
+the MIM bands, the met3 and met4 blocks cover the spine over every matched row, and the met1 and met2
+blocks cover the resistor bodies. Magic reads a block as an obstruction on its own layer, so each block
+stays the metal spacing clear of its own layer's shapes (a gap too narrow for a fill shape), and the diff
+and poly blocks leave out every diffusion, tap and poly shape. With the blocks, the extracted capacitance
+of a net moves by 0.95 % at most (sensep and sensen alike). The capm.10 check reads li and met1 on every
+datatype but 5 and 44, as the kit's full deck does, and the kit's fill layers (23/28, 28/28, 56/28 and
+36/28) as well. A copy of the script with fill drawn under XCLP must fail it, and a second test finds any
+place under a MIM, over a matched row or over a resistor body where a kit fill shape would still fit.
+
+Whoever places the OTA must run chip-level fill so that it honours these layers. The kit has no li block
+layer, and Magic does not turn these layers into its fillblock type when it reads GDS, so the chip's .mag
+must carry Magic's fillblock over the OTA's outline, or li fill lands under the MIMs. Metal1 and metal2
+over the transistor rows and metal4 over the MIM bands are not blocked (blocking them moved some nets by
+up to 12 %), so fine fill can still reach small gaps there. The blocked area holds little fill, and the
+surrounding fill must reach the kit's density windows on its own. The cell's own density has not been
+measured, and Magic's fill generator has not been run on it.
+
 The routes of a pair's two halves differ in three places. Under the input pair inp (top bar left,
-bottom bar right) and inn cross over, inp in metal2 and inn in metal3. In both cascode rows the A
-islands' gates go up and the B islands' gates down on both halves, so that each gate bar reaches its own
-column without a crossover, and the booster input pairs do the same. The extracted capacitance of every
-pair is in runs/ota_parasitics.md (`make parasitics` on commit 9a1f314, extracted). The summing nodes,
-outputs, sensing and CMFB nodes match within 0.9 %. Among the listed pairs booster_p's folding nodes (10.1 %), the NMOS cascode gates
-(5.1 %) and the NMOS cascode sources (3.5 %) differ most.
+bottom bar right) and inn cross over, inp in metal2 and inn in metal3. In both cascode rows each gate net
+takes the top bar on its own half and the bottom bar on the other. Each bar's track runs from the row's end
+to 0.2 um from the axis. In the spine the net of the bottom right bar climbs on metal3 0.4 um from the axis
+to its top bar on the left, and the other net climbs 1.2 um out and crosses over it on metal4, so both
+gates see the rows above and below alike. The booster input pairs still send one gate up and the other
+down. The extracted capacitance of every pair is in runs/ota_parasitics.md (`make parasitics` on commit
+633a404, extracted), and `make parasitics` fails when a pair differs by more than 2 %. Every pair matches
+within 1.4 %: the folding nodes differ most (+1.36 %), the summing nodes by 0.05 %, and the cascode gates
+by 0.25 % (pgp/pgn) and 0.72 % (ngp/ngn).
 
 Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for a
 via4:
@@ -314,15 +338,14 @@ given at 90 C only. For 125 C we take a quarter of them (Black's equation with a
 
 | net | current (design) | narrowest strap, its limit at 125 C | via2 array, its limit at 125 C |
 |---|---|---|---|
-| vdd, vss | 1.1 mA, the whole OTA (1.096 mA at tt, extracted, ota_gain in the CI run of 6a73456) | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
-| fp, fn, xcore.rp, xcore.rn | 474 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
-| xcore.tail | 390 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
-| outp, outn | 284 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
-| sp, sn | 280 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| vdd, vss | about 1.15 mA, the whole OTA (a design figure) | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| fp, fn, xcore.rp, xcore.rn | 500 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| xcore.tail | 410 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
+| outp, outn, sp, sn | about 295 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 | xcore.dbp, dkp, dbn, dkn | 140 uA | 2 um metal2, 1.4 mA | 25 cuts, 3 mA |
 
-A resistor unit carries 79 uA (folding) or 70 uA (bottom), and each head reaches its track through 36
-via1. The stripe with the most current, an NMOS cascode's drain, carries about 36 uA against 0.42 mA for
+A resistor unit carries 100 uA (folding) or 70 uA (bottom), and each head reaches its track through 36
+via1. The stripe with the most current, an NMOS cascode's drain, carries about 33 uA against 0.42 mA for
 its six via1. The taps carry no current: every source goes to its track, and the taps only tie the substrate
 and the wells. Each tap joins its body's track at both ends of the row where the row has one, and the
 supply taps reach their columns as well. In a ringed block the substrate taps join the ring, and the
