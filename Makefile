@@ -4,9 +4,13 @@ RAMP_RUN := build/signoff/mdac.sim.ramp/spec/ramp/tt
 # klayout.db: the EDA python where there is one, else the one that pip installed it into
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all gds extracted layout-plot parasitics test pytest signoff demo datasheet linearity crossings flow clean
+.PHONY: all requirements gds extracted layout-plot parasitics test pytest signoff demo datasheet linearity crossings flow cm-hold clean
 
 all: build/mdac_seq.vvp extracted
+
+# what the tests, the plots and the layout import, into the python that runs them
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 build/mdac_seq.vvp: rtl/mdac_seq.sv
 	@mkdir -p build
@@ -30,9 +34,9 @@ parasitics: gds
 	$(PYTHON) scripts/parasitics.py build/extracted/ota.spice --commit $$(git rev-parse --short HEAD) > build/ota_parasitics.md
 	mv build/ota_parasitics.md runs/ota_parasitics.md
 
-test: all pytest signoff
+test: requirements all pytest signoff
 
-pytest:
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole; make fails if any ends in SIGNOFF FAIL or ERROR
@@ -41,7 +45,7 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-demo: all
+demo: requirements all
 	signoff sim signoff/mdac.toml ramp --corner tt --samples 0
 	$(PYTHON) scripts/plot_ramp.py $(RAMP_RUN)/points.txt doc/ramp_tt.png
 
@@ -60,9 +64,21 @@ linearity:
 	$(PYTHON) scripts/linearity.py $(BUILD)/mdac --points 4096 > build/linearity.md
 	mv build/linearity.md runs/linearity.md
 
+JOBS ?= 2
+
+# The hold offsets of benches/cm_hold.inc from 40 conversions of the extracted stage at every corner, then the
+# gain bench with them, whose output CM in P2 tests/test_cm_hold.py holds against the running stage's.
+# About 25 minutes on 2 cores.
+CM_HOLD_STAGE = signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(JOBS) --out build/cm_hold/stage
+CM_HOLD_BENCHES = signoff sim signoff/mdac.toml gain --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(JOBS) --out build/cm_hold/gain
+cm-hold: extracted
+	$(CM_HOLD_STAGE)
+	$(PYTHON) scripts/cm_hold.py offsets build/cm_hold/stage --command "$(CM_HOLD_STAGE)"
+	$(CM_HOLD_BENCHES)
+	$(PYTHON) scripts/cm_hold.py benches build/cm_hold/gain --command "$(CM_HOLD_BENCHES)"
+
 # each block's shortest bench at the crossings of the ranges, outside CI (results in runs/crossings.md)
 CROSSINGS := x_slow_cold,x_fast_hot_low,x_fast_hot_high,x_slow_low_passives,x_fast_high_passives
-JOBS ?= 2
 crossings: all
 	signoff sim benches/crossings.toml ota_gain ota_loops comp dacctl tgsweep ramp --corner $(CROSSINGS) -j $(JOBS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log

@@ -5,6 +5,10 @@ model bench: the stage on the model's inputs, a warm-up conversion, the two step
 
 * the input sources vinp and vinn come from the model bench, one level a conversion
 
+* decisions not forced
+vforce force_src 0 0
+vfval fval_src 0 0
+
 * The model is compared with the stage's own output, which moves by 10 uV or less between steps of 100
 * and 200 ps at tt, so this run takes the longer step.
 .control

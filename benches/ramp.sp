@@ -72,6 +72,10 @@ vinn vinn_src 0 pwl(0 0.3000
 + 3120n 0.1866 3120.2n 0.1708
 + 3220n 0.1708 3220.2n 0.1550)
 
+* decisions not forced
+vforce force_src 0 0
+vfval fval_src 0 0
+
 .control
 save v(VINP) v(VINN) v(DOUT) v(VDD) v(LOADP) v(LOADN) v(VOUTP) v(VOUTN) v(xdut.xcore.xota.fp)
 + v(xdut.xcore.xota.fn) v(xdut.pgp) v(xdut.pgn) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi)

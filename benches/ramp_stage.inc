@@ -20,9 +20,9 @@ vpadn padn_src 0 0.4
 rpadn padn_src PADN 50
 vtest test_src 0 0
 rtest test_src TEST 50
-vforce force_src 0 0
+
+* the decks drive force_src and fval_src
 rforce force_src FORCE 50
-vfval fval_src 0 0
 rfval fval_src FVAL 50
 
 * clocks through 50 ohm, 200 ps edges, 100 ns conversions: P2 0 to 45 ns, P1 47.5 to 97.5 ns, P1E falls at

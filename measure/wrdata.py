@@ -8,10 +8,13 @@ class WaveformError(Exception):
 
 
 def read(path):
-    """Return (names, columns): the scale first, each vector a list of float or complex."""
+    """Return (names, columns): the scale first, each vector a list of float or complex.
+
+    Lines starting with # are skipped. ngspice writes none, and the generated test cases carry one.
+    """
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise WaveformError(f"{path}: {error.strerror}") from error
     if len(lines) < 3:

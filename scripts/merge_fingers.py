@@ -18,6 +18,9 @@ import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+# what a merged device is written with; a finger with any other parameter is refused, because its
+# value would not reach the merged line
+CARRIED = {"w", "l", "m", "mult", "nf", "ad", "as", "pd", "ps"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -48,6 +51,8 @@ def parse_mos(line, lineno):
         if "=" not in item:
             raise NetlistError(f"line {lineno}: '{item}' is no parameter")
         key, value = item.split("=", 1)
+        if key.lower() not in CARRIED:
+            raise NetlistError(f"line {lineno}: {key} would be lost in the merge: {line}")
         params[key.lower()] = number(value, f"line {lineno}")
     for key in ("w", "l"):
         if key not in params:

@@ -70,6 +70,20 @@ def test_garbled_netlists_fail(broken):
         merge(broken)
 
 
+def test_parameter_that_the_merge_would_drop_fails(tmp_path):
+    with pytest.raises(NetlistError, match="nrd would be lost"):
+        merge((CASES / "fingers_nrd.spice").read_text())
+    assert main([str(CASES / "fingers_nrd.spice"), str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("key", ["nrs", "sa", "sb", "sd", "NRD"])
+def test_every_parameter_not_carried_fails(key):
+    text = f".subckt pair a\nX0 a a a a sky130_fd_pr__nfet_01v8 w=2 l=0.5 {key}=0.3\n.ends\n"
+    with pytest.raises(NetlistError, match="would be lost"):
+        merge(text)
+
+
 def test_missing_file_fails(tmp_path):
     assert main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
 
