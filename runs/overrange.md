@@ -2,73 +2,80 @@
 
 With radix 1.9 the residue at the decision point is 0.475 V against Vref of 0.5 V, so the stage has 25 mV
 of room there. A conversion whose decision is wrong lands at 0.475 V + 1.9 |Vin|, and the stage's output
-offset adds to that. The comparator's offset (-7.0 to +5.8 mV for the mean and 3 sigma of the comp bench
-at tt) decides how far from zero a decision can be wrong. The top plates are reset to VCMI, which does not
-take out the OTA's own offset, so the stage's output carries it.
+offset, DAC step and gain errors add to that. The top plates are reset to VCMI, which does not take out
+the OTA's own offset, so the stage's output carries it.
+
+How far from zero a decision can be wrong is set by the comparator. The specification allows a threshold
+error of 12 mV, and a wrong decision there lands at 475 + 1.9 x 12 = 497.8 mV, which leaves 2.2 mV for
+everything else. The comparator as designed does much better: its threshold lies within -5.1 / +5.1 mV
+(mean -/+ 3 sigma of 30 samples at tt, on the schematic, in the CI run of 6a73456).
 
 | input | residue, right decision | residue, wrong decision | room left with a wrong decision |
 |---|---|---|---|
 | +/-2 mV | 471.2 mV | 478.8 mV | 21.2 mV |
-| +/-6 mV | 463.6 mV | 486.4 mV | 13.6 mV |
+| +/-5.1 mV | 465.3 mV | 484.7 mV | 15.3 mV |
 | +/-11 mV | 454.1 mV | 495.9 mV | 4.1 mV |
+| +/-12 mV | 452.2 mV | 497.8 mV | 2.2 mV |
+
+## The bench
 
 The overrange bench (benches/overrange.sp) runs the whole stage, with the OTA extracted, through a warm-up
-conversion at -0.2 V and then +2, -2, +6, -6, +11 and -11 mV, so that every point follows a decision of
-the other sign. measure/overrange.py reads the stage's own output 47.4 ns after each sampling instant,
-when the next stage's switch opens, and prints the number of residues outside +/-Vref whatever the
-decision, the largest residue, the mean output offset, the decisions that disagree with the input's sign,
-and a table of the conversions. The row overrange_mismatch holds the count to 0 in each of 3 fixed-seed
-mismatch samples at tt and at ss_cold.
+conversion at -0.2 V and then ten conversions:
+
+| conversions | inputs | decision |
+|---|---|---|
+| 1 to 6 | +2, -2, +6, -6, +11, -11 mV | the comparator's |
+| 7 to 10 | +11, -11, +12, -12 mV | forced against the input's sign (FORCE high, FVAL low for a positive input) |
+
+Every point follows a decision of the other sign. With a comparator sigma of about 1.7 mV no sample
+decides wrongly at 11 mV, so the forced conversions are the only ones that reach the case the row exists
+for. FORCE and FVAL are driven through the bench's 50 ohm with 200 ps edges and change with the input,
+20 ns into the period before the one they act on. They are captured at P2's rising edge 80 ns later, and
+FORCE rises only after the last unforced conversion has been captured.
+
+measure/overrange.py reads the stage's own output 47.4 ns after each sampling instant, when the next
+stage's switch opens. It counts the residues outside +/-Vref over all ten conversions, whatever the
+decision (residues_outside_vref, the figure of the row overrange_mismatch), and prints the largest residue
+of the comparator's conversions (residue_peak_mv) and of the forced ones (forced_residue_peak_mv), the
+mean output offset, the comparator's decisions against the input's sign, and a table of the conversions.
+A forced conversion that follows its input's sign fails the run, because the forcing did not act.
 
 ## Results
 
-Both runs were made on the cells and OTA layout of commit fcc0df2 with the bench and measurement as
-committed with this record:
+Run with the bench, measurement and row of commit eed11ed before it was committed, on the design of
+33a8d71 (OTA extracted, fingers merged, the other blocks on the schematic):
 
-    signoff sim signoff/mdac.toml overrange --corner tt --samples 3 --out build/overrange -j 2
-    signoff sim signoff/mdac.toml overrange --corner ss_cold --samples 3 --out build/overrange-ss -j 2
+    signoff sim signoff/mdac.toml overrange --corner tt,ss_hot --samples 3 -j 1 --out build/overrange
 
-The row is met in every sample. Every decision is right, down to +/-2 mV, so the comparator's threshold
-in these six samples lies within 2 mV of zero, and no wrong decision was exercised.
+No sample leaves +/-Vref. The room to Vref is 500 mV less the largest forced residue of the sample:
 
-| corner, sample | output offset (mV) | largest residue (mV) | room to Vref (mV) | wrong decisions | outside +/-Vref |
-|---|---|---|---|---|---|
-| tt, 1 | +6.23 | 477.36 | 22.6 | 0 | 0 |
-| tt, 2 | -6.47 | 477.69 | 22.3 | 0 | 0 |
-| tt, 3 | +3.01 | 474.18 | 25.8 | 0 | 0 |
-| ss_cold, 1 | +6.52 | 477.57 | 22.4 | 0 | 0 |
-| ss_cold, 2 | -5.96 | 477.20 | 22.8 | 0 | 0 |
-| ss_cold, 3 | +3.71 | 474.75 | 25.2 | 0 | 0 |
+| corner, sample | output offset (mV) | +11 mV forced | -11 mV forced | +12 mV forced | -12 mV forced | room to Vref (mV) | comparator's largest (mV) | wrong decisions | outside +/-Vref |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | -1.28 | 494.61 | -497.17 | 496.51 | -499.07 | 0.93 | 472.48 | 0 | 0 |
+| tt, 2 | +0.47 | 496.22 | -495.28 | 498.09 | -497.16 | 1.91 | 471.57 | 0 | 0 |
+| tt, 3 | -0.53 | 495.15 | -496.20 | 497.04 | -498.10 | 1.91 | 471.51 | 0 | 0 |
+| ss_hot, 1 | -1.38 | 494.24 | -496.92 | 496.03 | -498.82 | 1.18 | 472.27 | 0 | 0 |
+| ss_hot, 2 | +0.64 | 494.78 | -493.32 | 496.34 | -495.04 | 3.66 | 470.89 | 0 | 0 |
+| ss_hot, 3 | -0.64 | 494.80 | -496.02 | 496.62 | -497.92 | 2.08 | 471.38 | 0 | 0 |
 
-With a 6.5 mV output offset, a wrong decision at 11 mV would leave the range by 2.4 mV, while one at
-6 mV would stay 7.1 mV inside. At these offsets only a comparator error of more than 11 mV takes a
-residue out of range, and none of these samples comes near it.
+The worst is tt sample 1, whose -12 mV forced high lands at -499.07 mV, 0.93 mV inside Vref. That is the
+ideal -497.8 mV plus the sample's -1.28 mV of output offset, so the offset takes most of the 2.2 mV. At
+ss_hot the same sample reads 0.25 mV less although its offset is 0.1 mV larger. The DAC step is 0.69 mV
+short of 0.95 V there against 0.12 mV at tt (runs/linearity.md, CI run of 6a73456), and half of that
+comes off each residue. An output offset of about 2.2 mV, in a sample whose comparator is also 12 mV off,
+would take a residue out of range.
 
-## On the resized and redrawn OTA
-
-The same six samples in the fresh-clone CI run of commit d29cb16, with the OTA resized for noise and
-redrawn (extracted, fingers merged):
-
-| corner, sample | output offset (mV) | largest residue (mV) | room to Vref (mV) | wrong decisions | outside +/-Vref |
-|---|---|---|---|---|---|
-| tt, 1 | -1.28 | 472.48 | 27.5 | 0 | 0 |
-| tt, 2 | +0.47 | 471.57 | 28.4 | 0 | 0 |
-| tt, 3 | -0.53 | 471.51 | 28.5 | 0 | 0 |
-| ss_cold, 1 | -1.55 | 472.68 | 27.3 | 0 | 0 |
-| ss_cold, 2 | +0.20 | 471.31 | 28.7 | 0 | 0 |
-| ss_cold, 3 | -0.43 | 471.37 | 28.6 | 0 | 0 |
-
-The output offset is a quarter of what it was, 1.55 mV at most, with the larger input pair (360/0.25 um
-a side). The simulation does not see the diffusion-length offset that the new dummy fingers remove,
-because the extracted netlist carries no SA/SB. With 1.55 mV of output offset, a wrong decision at
-11 mV would stay 2.6 mV inside Vref (475 + 1.9 x 11 + 1.55 = 497.4 mV).
+The comparator's own conversions give the same offsets and largest residues at tt as the CI run of
+d29cb16 (-1.28, +0.47 and -0.53 mV; 472.48, 471.57 and 471.51 mV), which has the same design and seeds.
 
 ## Time
 
-One sample at tt (760 ns at a 200 ps step) takes 60 s of CPU in ngspice alone. Under `signoff sim -j 2` on the shared machine the samples took 67 to 73 s
-each at tt and 51 to 58 s at ss_cold, so the row adds about 6 minutes of CPU to CI.
+The run took 8.0 minutes of CPU for the six samples (the command's user time, on a machine shared with
+other runs), about 80 s a sample for 1160 ns at a 200 ps step. The forced conversions add 400 ns to the
+760 ns that the bench ran before.
 
-The step was compared at tt on sample 1, running the same deck in ngspice at 100 ps and at 200 ps:
+The step was compared at tt on sample 1 of an earlier drawing of the OTA (commit fcc0df2), running the
+same deck in ngspice at 100 ps and at 200 ps:
 
 | step | CPU | largest residue | output offset | decisions | held value at -2 mV |
 |---|---|---|---|---|---|
