@@ -52,7 +52,19 @@ foreach index 1 2 3 4
     alter vsplitn dc = 0.18
   end
 
+  * Each operating point here falls back from Newton to gmin stepping, which can land in a second
+  * solution of the frozen bench: at ss_cold the steered gap was found with the outputs 0.64 V above VCMO
+  * and ctl at 1.46 V, while a split of 0.175 V a side sits 19 mV above VCMO and the running stage never
+  * goes there. Such a point is solved again by source stepping, which the ac run below then uses too.
+  option gminsteps=1
   op
+  if abs((v(voutp) + v(voutn)) / 2 - v(xdut.vcmo)) gt 0.2
+    option gminsteps=0
+    op
+  end
+  if abs((v(voutp) + v(voutn)) / 2 - v(xdut.vcmo)) gt 0.2
+    echo Error: the operating point is latched with the outputs far from VCMO
+  end
   let unsettled = abs(v(servo) - v(xdut.xota.ctl)) + abs(v(trimp) - v(xdut.xp)) + abs(v(trimn) - v(xdut.xn))
   if unsettled gt 1e-6
     echo Error: the operating point did not settle

@@ -18,8 +18,8 @@ import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 NUMBER = re.compile(r"^([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-# what a merged device is written with; a finger with any other parameter is refused, because its
-# value would not reach the merged line
+# what the merge reads (nf, m and mult only at 1); a finger with any other parameter is refused,
+# because its value would not reach the merged line
 CARRIED = {"w", "l", "m", "mult", "nf", "ad", "as", "pd", "ps"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 

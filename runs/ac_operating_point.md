@@ -5,12 +5,95 @@ capacitors that set its DC levels in a running stage hold no defined charge. Two
 those levels in benches/amplify.inc. The top plates go to VCMI, trimmed so that the differential output
 stays at zero, and the CMFB control node (ctl) goes where the switched capacitors leave it. Both paths
 run from controlled sources through 1 TH inductors, so they are shorts in the operating point and open
-above a fraction of a hertz. The leakage figures and the levels come from the schematic (working tree
-on commit da69e95); the offsets in use come from the extracted OTA.
+above a fraction of a hertz.
+
+The ctl path adds a hold offset for each phase and corner, which benches/cm_hold.inc holds. `make
+cm-hold` writes that file (scripts/cm_hold.py). It runs the block bench cm_hold (benches/block/cm_hold.sp,
+40 conversions of the whole stage) at tt, ss_hot, ss_cold and ff_cold on the netlist that the stage's
+benches simulate: the OTA extracted from layout/ota.py with its fingers merged
+(build/extracted/ota_merged.spice) and every other cell on the schematic (cells/*.spice). It then runs the
+gain bench at the same corners with the new offsets. The file records the sha256 of that netlist and of
+the benches, the commit and both commands, and a table of the running stage's output CM and the gain
+bench's. tests/test_cm_hold.py fails when either hash differs from what is built now, or when the gain
+bench's output CM in P2 lies more than 10 mV from the running stage's at any corner. The run takes about
+27 minutes on 2 cores, mostly the four 40-conversion transients.
+
+## The offsets in use
+
+Made by `make cm-hold JOBS=2` on the working tree on top of commit eed11ed, which differed from it only
+in runs/overrange.md, and committed in cf0db79 (OTA extracted, other cells schematic):
+
+    signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/stage
+    signoff sim signoff/mdac.toml gain --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/gain
+
+The P1 column of the AC benches comes from the cmloop bench with the same offsets, run on cf0db79 with the
+bench's fallback for a latched operating point (below) added:
+
+    signoff sim signoff/mdac.toml cmloop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/ac_op/cmloop
+
+Output CM against VCMO, and the hold offsets, in mV:
+
+| corner | hold, P2 | hold, P1 | running stage, P2 / P1 | gain bench, P2 | cmloop, P1 | gap, P2 | Cc's drift over the last 30 conversions |
+|---|---|---|---|---|---|---|---|
+| tt | -12.58 | -13.34 | 18.11 / 17.90 | 17.57 | 18.33 | -0.54 | 0.34 |
+| ss_hot | -16.57 | -12.77 | 21.78 / 18.13 | 21.87 | 18.08 | +0.09 | -4.85 |
+| ss_cold | -18.82 | -14.39 | 25.33 / 20.15 | 24.73 | 20.29 | -0.60 | 0.18 |
+| ff_cold | -8.89 | -18.52 | 14.71 / 22.64 | 13.78 | 23.41 | -0.93 | 2.05 |
+
+The AC benches sit within 0.93 mV of the running stage in P2 and within 0.77 mV in P1. At ss_hot Cc was
+still moving by 4.85 mV over the last 30 of the 40 conversions, so the offsets there are those of the 40th
+conversion rather than a settled level. The run starts from the offsets already in cm_hold.inc (the servo
+of benches/stage_bench.inc), so a second `make cm-hold` would start closer and move ss_hot further.
+
+The offsets in use before came from the schematic (commit d1c03ab, below), while the stage's benches
+simulated the extracted OTA. With them the gain bench on the extracted stage read 5.99 mV at tt (commit
+33a8d71, `signoff sim signoff/mdac.toml gain --corner tt --samples 0 -j 1 --out build/try/gain_tt`),
+12.1 mV below the running stage's 18.11 mV, and the extracted stage holds its output CM 14.7 to 25.3 mV
+above VCMO in P2 against 6.9 to 14.2 mV on the schematic.
+
+With the new offsets every AC row still holds. The run `signoff sim signoff/mdac.toml gain loop noise
+cmloop boost --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/ac` on cf0db79 (extracted, with the
+mismatch rows' 10 samples) gave:
+
+| row | tt | worst, corner |
+|---|---|---|
+| OTA DC gain | 95.24 dB | 93.84 dB, ff_cold |
+| main-loop phase margin | 87.12 deg | 85.81 deg, ff_cold |
+| booster_n loop | 71.01 deg | 70.68 deg, ss_cold |
+| booster_p loop | 77.66 deg | 76.90 deg, ss_cold |
+| input-referred noise | 118.3 uV | 128.6 uV, ss_hot |
+| OTA DC gain, 10 samples | | 90.31 dB, ss_hot sample 7 |
+| phase margin, 10 samples | | 85.32 deg, ss_hot sample 8 |
+| output CM loop (with the fallback, build/ac_op/cmloop) | 92.36 deg | 91.96 deg, ss_cold |
+
+In that run the cmloop bench at ss_cold gave no value. Its operating point in the steered gap (the top
+plates 0.18 V apart) fell back from Newton to gmin stepping, as every operating point of these benches
+does, and landed in a second solution of the frozen bench with the outputs 0.64 V above VCMO and ctl at
+1.46 V, where the loop gain is 0.003. With the P1 offset at -15 mV, the same configuration stepped up
+from a smaller split in a copy of the deck stays on the normal branch (19.2 mV above VCMO at 0.175 V a
+side), and of -16.2, -15, -14.39 and -13 mV only the old offset, -16.2 mV, avoids the latched state
+(`--at hold_sampling_ss_cold=-16.2m,-15m,-14.39m,-13m`). benches/cmloop.sp now solves a point whose output CM lies more than 0.2 V from VCMO again by source
+stepping, and fails the run if it is still there. Only ss_cold's steered gap takes that path, at 18.4 mV
+above VCMO.
+
+## Levels
+
+Nominal levels from the gain bench in V, with the offsets in use (build/cm_hold/gain, extracted):
+
+| corner | folding nodes | NMOS cascode sources | PMOS cascode gates | NMOS cascode gates | ctl | VCMO | VCMI |
+|---|---|---|---|---|---|---|---|
+| tt | 1.551 | 0.241 | 0.845 | 0.988 | 0.780 | 0.651 | 1.279 |
+| ss_hot | 1.345 | 0.275 | 0.764 | 0.986 | 0.766 | 0.618 | 1.210 |
+| ss_cold | 1.389 | 0.246 | 0.435 | 1.051 | 0.839 | 0.700 | 1.435 |
+| ff_cold | 1.740 | 0.209 | 1.002 | 0.982 | 0.789 | 0.674 | 1.318 |
+
+ctl is the same as with the schematic's offsets (0.780 V at tt), because the OTA needs that level to
+balance its currents. The output CM moves instead, one for one with the offset.
 
 ## What was wrong
 
-The benches used to hold ctl through 1 Gohm and the top plates through 1 Tohm. Both lost to leakage.
+The benches used to hold ctl through 1 Gohm and the top plates through 1 Tohm. Both lost to leakage
+(schematic, working tree on commit da69e95):
 
 | corner | current into ctl against the 1 Gohm path | top plates minus VCMI with 1 Tohm |
 |---|---|---|
@@ -36,7 +119,10 @@ picked by supply and temperature in benches/cm_hold.inc. The block bench cm_hold
 voltage beyond nbot minus VCMO after 40 conversions of the whole stage, the mean of the last two (one of
 each input sign). The transient benches start from the same offsets through their servo.
 
-Measured on the OTA as extracted from layout/ota.py, with the CMFB's precharge switches at 2/4 um, in mV:
+## Earlier offsets
+
+On an earlier drawing of the OTA, extracted, with the CMFB's precharge switches at 2/4 um, in mV (the
+levels of this design came from the schematic, working tree on commit da69e95):
 
 | corner | hold, P2 | hold, P1 | transient out CM - VCMO, P2 / P1 | AC benches out CM - VCMO, P2 / P1 |
 |---|---|---|---|---|
@@ -55,18 +141,27 @@ output CM 26, 13, 58 and 33 mV below VCMO at tt, ss_hot, ss_cold and ff_cold in 
 19, 11, 40 and 22 mV. cmshift's five conversions fell short of the settled level by up to 18 mV at
 ss_cold.
 
-## Levels
+The OTA resized for noise (runs/noise.md) changed the offsets. Those in use until cf0db79 came from its
+schematic, with the bottom sources' fixed and CMFB halves on separate resistors (commit d1c03ab). The
+VCMO filter that changed after it does not move a steady state:
 
-Nominal levels from the gain bench in V, with the output CM as above:
+    signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 \
+      -j 2 --out build/ota-noise/cmhold3
+    signoff sim signoff/mdac.toml cmloop gain --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 \
+      -j 4 --out build/acop          (commit 648531a)
 
-| corner | folding nodes | NMOS cascode sources | PMOS cascode gates | NMOS cascode gates | ctl | VCMO | VCMI |
-|---|---|---|---|---|---|---|---|
-| tt | 1.573 | 0.174 | 0.808 | 0.920 | 0.702 | 0.651 | 1.279 |
-| ss_hot | 1.369 | 0.203 | 0.710 | 0.915 | 0.680 | 0.618 | 1.210 |
-| ss_cold | 1.414 | 0.167 | 0.417 | 0.966 | 0.744 | 0.700 | 1.435 |
-| ff_cold | 1.760 | 0.148 | 0.978 | 0.919 | 0.720 | 0.674 | 1.318 |
+| corner | hold, P2 | hold, P1 | transient out CM - VCMO, P2 / P1 | AC benches out CM - VCMO, P2 / P1 |
+|---|---|---|---|---|
+| tt | -1.0 | -18.0 | 6.9 / 22.2 | 6.0 / 23.0 |
+| ss_hot | -9.6 | -17.8 | 12.6 / 19.4 | 11.9 / 20.3 |
+| ss_cold | -8.9 | -16.2 | 12.5 / 18.3 | 11.4 / 18.7 |
+| ff_cold | -5.2 | -40.2 | 14.2 / 47.2 | 13.1 / 48.0 |
 
-## Commands
+The AC benches sit within 1.1 mV of the transient. The output CM sits above VCMO, by up to 48 mV in P1
+at ff_cold. Cc had settled to within 0.7 mV over the last 30 of 40 conversions at tt, ss_cold and
+ff_cold, and was still moving by 5.6 mV at ss_hot.
+
+## Commands of the earlier runs
 
 The AC benches, nominal and with the mismatch rows' samples, one run a corner:
 
@@ -102,37 +197,6 @@ conversions:
 
 The leakage and top-plate figures come from the former benches' gain deck with the
 current through the servo resistor and the top plates' level printed after its operating point.
-
-## The resized OTA
-
-The OTA resized for noise (runs/noise.md) changed the offsets. They come from its schematic, with the
-bottom sources' fixed and CMFB halves on separate resistors (commit d1c03ab); the VCMO filter that
-changed after it does not move a steady state:
-
-    signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 \
-      -j 2 --out build/ota-noise/cmhold3
-    signoff sim signoff/mdac.toml cmloop gain --corner tt,ss_hot,ss_cold,ff_cold --schematic --samples 0 \
-      -j 4 --out build/acop          (commit 648531a)
-
-| corner | hold, P2 | hold, P1 | transient out CM - VCMO, P2 / P1 | AC benches out CM - VCMO, P2 / P1 |
-|---|---|---|---|---|
-| tt | -1.0 | -18.0 | 6.9 / 22.2 | 6.0 / 23.0 |
-| ss_hot | -9.6 | -17.8 | 12.6 / 19.4 | 11.9 / 20.3 |
-| ss_cold | -8.9 | -16.2 | 12.5 / 18.3 | 11.4 / 18.7 |
-| ff_cold | -5.2 | -40.2 | 14.2 / 47.2 | 13.1 / 48.0 |
-
-The AC benches sit within 1.1 mV of the transient. The output CM sits above VCMO, by up to 48 mV in P1
-at ff_cold. Cc had settled to within 0.7 mV over the last 30 of 40 conversions at tt, ss_cold and
-ff_cold, and was still moving by 5.6 mV at ss_hot.
-
-Levels from the gain bench in V:
-
-| corner | folding nodes | NMOS cascode sources | PMOS cascode gates | NMOS cascode gates | ctl | VCMO | VCMI |
-|---|---|---|---|---|---|---|---|
-| tt | 1.551 | 0.241 | 0.846 | 0.989 | 0.780 | 0.651 | 1.279 |
-| ss_hot | 1.343 | 0.271 | 0.765 | 0.981 | 0.763 | 0.618 | 1.210 |
-| ss_cold | 1.388 | 0.242 | 0.435 | 1.046 | 0.835 | 0.700 | 1.435 |
-| ff_cold | 1.742 | 0.213 | 1.002 | 0.987 | 0.793 | 0.674 | 1.318 |
 
 ## What limits the output resistance
 
