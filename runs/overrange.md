@@ -42,21 +42,24 @@ A forced conversion that follows its input's sign fails the run, because the for
 
 ## Results
 
-Run with the bench, measurement and row of commit eed11ed before it was committed, on the design of
-33a8d71 (OTA extracted, fingers merged, the other blocks on the schematic):
+Run on commit 32f3105, with the hold offsets that `make cm-hold` measured on the extracted stage (OTA
+extracted, fingers merged, the other blocks on the schematic):
 
-    signoff sim signoff/mdac.toml overrange --corner tt,ss_hot --samples 3 -j 1 --out build/overrange
+    signoff sim signoff/mdac.toml overrange --corner tt,ss_hot --samples 3 -j 2 --out build/overrange2
 
 No sample leaves +/-Vref. The room to Vref is 500 mV less the largest forced residue of the sample:
 
 | corner, sample | output offset (mV) | +11 mV forced | -11 mV forced | +12 mV forced | -12 mV forced | room to Vref (mV) | comparator's largest (mV) | wrong decisions | outside +/-Vref |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1 | -1.28 | 494.61 | -497.17 | 496.51 | -499.07 | 0.93 | 472.48 | 0 | 0 |
+| tt, 1 | -1.28 | 494.61 | -497.17 | 496.50 | -499.07 | 0.93 | 472.47 | 0 | 0 |
 | tt, 2 | +0.47 | 496.22 | -495.28 | 498.09 | -497.16 | 1.91 | 471.57 | 0 | 0 |
 | tt, 3 | -0.53 | 495.15 | -496.20 | 497.04 | -498.10 | 1.91 | 471.51 | 0 | 0 |
-| ss_hot, 1 | -1.38 | 494.24 | -496.92 | 496.03 | -498.82 | 1.18 | 472.27 | 0 | 0 |
-| ss_hot, 2 | +0.64 | 494.78 | -493.32 | 496.34 | -495.04 | 3.66 | 470.89 | 0 | 0 |
-| ss_hot, 3 | -0.64 | 494.80 | -496.02 | 496.62 | -497.92 | 2.08 | 471.38 | 0 | 0 |
+| ss_hot, 1 | -1.38 | 494.24 | -496.92 | 496.03 | -498.82 | 1.18 | 472.26 | 0 | 0 |
+| ss_hot, 2 | +0.64 | 494.75 | -493.30 | 496.31 | -495.02 | 3.69 | 470.84 | 0 | 0 |
+| ss_hot, 3 | -0.64 | 494.80 | -496.01 | 496.62 | -497.92 | 2.09 | 471.37 | 0 | 0 |
+
+The same command on the schematic's former hold offsets (the design of 33a8d71, with the bench of eed11ed,
+`--out build/overrange`, -j 1) moved no residue by more than 0.05 mV.
 
 The worst is tt sample 1, whose -12 mV forced high lands at -499.07 mV, 0.93 mV inside Vref. That is the
 ideal -497.8 mV plus the sample's -1.28 mV of output offset, so the offset takes most of the 2.2 mV. At
@@ -65,13 +68,14 @@ short of 0.95 V there against 0.12 mV at tt (runs/linearity.md, CI run of 6a7345
 comes off each residue. An output offset of about 2.2 mV, in a sample whose comparator is also 12 mV off,
 would take a residue out of range.
 
-The comparator's own conversions give the same offsets and largest residues at tt as the CI run of
-d29cb16 (-1.28, +0.47 and -0.53 mV; 472.48, 471.57 and 471.51 mV), which has the same design and seeds.
+At tt the comparator's own conversions give the same output offsets as the CI run of d29cb16, which has
+the same design and seeds (-1.28, +0.47 and -0.53 mV), and largest residues within 0.01 mV of its 472.48,
+471.57 and 471.51 mV.
 
 ## Time
 
-The run took 8.0 minutes of CPU for the six samples (the command's user time, on a machine shared with
-other runs), about 80 s a sample for 1160 ns at a 200 ps step. The forced conversions add 400 ns to the
+The run took 7.7 minutes of CPU for the six samples (the command's user and system time, on a machine
+shared with other runs), about 77 s a sample for 1160 ns at a 200 ps step. The forced conversions add 400 ns to the
 760 ns that the bench ran before.
 
 The step was compared at tt on sample 1 of an earlier drawing of the OTA (commit fcc0df2), running the
