@@ -18,6 +18,11 @@ bench's. tests/test_cm_hold.py fails when either hash differs from what is built
 bench's output CM in P2 lies more than 10 mV from the running stage's at any corner. The run takes about
 27 minutes on 2 cores, mostly the four 40-conversion transients.
 
+The hash is taken of the merged netlist itself. Magic's extraction and the merge gave byte-identical
+files in four runs of `make extracted` with the same layout script: three in this tree (commits 33a8d71
+and eed11ed) and one in a fresh copy of commit 74d8714 drawn by another Python, both with klayout
+0.30.12. The GDS is not byte-identical, because its header carries the time it was written.
+
 ## The offsets in use
 
 Made by `make cm-hold JOBS=2` on the working tree on top of commit eed11ed, which differed from it only
@@ -75,6 +80,17 @@ side), and of -16.2, -15, -14.39 and -13 mV only the old offset, -16.2 mV, avoid
 (`--at hold_sampling_ss_cold=-16.2m,-15m,-14.39m,-13m`). benches/cmloop.sp now solves a point whose output CM lies more than 0.2 V from VCMO again by source
 stepping, and fails the run if it is still there. Only ss_cold's steered gap takes that path, at 18.4 mV
 above VCMO.
+
+The transient benches start from the same offsets through the servo of benches/stage_bench.inc. With
+the new offsets, on commit 74d8714 (extracted):
+
+    signoff sim signoff/mdac.toml cmbias --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/check/cmbias
+    signoff sim signoff/mdac.toml cmshift --corner tt --samples 5 -j 2 --out build/check/cmshift
+
+cmbias_follow reads 3.40, 3.56, -3.64 and 3.05 mV at tt, ss_hot, ss_cold and ff_cold, cmbias_converts 0
+at every corner, and vcmo_hold 3.55 mV in the worst of its 5 samples, against -3.6 and 3.6 mV at worst in
+the CI run of 6a73456. The over-range row is in runs/overrange.md. The other transient benches (settle,
+ramp, teststep, model, startup, power) were not run with the new offsets.
 
 ## Levels
 
