@@ -31,14 +31,14 @@ in runs/overrange.md, and committed in cf0db79 (OTA extracted, other cells schem
     signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/stage
     signoff sim signoff/mdac.toml gain --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/gain
 
-The P1 column of the AC benches comes from the cmloop bench with the same offsets, run on cf0db79 with the
-bench's fallback for a latched operating point (below) added:
+The P1 column of the AC benches comes from the cmloop bench with the same offsets, run on the tree that
+became commit 32f3105 (cf0db79 with the bench's fallback for a latched operating point, below):
 
     signoff sim signoff/mdac.toml cmloop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/ac_op/cmloop
 
 Output CM against VCMO, and the hold offsets, in mV:
 
-| corner | hold, P2 | hold, P1 | running stage, P2 / P1 | gain bench, P2 | cmloop, P1 | gap, P2 | Cc's drift over the last 30 conversions |
+| corner | hold, P2 | hold, P1 | running stage, P2 / P1 | gain bench, P2 | cmloop, P1 | gain bench less running stage, P2 | Cc's drift over the last 30 conversions |
 |---|---|---|---|---|---|---|---|
 | tt | -12.58 | -13.34 | 18.11 / 17.90 | 17.57 | 18.33 | -0.54 | 0.34 |
 | ss_hot | -16.57 | -12.77 | 21.78 / 18.13 | 21.87 | 18.08 | +0.09 | -4.85 |
@@ -77,9 +77,10 @@ does, and landed in a second solution of the frozen bench with the outputs 0.64 
 1.46 V, where the loop gain is 0.003. With the P1 offset at -15 mV, the same configuration stepped up
 from a smaller split in a copy of the deck stays on the normal branch (19.2 mV above VCMO at 0.175 V a
 side), and of -16.2, -15, -14.39 and -13 mV only the old offset, -16.2 mV, avoids the latched state
-(`--at hold_sampling_ss_cold=-16.2m,-15m,-14.39m,-13m`). benches/cmloop.sp now solves a point whose output CM lies more than 0.2 V from VCMO again by source
-stepping, and fails the run if it is still there. Only ss_cold's steered gap takes that path, at 18.4 mV
-above VCMO.
+(`--at hold_sampling_ss_cold=-16.2m,-15m,-14.39m,-13m`). benches/cmloop.sp now solves a point whose
+output CM lies more than 0.2 V from VCMO again by source stepping, and fails the run if it is still
+there. Source stepping for every point lost tt and ff_cold, so it stays a fallback. Only ss_cold's steered
+gap takes that path, at 18.4 mV above VCMO.
 
 The transient benches start from the same offsets through the servo of benches/stage_bench.inc. With
 the new offsets, on commit 74d8714 (extracted):
