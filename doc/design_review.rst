@@ -183,8 +183,9 @@ arithmetic and single-device sweeps.
        hold gap.
      - serious
      - The CM loop is to be probed in P2, in P1 with the outputs shorted and in the hold gap, and judged at
-       the worst. The block bench benches/block/ota_loops.sp shows 86 to 87 deg in P2 at every corner
-       (schematic, runs/ota_block_runs.txt).
+       the worst. The block bench benches/block/ota_loops.sp showed 86 to 87 deg in P2 at every corner
+       (schematic, before the OTA was resized; that record was removed with the resize, and the cmloop
+       bench now judges the loop).
      - cmloop bench, not built yet (pending, with this rule)
    * - D4
      - The innermost ramp points (+/-16 mV) are 15 mV from the threshold only while it lies within 1 mV.
@@ -239,7 +240,9 @@ Six further cases were found by reading the plan. Each held for the plan as it s
      - The comp bench reads the preamp's output at zero input in every step and prints no threshold if it
        moves by 1 uV. Under signoff the draw held in all 120 runs of the comparator block runs
        (runs/comp_results.md) and of the CI run of commit a3054be; with the seed removed, plain ngspice
-       redrew it and the bench refused.
+       redrew it and the bench refused. The comp bench now finds the threshold in one transient and never
+       resets. runs/comp_methods.md pairs its 30 samples at tt with the bisection deck's, which still
+       makes this check, and every pair has the same seed, tail_vds_mv and preamp_zero_mv.
      - comparator_threshold (comp bench)
    * - C4
      - A DOUT that follows the comparator can disagree with the reference used in the conversion when the
@@ -258,8 +261,9 @@ Six further cases were found by reading the plan. Each held for the plan as it s
      - A booster's own CM loop is not probed: 55 deg antiphase can hide 10 deg in phase.
      - serious
      - Each booster loop is to be probed antiphase and in phase in the amplify configuration, the lower
-       margin reported. The block bench benches/block/ota_loops.sp shows 68 to 73 deg antiphase and 86 to
-       87 deg in phase (schematic, runs/ota_block_runs.txt).
+       margin reported. The block bench benches/block/ota_loops.sp showed 68 to 73 deg antiphase and 86 to
+       87 deg in phase (schematic, before the OTA was resized; that record was removed with the resize,
+       and the boost bench now judges both loops).
      - boost bench, not built yet (pending, with this rule)
 
 Review of the first landing (L)

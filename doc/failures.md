@@ -164,6 +164,36 @@ top-plate switches -6.9 mV, 3/6 um bottom-plate switches -4.8 mV, 4/8 um -3.6 mV
 doubled top-plate switches -3.5 mV. Those four bottom-plate switch pairs are 4/8 um now (-3.6 mV at
 ss_cold in the CI run of d29cb16).
 
+### Sampling noise below its own floor
+The noise bench first took the sampling phase from .noise of the switches as the kit models them. At
+Vds = 0 the kit's MOS models give a conducting switch less thermal noise than 4kT gds: one switch onto
+10 pF integrates to 0.85 (pfet 36/0.15) and 0.78 (nfet 18/0.15) of kT/C in power, against 1.00 for a
+plain resistor. The stage's sampling phase came out at 84.4 uV at tt, below the equipartition floor
+kT(Cs + Cf + Cp)/Cs^2 of its own network (89.6 uV), which no passive network can do. The bench now takes
+the passive part from that floor with the corner's unit and measured Cp, adds the active devices' share,
+and scales each conducting switch of the amplify phase to 4kT/R from a copy of it at the stage's levels.
+Corrected, the landed OTA read 123.4 uV at tt instead of 118.4 uV (OTA of 33a8d71 extracted).
+
+### No room at the low end of the swing
+The 85 mV bottom degeneration put the NMOS cascodes' sources at 0.27 V at ss_hot, where VCMO falls to
+0.62 V. At -0.5 V differential output the low output left XMNN 3.7 mV into triode, and the OTA's gain
+fell from 95.1 dB at the output CM to 84.2 dB at +/-0.6 V (schematic). The PMOS cascodes had 310 mV to
+spare at the high output. The folding sources now drop 168 mV across their degeneration, which moves
+the folding node's room to the low side, and the NMOS cascodes are 180/0.18 um for the least Vdsat. The
+gain at +/-0.55 V is a row of its own (gain_swing).
+
+### False operating point at the swing's end
+With the gain bench's output split to 0.55 V at ff_cold, one operating point put VCMI at -0.43 V and
+the trim path on the wrong branch. The bench's nodeset now names VCMI and VCMO (1.3 V and 0.65 V) beside
+the outputs, and the bench prints no figure when its operating point is not settled or the swing is
+missed.
+
+### cmloop latched with the extracted stage's hold offsets
+With the hold offsets that `make cm-hold` measured on the extracted stage, the cmloop bench at ss_cold
+gave no value: its operating point in the steered gap fell back to gmin stepping and landed on a second
+solution with the outputs 0.64 V above VCMO, where the loop gain is 0.003. The bench now solves such a
+point again by source stepping and fails the run if it is still there (runs/ac_operating_point.md).
+
 ## OTA layout
 
 These come from `signoff extract signoff/ota.toml ota` and `signoff run signoff/ota.toml` while the OTA was
@@ -251,6 +281,23 @@ under the capacitors. The booster and load MIMs now sit in bands of their own be
 the CMFB's beside its switch rows, and tests/test_layout.py runs the check on every drawing. The cell
 grew from 94.8 x 241.7 um to 94.8 x 352.2 um.
 
+### Fill blocks that moved the matched nets
+The first fill-block shapes covered metal1 and metal2 over every transistor row and metal4 over the MIM
+bands. Magic reads a block as an obstruction on its own layer, and the extracted capacitance of some
+nets moved by up to 12 %. Those blocks are gone, and every block stays the metal spacing clear of its
+own layer's shapes: no net moves by more than 0.95 % now.
+
+### Input pair centroids 0.12 um apart
+With 18 finger pairs a side, the ABBA pattern left the input pair's centroids 0.12 um apart, because no
+nine-and-nine split balances. Each half now holds eight pairs of one device and ten of the other, placed
+so that both centroids lie on the axis, and tests/test_layout.py reads them from the drawn cell.
+
+### NMOS cascode gates 5.1 % apart
+The A islands' gates went up and the B islands' down on both halves, so ngp and ngn saw different rows
+above and below (5.1 %), and booster_p's folding nodes differed by 10.1 %. Each gate net now takes the
+top bar on its own half and the bottom bar on the other, with the bottom bars crossed in the spine on
+metal3 and metal4: 0.72 % (ngp/ngn) and 1.36 % (the folding nodes) on commit 633a404.
+
 ## Comparator and dacctl
 
 ### Preamplifier input pair had no headroom at L 1 um
@@ -274,6 +321,12 @@ now sit between them: below 0.03 mV.
 ### Strobe margin of 0.18 ns
 Two 0.5 um delay inverters let stb rise 0.18 ns after sw_top was off. They are now L 0.8 um (0.40 ns at
 tt, 0.55 ns at ss_cold).
+
+### First decision still resolving at 2.8 ns
+When the comparator's threshold search moved into one transient, the first conversion at zero input
+without mismatch at ss_hot was still resolving 2.8 ns after P1E fell, where the new deck first read d.
+It reads d where the bisection deck did, 4.9 ns after P1E falls, and again after P2, and a run whose
+two reads differ prints no threshold.
 
 ## Switches
 
@@ -329,6 +382,8 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
 - The noise bench's breakdown stopped on the resized OTA's extraction, because the res_high_po units'
   noise came under instance names that it looked for among the transistors only. It names resistors by
   their two ends now.
+- ngspice's KLU solver was tried on the comparator bench to cut its CPU. Its operating point failed
+  and the transient stopped with a time step too small, so the bench keeps the default solver.
 
 ## Sequencer flow
 
