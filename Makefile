@@ -70,7 +70,7 @@ JOBS ?= 2
 
 # The hold offsets of benches/cm_hold.inc from 40 conversions of the extracted stage at every corner, then the
 # gain bench with them, whose output CM in P2 tests/test_cm_hold.py holds against the running stage's.
-# About 27 minutes on 2 cores.
+# 11 to 27 minutes on 2 cores so far.
 CM_HOLD_STAGE = signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(JOBS) --out build/cm_hold/stage
 CM_HOLD_BENCHES = signoff sim signoff/mdac.toml gain --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(JOBS) --out build/cm_hold/gain
 cm-hold: extracted

@@ -88,8 +88,14 @@ The tester measures S1 - S2 as follows.
 5. Drop TEST to return to normal conversions. The sequencer's outputs fall at the first P1 edge after
    TEST falls, and the conversion in which TEST changed should be discarded.
 
-S1 - S2 from test mode lies within 0.25 mV of the step that two normal conversions 1 mV either side of the
-threshold give (row dac_step_agreement below).
+In a noiseless transient, S1 - S2 from test mode lies within 0.25 mV of the step that two normal
+conversions 1 mV either side of the threshold give (row dac_step_agreement below). ngspice's devices are
+silent in a transient, so that figure has no noise in it. With the noise bench's estimate of the
+input-referred noise, each read carries 1.9 times that noise at the output, and one sequencer run of three
+reads a level gives S1 - S2 a spread of 1.9 x sqrt(2/3) times the input-referred noise. That is 0.55 mV at
+3 sigma at tt (119.0 uV) and 0.59 mV at ss_hot (127.4 uV), from the noise bench with the OTA extracted
+(runs/noise.md, After the second resize). To hold the step within 0.25 mV at 3 sigma, a tester averages
+five runs at tt and six at ss_hot, if the runs are independent.
 
 ## Results
 
@@ -101,9 +107,12 @@ netlist (capacitance only) with the other blocks on the schematic; "comparator a
 compares rtl/mdac_model.sv with the stage; "RTL in Icarus" for the sequencer's bench and reset test;
 "routed sequencer" for the stock OpenROAD flow on sky130hd.
 
-The noise figure is an estimate from .noise of the amplify-phase circuit, because ngspice has no periodic
-noise analysis and its devices are silent in transient. Both stretch rows (90 dB of gain and 150 uV of
-noise) are met at every corner. The capacitor array, bias block, switches, comparator and dacctl are not
+The noise figure is an estimate from two .noise runs, one of the amplify-phase circuit and one of the
+sampling network, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The sampling phase is never counted below its network's equipartition floor kT(Cs + Cf + Cp)/Cs^2, and
+each conducting switch of the amplify phase is scaled to 4kT/R, because the kit's models give a switch at
+Vds = 0 less thermal noise than that (runs/noise.md). Both stretch rows (90 dB of gain and 150 uV of noise)
+are met at every corner. The capacitor array, bias block, switches, comparator and dacctl are not
 drawn, and no mismatch run was made of the CM loop, the boosters' loops, start-up or the CMBIAS rows.
 
 ## Curves

@@ -16,7 +16,7 @@ gain bench at the same corners with the new offsets. The file records the sha256
 the benches, the commit and both commands, and a table of the running stage's output CM and the gain
 bench's. tests/test_cm_hold.py fails when either hash differs from what is built now, or when the gain
 bench's output CM in P2 lies more than 10 mV from the running stage's at any corner. The run takes about
-27 minutes on 2 cores, mostly the four 40-conversion transients.
+11 to 27 minutes on 2 cores in the two runs so far, mostly the four 40-conversion transients.
 
 The hash is taken of the merged netlist itself. Magic's extraction and the merge gave byte-identical
 files in four runs of `make extracted` with the same layout script: three in this tree (commits 33a8d71
@@ -25,16 +25,40 @@ and eed11ed) and one in a fresh copy of commit 74d8714 drawn by another Python, 
 
 ## The offsets in use
 
-Made by `make cm-hold JOBS=2` on the working tree on top of commit eed11ed, which differed from it only
-in runs/overrange.md, and committed in cf0db79 (OTA extracted, other cells schematic):
+Made by `make cm-hold JOBS=2` on the tree of commit 815e8ab (the redrawn OTA of 633a404 with the switches
+of ef9f576, extracted, fingers merged, other cells schematic) and committed in fed14c4. The run took about
+11 minutes on 2 cores, beside other runs.
 
     signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/stage
     signoff sim signoff/mdac.toml gain --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/gain
 
-The P1 column of the AC benches comes from the cmloop bench with the same offsets, run on the tree that
-became commit 32f3105 (cf0db79 with the bench's fallback for a latched operating point, below):
+The P1 column of the AC benches comes from the cmloop bench of the same tree with these offsets (commit
+91cc3b6, which changes no bench or cell):
 
-    signoff sim signoff/mdac.toml cmloop --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/ac_op/cmloop
+    signoff sim signoff/mdac.toml gain_swing cmloop boost loop noise --corner tt,ss_hot,ss_cold,ff_cold \
+      --samples 0 -j 2 --out build/ac_new
+
+Output CM against VCMO, and the hold offsets, in mV:
+
+| corner | hold, P2 | hold, P1 | running stage, P2 / P1 | gain bench, P2 | cmloop, P1 | gain bench less running stage, P2 | Cc's drift over the last 30 conversions |
+|---|---|---|---|---|---|---|---|
+| tt | -24.29 | -24.61 | 37.04 / 36.99 | 36.85 | 37.33 | -0.19 | -1.27 |
+| ss_hot | -27.85 | -23.88 | 41.34 / 38.29 | 41.83 | 37.87 | +0.49 | -6.38 |
+| ss_cold | -22.55 | -17.60 | 30.85 / 25.65 | 30.45 | 25.50 | -0.40 | -0.28 |
+| ff_cold | -24.61 | -34.43 | 36.54 / 45.09 | 35.91 | 45.72 | -0.63 | -2.01 |
+
+The AC benches sit within 0.63 mV of the running stage in P2 and within 0.63 mV in P1. The redrawn OTA with
+the wider sw_cm and sw_out switches of ef9f576 holds its output CM 31 to 41 mV above VCMO in P2, against 15
+to 25 mV on the OTA of 33a8d71. At ss_hot Cc was still moving by 6.4 mV over the last 30 of the 40
+conversions, so the offsets there are those of the 40th conversion rather than a settled level. No
+operating point of the cmloop bench took the source-stepping fallback (below) in this run.
+
+The transient benches start from the same offsets through the servo of benches/stage_bench.inc. Their
+rows with these offsets are those of the CI run in runs/ci_times.md.
+
+## The offsets of cf0db79
+
+Made the same way on the OTA of 33a8d71, extracted (tree of eed11ed), and in use until fed14c4.
 
 Output CM against VCMO, and the hold offsets, in mV:
 
@@ -56,7 +80,7 @@ simulated the extracted OTA. With them the gain bench on the extracted stage rea
 12.1 mV below the running stage's 18.11 mV, and the extracted stage holds its output CM 14.7 to 25.3 mV
 above VCMO in P2 against 6.9 to 14.2 mV on the schematic.
 
-With the new offsets every AC row still holds. The run `signoff sim signoff/mdac.toml gain loop noise
+With those offsets every AC row held. The run `signoff sim signoff/mdac.toml gain loop noise
 cmloop boost --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/ac` on cf0db79 (extracted, with the
 mismatch rows' 10 samples) gave:
 
@@ -82,8 +106,7 @@ output CM lies more than 0.2 V from VCMO again by source stepping, and fails the
 there. Source stepping for every point lost tt and ff_cold, so it stays a fallback. Only ss_cold's steered
 gap takes that path, at 18.4 mV above VCMO.
 
-The transient benches start from the same offsets through the servo of benches/stage_bench.inc. With
-the new offsets, on commit 74d8714 (extracted):
+With those offsets the transient benches gave, on commit 74d8714 (extracted):
 
     signoff sim signoff/mdac.toml cmbias --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/check/cmbias
     signoff sim signoff/mdac.toml cmshift --corner tt --samples 5 -j 2 --out build/check/cmshift
@@ -91,7 +114,7 @@ the new offsets, on commit 74d8714 (extracted):
 cmbias_follow reads 3.40, 3.56, -3.64 and 3.05 mV at tt, ss_hot, ss_cold and ff_cold, cmbias_converts 0
 at every corner, and vcmo_hold 3.55 mV in the worst of its 5 samples, against -3.6 and 3.6 mV at worst in
 the CI run of 6a73456. The over-range row is in runs/overrange.md. The other transient benches (settle,
-ramp, teststep, model, startup, power) were not run with the new offsets.
+ramp, teststep, model, startup, power) were not run with those offsets.
 
 ## Levels
 
@@ -99,13 +122,13 @@ Nominal levels from the gain bench in V, with the offsets in use (build/cm_hold/
 
 | corner | folding nodes | NMOS cascode sources | PMOS cascode gates | NMOS cascode gates | ctl | VCMO | VCMI |
 |---|---|---|---|---|---|---|---|
-| tt | 1.551 | 0.241 | 0.845 | 0.988 | 0.780 | 0.651 | 1.279 |
-| ss_hot | 1.345 | 0.275 | 0.764 | 0.986 | 0.766 | 0.618 | 1.210 |
-| ss_cold | 1.389 | 0.246 | 0.435 | 1.051 | 0.839 | 0.700 | 1.435 |
-| ff_cold | 1.740 | 0.209 | 1.002 | 0.982 | 0.789 | 0.674 | 1.318 |
+| tt | 1.466 | 0.241 | 0.745 | 0.976 | 0.787 | 0.651 | 1.279 |
+| ss_hot | 1.246 | 0.275 | 0.653 | 0.977 | 0.775 | 0.618 | 1.210 |
+| ss_cold | 1.305 | 0.246 | 0.342 | 1.038 | 0.841 | 0.700 | 1.435 |
+| ff_cold | 1.667 | 0.209 | 0.909 | 0.956 | 0.795 | 0.674 | 1.317 |
 
-ctl is the same as with the schematic's offsets (0.780 V at tt), because the OTA needs that level to
-balance its currents. The output CM moves instead, one for one with the offset.
+ctl is 0.787 V at tt, within 7 mV of its level with the schematic's offsets (0.780 V), because the OTA
+needs that level to balance its currents. The output CM moves instead, one for one with the offset.
 
 ## What was wrong
 

@@ -118,7 +118,7 @@ and it fell to 7 % only once the sources were saturated again in step 5 (doc/fai
 numbers). From step 6 on, noise was bought with current and load, up to 2.3 mW (we kept the redesign
 under 2.5 mW against the limit of 3.5 mW), while the settling error stayed at 0.11 mV or less.
 
-## After the redesign
+## After the redesign, as first measured
 
 OTA resized and redrawn, extracted with its fingers merged, from the fresh-clone CI run of commit
 9775eaa (`.ci/run`, `signoff run signoff/mdac.toml`, noise bench at every corner):
@@ -155,3 +155,83 @@ phase, because the input pair's gate adds about 0.45 pF to each side's top plate
 at ss_cold the sw_cm switch, which shorts the Cs2 bottom plates during P2, is the third largest source. A further cut would have to come
 from the sampling network (a larger array or a smaller input pair), which the specification fixes or
 the amplify phase pays for.
+
+The sampling-phase figures in this section came from the kit's switch models as they are, and they sit
+below the network's own floor. The next section corrects them.
+
+## The sampling phase's floor
+
+A passive network that samples onto Cs cannot hold less noise than kT(Cs + Cf + Cp)/Cs^2 a side, referred
+to the input. The kit's MOS models give a conducting switch at Vds = 0 less thermal noise than 4kT gds, so
+the .noise runs undercount every switch. One switch onto 10 pF on the kit's models at tt integrates to
+0.78 (nfet 18/0.15 um) or 0.85 (pfet 36/0.15 um) of kT/C in power, and a plain resistor to 1.00 (the review
+of the low-noise OTA). tests/test_noise.py runs both switches and the resistor: each switch reads below
+0.95 of kT/C as modelled and within 2 % of it once scaled, and the resistor within 1 %. In the run above
+the sampling phase read 84.4 uV at tt, under its floor of 89.6 uV.
+
+The noise bench (benches/noise.sp, measure/noise.py) now works in two parts:
+
+- Sampling phase: the passive part (switches and the bench's source resistors) is the floor, with the
+  corner's unit and the top-plate parasitic Cp that the bench measures, and the share of the active
+  devices (the OTA and the comparator's input pair) is added in power. measure/noise.py
+  refuses a sampling figure below its floor.
+- Amplify phase: each conducting switch (the halves of sw_refp, sw_refn and sw_cm) is scaled to 4kT/R.
+  The deck holds a copy of each half at the stage's levels, measures its resistance with a 1 A test
+  current and its noise density at 1 Hz, and the ratio of the two gives the scale. Switches without a
+  copy must carry under 0.5 % of the amplify phase's power, or the run fails (0.05 % at tt).
+
+The copies' density over 4kT/R, at tt, is 0.84 (sw_cm, NMOS half), 0.86 (sw_refp, NMOS) and 0.81 (sw_refn,
+NMOS). A half that barely conducts at a corner reads far from 1 (sw_refn's PMOS half 5.3 at ss_hot), but
+its resistance is high and its share small.
+
+Corrected, the OTA of 33a8d71 read 123.4 uV at tt (extracted, noise bench of 9b6270c): 83.3 uV from the
+amplify phase and 91.1 uV from the sampling phase, which is its floor of 90.2 uV and 13.2 uV of active
+devices. The 150 uV row still held, but the 120 uV goal at tt did not.
+
+## Second resize
+
+The amplify phase is the part that can move, because the specification fixes the array. The second
+resize took the room that the PMOS cascodes had to spare at the high output and gave it to the low side
+and to the folding sources' degeneration:
+
+| block | before (33a8d71) | after (9f6361d, ef9f576) |
+|---|---|---|
+| folding sources | 474 uA, six 1.1 kohm units a side (89 mV) | 500 uA, five 1.68 kohm units a side (168 mV), ten units in the replica |
+| tail | 390 uA | 410 uA |
+| NMOS cascodes | 140/0.25 um | 180/0.18 um, for the least Vdsat at a 0.55 V residue |
+| loads | 2.6 pF a side | 3.05 pF a side |
+| sw_cm, sw_out, sw_refn | | wider, for their share of the amplify phase (ef9f576) |
+
+Each step on the schematic, at tt and ss_hot, with the corrected bench:
+
+    signoff sim signoff/mdac.toml noise --corner tt,ss_hot --schematic --samples 0 -j 1 --out build/steps_noise
+    signoff sim signoff/mdac.toml gain --corner ss_hot,tt --schematic --samples 0 -j 1 --out build/steps_gain
+
+| commit | change | input, tt / ss_hot | amplify | sampling | floor | gain at +/-0.55 V, tt / ss_hot |
+|---|---|---|---|---|---|---|
+| 4bac109 | the OTA of 33a8d71, corrected bench | 123.01 / 132.07 uV | 82.87 / 89.91 uV | 90.91 / 96.74 uV | 89.58 / 94.56 uV | 94.86 / 90.54 dB |
+| 9f6361d | second resize | 118.38 / 126.46 uV | 76.23 / 82.55 uV | 90.57 / 95.79 uV | 89.61 / 94.58 uV | 97.13 / 93.56 dB |
+| ef9f576 | sw_refn, sw_cm and sw_out wider | 118.14 / 126.13 uV | 75.98 / 82.36 uV | 90.47 / 95.52 uV | 89.61 / 94.58 uV | 97.13 / 93.56 dB |
+
+The goal of 120 uV at tt was reached at the first try, so no further attempts were recorded. The
+sampling phase now sets the total, and it is within 1 uV of its floor at tt. Only a larger array or a
+smaller top-plate parasitic would lower it, and the specification fixes the array.
+
+## After the second resize
+
+The OTA redrawn (633a404) with the switches of ef9f576, extracted with its fingers merged, on the tree of
+commit 91cc3b6 with the hold offsets of fed14c4:
+
+    signoff sim signoff/mdac.toml gain_swing cmloop boost loop noise --corner tt,ss_hot,ss_cold,ff_cold \
+      --samples 0 -j 2 --out build/ac_new
+
+| corner | input, total | amplify | thermal | flicker | sampling | floor | active, sampling | Cp a side | unit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 119.00 uV | 77.13 uV | 66.24 uV | 39.51 uV | 90.62 uV | 90.18 uV | 8.91 uV | 643 fF | 50.0 fF |
+| ss_hot | 127.36 uV | 83.98 uV | 73.89 uV | 39.91 uV | 95.75 uV | 95.12 uV | 10.97 uV | 625 fF | 57.9 fF |
+| ss_cold | 99.80 uV | 65.19 uV | 54.08 uV | 36.40 uV | 75.56 uV | 73.07 uV | 19.23 uV | 656 fF | 57.9 fF |
+| ff_cold | 114.29 uV | 73.05 uV | 60.20 uV | 41.39 uV | 87.90 uV | 87.48 uV | 8.61 uV | 664 fF | 42.8 fF |
+
+The input pair gives 56 % of the amplify phase's power at tt (XM1 and XM2, 40.7 uV each, 25.1 uV of it
+flicker). The project row input_noise_tt holds the stage to 120 uV at tt, and input_noise_stretch to
+150 uV at every corner. The CI run in runs/ci_times.md gives the same rows with the signed-off build.
