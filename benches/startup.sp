@@ -57,7 +57,7 @@ rp2 p2_src P2 50
 .control
 save v(VDD) v(VOUTP) v(VOUTN) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi) v(xdut.pgp) v(xdut.pgn)
 + v(xdut.ngp) v(xdut.ngn) v(xdut.xcore.xota.ctl)
-tran 100p 3450n uic
+tran 200p 3450n uic
 let vout = v(VOUTP) - v(VOUTN)
 let vcmo = v(xdut.xcore.vcmo)
 let vcmi = v(xdut.xcore.vcmi)

@@ -36,7 +36,7 @@ rp2 p2_src P2 50
 .control
 save v(VOUTP) v(VOUTN) v(xdut.xcore.vcmo) v(xdut.xcore.vcmi) v(xdut.pgp) v(xdut.pgn)
 + v(xdut.ngp) v(xdut.ngn) v(xdut.xcore.xota.ctl)
-tran 50p 550n
+tran 200p 550n
 let vout = v(VOUTP) - v(VOUTN)
 let vcmo = v(xdut.xcore.vcmo)
 let vcmi = v(xdut.xcore.vcmi)

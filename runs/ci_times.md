@@ -92,10 +92,32 @@ cost of these benches.
 | ramp, ff_cold | 100 ps to 200 ps | the stage's output by 0.057 mV or less (peak error 0.103 to 0.061 mV), no decision; the held value by up to 2.1 mV; bad points 0 in both | 354 to 261 s |
 | power, tt | 50 ps to 100 ps | 2.3627 to 2.3628 mW | 274 to 150 s |
 | cmshift, tt, samples 1 and 2 | 50 ps to 100 ps | drift 3.212 and 3.305 mV to 3.289 and 3.267 mV | 120 to 73 s |
+| startup, tt, ss_hot, ss_cold, ff_cold | start-up deck 100 ps to 200 ps, reference 50 ps to 200 ps | no count (2, 4, 8 and 1 conversions at both); first error 17.533 to 17.497, 17.204 to 17.197, -239.141 to -239.039 and -7.175 to -7.172 mV; the second conversion at tt by 0.31 mV (28.86 to 29.17 mV off), every later one by 0.018 mV or less; the settled value by 0.06 uV or less | 121, 111, 129 and 119 s to 72, 72, 73 and 88 s |
+| model, step run, four corners | 50 ps to 100 ps | tau by 0.0009 ns or less (3.1802 to 3.1793 ns at ff_cold); the row 0.4792 to 0.4793 mV at ss_hot, unchanged at the others | 68 to 79 s to 64 to 73 s (the step run 11 to 13 s to 7 to 8 s) |
+| model, ramp run, four corners | 200 ps to 300 ps | the row by up to 1.3 uV (0.0755 to 0.0742 mV at ff_cold, 0.4792 to 0.4799 mV at ss_hot), no decision | the ramp run 49 to 57 s to 40 to 44 s |
+| model, ramp run, four corners | 200 ps to 400 ps | the row by up to 3.0 uV (0.0616 to 0.0646 mV at tt, 0.4792 to 0.4789 mV at ss_hot), no decision | the ramp run 35 to 40 s |
 
 The ramp's rows count wrong decisions and residues outside +/-500 mV, whose largest is 454 mV, and the
 held value moves with the bench's next-stage switch's charge injection, as it did from 50 to 100 ps. The
 model row does not read the ramp bench (its own ramp already runs at 200 ps).
+
+The startup and model rows were run later, on commit 815e8ab, with `signoff sim signoff/mdac.toml
+startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1` (and the same for model), the step in use
+and the longer one side by side from two copies of the tree (OTA extracted with merged fingers, the rest
+schematic). A run's CPU is its corner's time from the first deck written to the last file, on one
+thread. The four start-up corners took 483 s of CPU at the old steps and 307 s at 200 ps. The startup
+bench now runs both its decks at 200 ps.
+
+A longer step in a start-up from zero could hide a false state, so we also compared every node that
+the start-up deck writes on a 0.5 ns grid over the whole 3450 ns. At every corner vcmo, vcmi, both
+booster common modes and ctl agree within 1.02 mV (booster_n_cm at tt, at 1058.5 ns), and the output
+common mode and the differential output within 1.07 mV, so both steps take the same path. Note that
+two counts sit at the edge of the 0.5 mV band at both steps. At ss_hot the fifth conversion is
+0.4955 mV off (0.4954 mV at 200 ps), and at ss_cold the eighth is 0.5024 mV off (0.5025 mV), so a few
+microvolts anywhere in the stage can move those counts by one without any change of path.
+
+The model bench keeps 50 ps in its step run and 200 ps in its ramp run, because its row moved at every
+longer step tried. The step run at 100 ps would save about 5 s a corner for a move of 0.1 uV.
 
 ## Merged fingers
 
