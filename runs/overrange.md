@@ -8,7 +8,8 @@ the OTA's own offset, so the stage's output carries it.
 How far from zero a decision can be wrong is set by the comparator. The specification allows a threshold
 error of 12 mV, and a wrong decision there lands at 475 + 1.9 x 12 = 497.8 mV, which leaves 2.2 mV for
 everything else. The comparator as designed does much better: its threshold lies within -5.1 / +5.1 mV
-(mean -/+ 3 sigma of 30 samples at tt, on the schematic, in the CI run of 6a73456).
+(mean -/+ 3 sigma of 30 samples at tt, on the schematic, in the CI run of 6a73456; the CI run in
+runs/ci_times.md gives the current figure).
 
 | input | residue, right decision | residue, wrong decision | room left with a wrong decision |
 |---|---|---|---|
@@ -42,8 +43,17 @@ A forced conversion that follows its input's sign fails the run, because the for
 
 ## Results
 
-Run on commit 32f3105, with the hold offsets that `make cm-hold` measured on the extracted stage (OTA
-extracted, fingers merged, the other blocks on the schematic):
+On the resized OTA (commit bc0a165, extracted, with the hold offsets of fed14c4) the row is missed in
+three of six samples, all of them forced conversions at +/-11 or +/-12 mV. The stage's output offset in
+these samples reaches -4.32 mV, against 2.2 mV of room at 12 mV. runs/overrange_attempt_1.md has the
+samples and where the offset comes from, and runs/overrange_attempt_2.md and runs/overrange_attempt_3.md
+the two resizes tried against it. Sizing cannot close it, so the row is pending with its best figure
+(signoff/pending).
+
+On the OTA of 33a8d71 the same bench (commit 32f3105, with that OTA's hold offsets from make cm-hold)
+gave the table below, with no residue outside. Its three samples drew output offsets within 1.4 mV, and
+the OTA's input offset has about the same spread in both designs (1.11 and 1.12 mV sigma in 10 samples of
+the gain bench at tt, schematic), so those three samples were the lucky ones.
 
     signoff sim signoff/mdac.toml overrange --corner tt,ss_hot --samples 3 -j 2 --out build/overrange2
 
