@@ -419,6 +419,7 @@ last column come from the CI run of commit d29cb16 with the OTA extracted, unles
        side, a 390 uA tail, 2.6 pF loads and quieter boosters (runs/noise.md has the steps and the
        breakdown before and after). The estimate is 118.4 uV at tt, 83 uV of it from the
        amplify phase, and 128.7 uV at ss_hot, the worst corner; the OTA's gain is 93.8 dB or more.
+       That estimate undercounted the switches' noise, and N1 corrects it.
      - noise bench, input_noise_stretch; runs/noise.md
    * - M2
      - teststep reads S1 - S2 without noise; one sequencer run of 3 reads a level scatters by 0.87 mV at
@@ -496,3 +497,100 @@ last column come from the CI run of commit d29cb16 with the OTA extracted, unles
      - minor
      - Open. Not part of this revision.
      - none yet
+
+Review of the low-noise OTA (N)
+-------------------------------
+
+The stage of commit 33a8d71 (OTA resized for noise and redrawn) was run again in a fresh clone and read
+as a designer and a layout engineer read it: the cells at the swing's ends, the noise bench's method,
+single-switch decks on the kit's models, the redrawn OTA with its extraction, centroids, vias and taps.
+Figures in the last column come from the OTA extracted unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - N1
+     - The kit's MOS models give a switch at Vds = 0 less thermal noise than 4kT gds, so the sampling
+       phase (84.4 uV at tt) sat below its own equipartition floor of 89.6 uV. Corrected, the stage was
+       about 123 uV at tt, over the 120 uV goal.
+     - serious
+     - The sampling phase takes its passive part from the floor kT(Cs + Cf + Cp)/Cs^2 with the corner's
+       unit and measured Cp, plus the active devices' share, and the amplify phase scales each conducting
+       switch to 4kT/R from a copy of it. The OTA was resized again (168 mV of folding degeneration, 410 uA
+       tail, 3.05 pF loads, wider switches): 119.0 uV at tt and 127.4 uV at ss_hot, the sampling phase
+       within 0.6 uV of its floor at both.
+     - noise bench; input_noise_tt, input_noise_stretch; tests/test_noise.py (one switch onto 10 pF
+       within 2 % of kT/C, a figure below its floor refused); runs/noise.md
+   * - N2
+     - The NMOS cascodes had 3.7 mV too little Vds at -0.5 V differential output at ss_hot, and the gain
+       fell to 84.2 dB at +/-0.6 V (schematic), with nothing left for over-range or a CM error.
+     - serious
+     - More folding degeneration moves the room from the PMOS cascodes to the low side, and the NMOS
+       cascodes are 180/0.18 um. The gain bench's trim holds the output at +/-0.55 V: 97.2 dB at tt and
+       94.6 dB at ss_hot, the lowest corner, against 90.5 dB at ss_hot before (schematic).
+     - gain_swing bench; ota_dc_gain_swing; runs/noise.md (Second resize)
+   * - N3
+     - With a comparator sigma of 1.7 mV no sample decided wrongly at +/-11 mV, so the over-range row
+       never simulated a wrong decision at the comparator's 12 mV limit (2.2 mV of room), and its reason
+       named the wrong corner.
+     - serious
+     - The bench forces wrong decisions at +/-11 and +/-12 mV in every sample, at tt and ss_hot, with a
+       reason that names what reads worst there. The row is missed: the OTA's untrimmed input offset
+       (sigma 1.1 mV) appears 3.5 times larger at the output, and a forced residue reaches 501.85 mV.
+       Two resizes did not close it. It stays pending with its best figure until the OTA's offset is
+       stored and cancelled, which changes the architecture and needs a review of its own.
+     - overrange bench; overrange_mismatch (pending); runs/overrange_attempt_1.md to
+       runs/overrange_attempt_3.md
+   * - N4
+     - The datasheet gave S1 - S2 within 0.25 mV of the step from a noiseless transient, while one
+       sequencer run scatters by 0.55 mV at 3 sigma.
+     - serious
+     - The datasheet says that the transient is noiseless and gives the spread of one run from the noise
+       bench (0.55 mV at tt, 0.59 mV at ss_hot) and the runs to average. The count of reads that M2 asks
+       for comes with the calibration work.
+     - doc/datasheet.md (Test mode); M2 stays open
+   * - N5
+     - The CMFB hold offsets in benches/cm_hold.inc came from the schematic before the CMFB switches were
+       widened, while runs/ac_operating_point.md said they came from the extracted OTA.
+     - minor
+     - `make cm-hold` measures them on the extracted stage at every corner and writes the file with the
+       netlist's and benches' hashes, the commit and both commands. The AC benches sit within 0.63 mV of
+       the running stage's output CM in P2.
+     - tests/test_cm_hold.py (a hash that differs or a gap over 10 mV fails); runs/ac_operating_point.md
+   * - N6
+     - The drawn OTA had no fill-block layers, so chip-level fill would land under its MIMs and unevenly
+       in the matched spine.
+     - serious (at integration)
+     - Fill-block shapes over every MIM, the matched rows and the resistor bodies, each clear of its own
+       layer's shapes. The README says how the cell must be filled around and what is not blocked. The
+       cell's density has not been measured.
+     - tests/test_layout.py (capm.10 with the fill datatypes, a planted copy with fill under a load, no
+       room for a fill shape where blocked); README, The drawn OTA
+   * - N7
+     - scripts/merge_fingers.py dropped any device parameter other than w, l, m, mult, ad, as, pd and ps
+       without an error, and the merge was compared only on settle at tt.
+     - minor
+     - The merge refuses a line with any other key. The loop bench and the gain bench's 10 samples were
+       run merged and finger by finger at tt (OTA of 33a8d71): the same margin and gain without mismatch,
+       and mismatch samples that differ only by their draws.
+     - tests/test_merge_fingers.py; runs/merge_fingers.md
+   * - N8
+     - Neither README command worked on a fresh machine before a pip install, and the measurement tests
+       alone were not named.
+     - minor
+     - `make demo`, `make test` and `make pytest` install requirements.txt first, and the README names
+       `make pytest`.
+     - Makefile; README, Using it
+   * - N9
+     - Three listed pairs differed by 3.45 to 10.1 %, and the input pair's centroids were 0.12 um apart.
+     - minor
+     - The cascode gates take the top bar on their own half and the bottom bar on the other, crossed in
+       the spine. Every listed pair is within 1.36 % on commit 633a404, and the input pair's centroids
+       lie on the axis (eight finger pairs of one device and ten of the other in each half).
+     - runs/ota_parasitics.md (`make parasitics` fails over 2 %); tests/test_layout.py

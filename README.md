@@ -120,14 +120,19 @@ point against the running stage's in runs/ac_operating_point.md.
 ## Using it
 
     make demo     # the 32-point ramp at tt, and doc/ramp_tt.png (residue against input)
-    make test     # the measurement tests (pytest), then signoff run on every configuration in signoff/
+    make test     # the measurement tests, then signoff run on every configuration in signoff/
+    make pytest   # the measurement tests alone, in under a minute
+
+Each of them first installs the Python packages that the project imports (requirements.txt: pytest,
+matplotlib and klayout) with pip, so these commands are the whole set-up on a machine that has the tools
+below.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus
 Verilog and the sky130A kit under $PDK_ROOT. signoff runs every bench at the four locked corners with a
 fixed-seed mismatch run where a row asks for one, and judges each figure against the specification. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-the list of open items, signoff/pending, which CI prints. `.ci/run` installs pytest, matplotlib and klayout
-from PyPI and calls `make test`.
+the list of open items, signoff/pending, which CI prints. `.ci/run` checks that the tools are there,
+installs the same packages and calls `make test`.
 
 The flow bench also needs Yosys, OpenROAD and KLayout, and the stock OpenROAD-flow-scripts in
 $FLOW_HOME. .ci/run stops at once if a tool is missing.
@@ -144,6 +149,7 @@ Other targets:
 | `make linearity` | runs the model over 4096 points with each corner's parameters from the same run, into runs/linearity.md |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (outside CI, about 7 minutes on 3 cores) |
+| `make cm-hold` | measures the CMFB hold offsets on the extracted stage at every corner and writes benches/cm_hold.inc, which every AC bench uses (runs/ac_operating_point.md) |
 
 ## The model
 
