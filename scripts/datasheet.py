@@ -13,6 +13,7 @@ from pathlib import Path
 SOURCES = {
     "settle": "extracted OTA, rest schematic",
     "gain": "extracted OTA, rest schematic",
+    "gain_swing": "extracted OTA, rest schematic",
     "loop": "extracted OTA, rest schematic",
     "teststep": "extracted OTA, rest schematic",
     "power": "extracted OTA, rest schematic",
@@ -148,6 +149,8 @@ def status_word(text, name, pending):
         return "pending" if name in pending else "not measured"
     if word == "missed" and stretch:
         return "stretch missed"
+    if word == "missed" and name in pending:
+        return "missed, pending"
     return word
 
 

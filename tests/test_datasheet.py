@@ -39,6 +39,13 @@ def test_known_table_gives_known_rows():
     ]
 
 
+def test_missed_row_on_the_pending_list_says_so():
+    assert datasheet.status_word("missed on the schematic", "overrange_mismatch", {"overrange_mismatch"}) \
+        == "missed, pending"
+    assert datasheet.status_word("missed on the schematic", "overrange_mismatch", {"other"}) == "missed"
+    assert datasheet.status_word("met on the schematic", "overrange_mismatch", {"overrange_mismatch"}) == "met"
+
+
 def test_output_names_run_and_replaces_marker(tmp_path):
     project = copy_run(tmp_path)
     (project / "run" / "demo" / "commit").write_text("614e50c\n")
