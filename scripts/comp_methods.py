@@ -1,4 +1,4 @@
-"""Compares the comparator thresholds of two mismatch runs, sample by sample, as a Markdown table."""
+"""Compares two comparator mismatch runs sample by sample, as Markdown tables."""
 
 import argparse
 import re
@@ -13,6 +13,9 @@ SEED = re.compile(r"^\.option seed=(\d+)\b", re.MULTILINE)
 # sample k of one run holds the same mismatch as sample k of the other.
 DRAW_FIGURES = ("tail_vds_mv", "preamp_zero_mv")
 DRAW_TOLERANCE_MV = 1e-3
+
+# the bench's other figures, for --figures
+OTHER_FIGURES = ("preamp_gain", "comp_ua", "kick_diff_mv", "kick_cm_mv", "decision_ns", "d_valid_ns")
 
 # thresholds closer than this are the same, below the 0.05 mV resolution of both searches
 SAME_MV = 1e-3
@@ -33,8 +36,8 @@ def figure(text, name, where):
         raise CompareError(f"{where}: {name} {found[0]!r} is not a number") from None
 
 
-def read_sample(folder):
-    """Seed, threshold and draw figures of one sample's run folder."""
+def read_sample(folder, others=()):
+    """Seed, threshold, draw figures and the named other figures of one sample's run folder."""
     try:
         deck = (folder / "run.sp").read_text()
         log = (folder / "run.log").read_text()
@@ -45,10 +48,10 @@ def read_sample(folder):
         raise CompareError(f"{folder / 'run.sp'}: {len(seeds)} seed options, not one")
     where = folder / "run.log"
     return {"seed": int(seeds[0]), "threshold": figure(log, "threshold_mv", where),
-            **{name: figure(log, name, where) for name in DRAW_FIGURES}}
+            **{name: figure(log, name, where) for name in (*DRAW_FIGURES, *others)}}
 
 
-def read_run(bench):
+def read_run(bench, others=()):
     """Every sample of a bench's run folder, by (corner, number)."""
     bench = Path(bench)
     if not bench.is_dir():
@@ -58,7 +61,7 @@ def read_run(bench):
         match = SAMPLE.fullmatch(run.name)
         if not match:
             raise CompareError(f"{run}: not a sample's run folder")
-        samples[match.group(1), int(match.group(2))] = read_sample(run)
+        samples[match.group(1), int(match.group(2))] = read_sample(run, others)
     if not samples:
         raise CompareError(f"{bench}: no samples")
     return samples
@@ -117,16 +120,38 @@ def table(pairs, names):
     return lines, abs(largest)
 
 
+def figure_table(pairs, names):
+    """Markdown lines: for each figure, the differences over the samples and the values of both runs."""
+    lines = [f"| figure | smallest difference | largest difference | {names[0]} | {names[1]} |",
+             "|---|---|---|---|---|"]
+    for name in (*DRAW_FIGURES, *OTHER_FIGURES):
+        differences = [(first[name] - second[name] + 0.0, key) for key, first, second in pairs]
+        low = min(differences, key=lambda item: item[0])
+        high = max(differences, key=lambda item: item[0])
+        ranges = []
+        for index in (1, 2):
+            values = [item[index][name] for item in pairs]
+            ranges.append(f"{min(values):.6g} to {max(values):.6g}")
+        lines.append(f"| {name} | {low[0]:+.6g} ({low[1][0]} sample {low[1][1]}) | "
+                     f"{high[0]:+.6g} ({high[1][0]} sample {high[1][1]}) | {ranges[0]} | {ranges[1]} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("new", help="the bench folder of one run, for example build/comp-new/spec/comp")
     parser.add_argument("old", help="the bench folder of the other run")
     parser.add_argument("--names", nargs=2, default=["successive approximation", "bisection"])
     parser.add_argument("--tolerance", type=float, default=0.2, help="largest difference allowed, mV")
+    parser.add_argument("--figures", action="store_true",
+                        help="also compare every other figure the bench prints, sample by sample")
     arguments = parser.parse_args(argv)
+    others = OTHER_FIGURES if arguments.figures else ()
     try:
-        pairs = pair(read_run(arguments.new), read_run(arguments.old))
+        pairs = pair(read_run(arguments.new, others), read_run(arguments.old, others))
         lines, largest = table(pairs, arguments.names)
+        if arguments.figures:
+            lines += ["", *figure_table(pairs, arguments.names)]
     except CompareError as error:
         print(f"comp_methods: {error}", file=sys.stderr)
         return 2

@@ -76,6 +76,33 @@ def test_tolerance_is_a_bound(capsys):
     assert "0.1500 mV apart, more than 0.149 mV" in capsys.readouterr().err
 
 
+def test_other_figures_give_known_table(capsys):
+    assert compare(CASES / "new", CASES / "old", "--figures") == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "| comp_ua | -0.2 (tt sample 3) | +0.5 (tt sample 1) | 49 to 51 | 49.2 to 51 |" in lines
+    assert "| kick_cm_mv | -0.5 (tt sample 1) | +1 (tt sample 2) | 35 to 37 | 35 to 36.5 |" in lines
+    assert "| decision_ns | +0 (tt sample 1) | +0.05 (tt sample 2) | 1 to 1.1 | 1 to 1.08 |" in lines
+    assert "| tail_vds_mv | +0 (tt sample 1) | +0 (tt sample 1) | 573.074 to 578.346 | 573.074 to 578.346 |" in lines
+    start = lines.index("| figure | smallest difference | largest difference | successive approximation | bisection |")
+    rows = [line.split("|")[1].strip() for line in lines[start + 2:]]
+    assert rows == [*comp_methods.DRAW_FIGURES, *comp_methods.OTHER_FIGURES]
+
+
+def test_other_figures_are_read_only_when_asked(tmp_path, capsys):
+    new, old = copy_runs(tmp_path)
+    edit(old / "tt_sample_2" / "run.log", "decision_ns = 1.0500000000e+00\n", "")
+    assert compare(new, old) == 0
+    assert compare(new, old, "--figures") == 2
+    assert "0 lines of decision_ns, not one" in capsys.readouterr().err
+
+
+def test_garbled_other_figure_fails(tmp_path, capsys):
+    new, old = copy_runs(tmp_path)
+    edit(new / "tt_sample_3" / "run.log", "comp_ua = 4.9000000000e+01", "comp_ua = 4.9000000000e+0l")
+    assert compare(new, old, "--figures") == 2
+    assert "comp_ua '4.9000000000e+0l' is not a number" in capsys.readouterr().err
+
+
 # runs that cannot be compared
 
 def test_different_seeds_fail(tmp_path, capsys):
