@@ -3,17 +3,6 @@ comparator threshold by successive approximation in one transient, with the real
 
 .param span = 0.025
 
-* conversion periods, read by the control script as well
-* The ten search steps come every 30 ns and the four figure conversions every 40 ns. With 30 ns
-* before a figure conversion, the preamplifier still held up to 0.05 mV (input-referred) of the
-* 21 mV step before it, and preamp_gain read up to 5 % low.
-.param search_period = 30n
-.param figure_period = 40n
-.param figures_start = {9 * search_period + figure_period}
-.csparam search_period = {search_period}
-.csparam figure_period = {figure_period}
-.csparam figures_start = {figures_start}
-
 * supplies, comparator on its own so that its current can be read
 vcmp vdd_cmp 0 {vdd}
 vdac vdd_dac 0 {vdd}
@@ -32,16 +21,11 @@ xbias vdd_bias 0 ibias cmbias vcmo vcmi pbc nbias pbias pfold nbot pcas ncas vrp
 * and is zero after the tenth, so est then holds the threshold found.
 * The 10 fF capacitors hold less charge than ngspice's charge tolerance, so the register never sets
 * the time step. Its moves are exponential (0.2 and 0.5 ns) and end well inside each clock phase.
-vstep step 0 pwl(0 {span/2} 20.4n {span/2} 20.6n {span/4}
-+ {20.4n+search_period} {span/4} {20.6n+search_period} {span/8}
-+ {20.4n+2*search_period} {span/8} {20.6n+2*search_period} {span/16}
-+ {20.4n+3*search_period} {span/16} {20.6n+3*search_period} {span/32}
-+ {20.4n+4*search_period} {span/32} {20.6n+4*search_period} {span/64}
-+ {20.4n+5*search_period} {span/64} {20.6n+5*search_period} {span/128}
-+ {20.4n+6*search_period} {span/128} {20.6n+6*search_period} {span/256}
-+ {20.4n+7*search_period} {span/256} {20.6n+7*search_period} {span/512}
-+ {20.4n+8*search_period} {span/512} {20.6n+8*search_period} {span/1024}
-+ {20.4n+9*search_period} {span/1024} {20.6n+9*search_period} 0)
+vstep step 0 pwl(0 {span/2} 20.4n {span/2} 20.6n {span/4} 60.4n {span/4} 60.6n {span/8}
++ 100.4n {span/8} 100.6n {span/16} 140.4n {span/16} 140.6n {span/32} 180.4n {span/32}
++ 180.6n {span/64} 220.4n {span/64} 220.6n {span/128} 260.4n {span/128} 260.6n {span/256}
++ 300.4n {span/256} 300.6n {span/512} 340.4n {span/512} 340.6n {span/1024} 380.4n {span/1024}
++ 380.6n 0)
 bnext 0 next i = 50u * v(p2_src) / v(vdd_dac) * (v(est) + v(step) * tanh(50 * (0.5 * v(vdd_cmp) - v(d))) - v(next))
 cnext next 0 10f
 rnext next 0 1e12
@@ -50,26 +34,20 @@ cest est 0 10f
 rest est 0 1e12
 
 * after the search, four conversions from the threshold found: -20 mV, +1 mV, +20 mV, -1 mV
-voffset offset 0 pwl(0 0 {15.4n+9*search_period} 0 {15.6n+9*search_period} -0.02
-+ {15.4n+figures_start} -0.02 {15.6n+figures_start} 0.001
-+ {15.4n+figures_start+figure_period} 0.001 {15.6n+figures_start+figure_period} 0.02
-+ {15.4n+figures_start+2*figure_period} 0.02 {15.6n+figures_start+2*figure_period} -0.001)
+voffset offset 0 pwl(0 0 375.4n 0 375.6n -0.02 415.4n -0.02 415.6n 0.001 455.4n 0.001 455.6n 0.02
++ 495.4n 0.02 495.6n -0.001)
 
 binp source_p 0 v = 0.4 + (v(est) + v(offset)) / 2
 binn source_n 0 v = 0.4 - (v(est) + v(offset)) / 2
 rsp source_p pad_p 50
 rsn source_n pad_n 50
 
-* clocks, 200 ps edges through 50 ohm
-* P1E falls at 10 ns, P1 0.5 ns later, P2 from 13 to 18 ns, then P1 and P1E again from 20.5 ns, as
-* in the bisection deck. Each P1E fall stands for 97 ns of a real conversion. Each clock is the sum
-* of ten search pulses and, in series, four figure pulses.
-vp1 p1_src p1_figures pulse({vdd} 0 10.4n 0.2n 0.2n 9.8n {search_period} 10)
-vp1e p1e_src p1e_figures pulse({vdd} 0 9.9n 0.2n 0.2n 10.3n {search_period} 10)
-vp2 p2_src p2_figures pulse(0 {vdd} 12.9n 0.2n 0.2n 4.8n {search_period} 10)
-vp1f p1_figures 0 pulse(0 {-vdd} {10.4n+figures_start} 0.2n 0.2n 9.8n {figure_period} 4)
-vp1ef p1e_figures 0 pulse(0 {-vdd} {9.9n+figures_start} 0.2n 0.2n 10.3n {figure_period} 4)
-vp2f p2_figures 0 pulse(0 {vdd} {12.9n+figures_start} 0.2n 0.2n 4.8n {figure_period} 4)
+* clocks, 200 ps edges through 50 ohm, one conversion every 40 ns
+* P1E falls at 10 ns and every 40 ns after, P1 0.5 ns later, P2 from 13 to 18 ns, then P1 and P1E
+* again from 20.5 ns, as in the bisection deck. Each P1E fall stands for 97 ns of a real conversion.
+vp1 p1_src 0 pulse({vdd} 0 10.4n 0.2n 0.2n 9.8n 40n)
+vp1e p1e_src 0 pulse({vdd} 0 9.9n 0.2n 0.2n 10.3n 40n)
+vp2 p2_src 0 pulse(0 {vdd} 12.9n 0.2n 0.2n 4.8n 40n)
 rp1 p1_src p1 50
 rp1e p1e_src p1e 50
 rp2 p2_src p2 50
@@ -114,14 +92,7 @@ save vdd_cmp d stb in_p in_n source_p source_n est xdut.preamp_p xdut.preamp_n x
 * One transient and no reset, so the mismatch drawn when the deck was read holds throughout, and the
 * bisection deck's check that it held across resets has nothing to compare here. preamp_zero_mv is
 * printed so that the draws of the two decks can be compared sample by sample.
-* The figure conversions' P1E falls: 20 mV below the threshold found, 1 mV above it (up), 20 mV
-* above (prime) and 1 mV below (down).
-let found_at = 10e-9 + figures_start
-let up_fall = found_at + figure_period
-let prime_fall = up_fall + figure_period
-let down_fall = prime_fall + figure_period
-let stop_time = down_fall + 5e-9
-tran 0.2n $&stop_time
+tran 0.2n 535n
 let half = v(vdd_cmp)[0] / 2
 let input_diff = v(in_p) - v(in_n)
 let source_diff = v(source_p) - v(source_n)
@@ -142,7 +113,7 @@ set followed = ( )
 set settled = ( )
 let step = 0
 repeat 10
-  let sampled = 10e-9 + search_period * step
+  let sampled = 10e-9 + 40e-9 * step
   let read = sampled + 4.9e-9
   let after = sampled + 8.3e-9
   meas tran applied find source_diff at=$&sampled
@@ -166,47 +137,38 @@ repeat 10
 end
 let threshold = ($lower + $upper) / 2
 set threshold_value = "$&threshold"
-meas tran found find v(est) at=$&found_at
+meas tran found find v(est) at=400n
 if abs(found - threshold) lt 1e-6
   set followed = ( $followed 1 )
 end
 
 * 1 mV above the threshold, after 20 mV below it
-let read = up_fall + 4.9e-9
-let before = up_fall - 0.1e-9
-let start = up_fall - 5e-9
-meas tran decided_up find v(d) at=$&read
-meas tran out_up find preamp_out at=$&before
+meas tran decided_up find v(d) at=454.9n
+meas tran out_up find preamp_out at=449.9n
 let strobe_up = -1
 let d_up = -1
-meas tran strobe_up when v(stb)=$&half rise=1 td=$&start
-meas tran d_up when v(d)=$&half rise=1 td=$&start
+meas tran strobe_up when v(stb)=$&half rise=1 td=445n
+meas tran d_up when v(d)=$&half rise=1 td=445n
 
 * kickback on the comparator inputs, from just before the strobe
 let input_cm = (v(in_p) + v(in_n)) / 2
-let kick_start = up_fall + 0.2e-9
-let kick_end = up_fall + 5e-9
-meas tran diff_before find input_diff at=$&kick_start
-meas tran diff_high max input_diff from=$&kick_start to=$&kick_end
-meas tran diff_low min input_diff from=$&kick_start to=$&kick_end
-meas tran cm_before find input_cm at=$&kick_start
-meas tran cm_high max input_cm from=$&kick_start to=$&kick_end
-meas tran cm_low min input_cm from=$&kick_start to=$&kick_end
+meas tran diff_before find input_diff at=450.2n
+meas tran diff_high max input_diff from=450.2n to=455n
+meas tran diff_low min input_diff from=450.2n to=455n
+meas tran cm_before find input_cm at=450.2n
+meas tran cm_high max input_cm from=450.2n to=455n
+meas tran cm_low min input_cm from=450.2n to=455n
 let kick_diff_mv = 1000 * max(diff_high - diff_before, diff_before - diff_low)
 let kick_cm_mv = 1000 * max(cm_high - cm_before, cm_before - cm_low)
 
 * 1 mV below the threshold, after 20 mV above it
-let read = down_fall + 4.9e-9
-let before = down_fall - 0.1e-9
-let start = down_fall - 5e-9
-meas tran decided_down find v(d) at=$&read
-meas tran out_down find preamp_out at=$&before
+meas tran decided_down find v(d) at=534.9n
+meas tran out_down find preamp_out at=529.9n
 let strobe_down = -1
 let d_down = -1
-meas tran strobe_down when v(stb)=$&half rise=1 td=$&start
-meas tran d_down when v(d)=$&half fall=1 td=$&start
-let start = prime_fall + 8e-9
-meas tran comp_current avg i(vcmp) from=$&start to=$&stop_time
+meas tran strobe_down when v(stb)=$&half rise=1 td=525n
+meas tran d_down when v(d)=$&half fall=1 td=525n
+meas tran comp_current avg i(vcmp) from=498n to=535n
 
 * figures
 * The conversion times count from the P1E fall of that conversion, which stands for 97 ns.
@@ -214,14 +176,14 @@ let preamp_gain = (out_down - out_up) / 0.002
 let comp_ua = -1e6 * comp_current
 print tail_vds_mv preamp_zero_mv preamp_gain comp_ua kick_diff_mv kick_cm_mv
 * d must follow the strobe within the 5 ns read after each P1E fall
-let up_found = strobe_up gt 0 and d_up gt strobe_up and d_up lt up_fall + 5e-9
-let down_found = strobe_down gt 0 and d_down gt strobe_down and d_down lt down_fall + 5e-9
+let up_found = strobe_up gt 0 and d_up gt strobe_up and d_up lt 455e-9
+let down_found = strobe_down gt 0 and d_down gt strobe_down and d_down lt 535e-9
 let toggled = up_found and down_found
 if toggled
   let up_ns = 1e9 * (d_up - strobe_up)
   let down_ns = 1e9 * (d_down - strobe_down)
   let decision_ns = max(up_ns, down_ns)
-  let d_valid_ns = 1e9 * max(d_up - up_fall, d_down - down_fall) + 97
+  let d_valid_ns = max(1e9 * (d_up - 400e-9), 1e9 * (d_down - 480e-9)) + 47
   print decision_ns d_valid_ns
 end
 

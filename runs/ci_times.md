@@ -92,10 +92,21 @@ cost of these benches.
 | ramp, ff_cold | 100 ps to 200 ps | the stage's output by 0.057 mV or less (peak error 0.103 to 0.061 mV), no decision; the held value by up to 2.1 mV; bad points 0 in both | 354 to 261 s |
 | power, tt | 50 ps to 100 ps | 2.3627 to 2.3628 mW | 274 to 150 s |
 | cmshift, tt, samples 1 and 2 | 50 ps to 100 ps | drift 3.212 and 3.305 mV to 3.289 and 3.267 mV | 120 to 73 s |
+| comp, tt and ff_cold (not kept) | conversion period 40 to 30 ns | preamp_gain 0.6 to 4.5 % low and comp_ua 2 % high in 30 samples at tt; 4 of the 30 thresholds by one search step (0.049 mV) | 6.39 to 5.76 s a sample at tt, 8.34 to 7.97 s at ff_cold |
 
 The ramp's rows count wrong decisions and residues outside +/-500 mV, whose largest is 454 mV, and the
 held value moves with the bench's next-stage switch's charge injection, as it did from 50 to 100 ps. The
 model row does not read the ramp bench (its own ramp already runs at 200 ps).
+
+The comparator's conversion period was tried later, on the schematic, against commit 815e8ab
+(Comparator threshold in one transient, section Conversion period). 30 ns for every conversion leaves
+the preamplifier unsettled before the figure conversions, hence the row above. With only the ten
+search steps at 30 ns (commit 789893a) every figure agreed and every threshold was within one step at
+all four corners, but a sample took 5 % less CPU at tt and 1 % less at ff_cold, so the bench stays at
+40 ns. Two thirds of its transient iterations fall in the 10.5 ns after each strobe, not in the
+sampling phases. A 30-sample run of the 40 ns deck took 181 to 247 s of CPU a corner on this machine,
+far below the 981 to 1454 s in the table of d29cb16, which ran the bisection deck. CI has not been
+run since, so the comp bench's present share of CI is not known.
 
 ## Merged fingers
 

@@ -194,6 +194,126 @@ At ss_hot the first conversion, at exactly zero input, was still resolving 2.8 n
 earlier version of the deck read d there and refused the run. It now reads d at 4.9 ns, as the
 bisection deck does, and after P2 falls.
 
+## Conversion period
+
+The deck converts every 40 ns. The first 10.5 ns after each P1E fall hold the strobe, the reads of d
+(4.9 ns after the fall and, after P2, 8.3 ns) and P2, and the remaining 29.5 ns are the sampling
+phase. To save CPU we shortened the period to 30 ns in two ways, both keeping those first 10.5 ns as
+they are, so that d is still read where the slow first decision at ss_hot needs it:
+
+- 30 ns for every conversion, so the sampling phase is 19.5 ns throughout,
+- 30 ns for the ten search steps only, with the four figure conversions left at 40 ns.
+
+Both passed every check of the deck in every run below. Neither is kept and the deck stays at 40 ns,
+because the first moves two figures, and the second, which keeps every figure, saves 5 % of a sample
+at tt and almost nothing at ff_cold.
+
+All runs are on the schematic (the bench holds no OTA). The 40 ns deck is that of commit 815e8ab, the
+30 ns search that of commit 789893a, and 30 ns throughout is 789893a's deck with `figure_period` set to
+30n, run from a working copy. Each corner was run with
+
+    signoff sim signoff/mdac.toml comp --corner CORNER --samples 30 -j 2 --out build/RUN-CORNER
+    python3 scripts/comp_methods.py --figures --names "30 ns" "40 ns" build/RUN-CORNER/spec/comp build/40ns-CORNER/spec/comp
+
+where `--figures` compares every other figure the bench prints, sample by sample, besides the
+threshold. In every pair tail_vds_mv and preamp_zero_mv agree to 1e-8 mV, so the draws are the same.
+
+### Thresholds, 30 samples
+
+| deck | corner | samples that differ from 40 ns | largest difference (mV) | mean -/+ 3 sigma (mV) | at 40 ns (mV) |
+|---|---|---|---|---|---|
+| 30 ns throughout | tt | 4, 21, 22, 28 | 0.0488 | -5.4701 / 5.1153 | -5.4540 / 5.0992 |
+| 30 ns search | tt | 4, 21, 22, 28 | 0.0488 | -5.4701 / 5.1153 | -5.4540 / 5.0992 |
+| 30 ns search | ss_hot | 28 | 0.0488 | -5.3874 / 5.0619 | -5.3904 / 5.0616 |
+| 30 ns search | ss_cold | none | 0 | -5.3481 / 4.9835 | -5.3481 / 4.9835 |
+| 30 ns search | ff_cold | 2, 4, 5, 14 | 0.0488 | -5.3418 / 4.9935 | -5.3597 / 5.0048 |
+
+Every difference is one step of the search, against the 0.2 mV allowed. 30 ns throughout was run at
+tt alone, since its search is the same as the 30 ns search's.
+
+### Other figures, 30 samples at tt
+
+Smallest to largest difference from the 40 ns deck over the 30 samples:
+
+| figure | 30 ns throughout | 30 ns search |
+|---|---|---|
+| preamp_gain | -0.53 to -0.058 | -0.0039 to +0.0053 |
+| comp_ua (uA) | +1.01 to +1.24 | -0.22 to +0.017 |
+| kick_diff_mv | -0.045 to +0.006 | -0.045 to +0.002 |
+| kick_cm_mv | -2.28 to +2.04 | -1.43 to +1.39 |
+| decision_ns | -0.094 to +0.031 | -0.057 to +0.023 |
+| d_valid_ns | -0.094 to +0.025 | -0.056 to +0.018 |
+
+With 30 ns throughout, preamp_gain reads 0.6 to 4.5 % low in every sample, because the preamplifier
+has not finished settling from the 21 mV step of the conversion before (0.05 mV of it,
+input-referred, in sample 10 and 0.006 mV in sample 19). comp_ua is averaged from P2's fall to 5 ns
+after the next P1E fall, a window 10 ns shorter at 30 ns, so it reads 2 % high. With the figure
+conversions back at 40 ns both agree again.
+
+With either deck the kickbacks and decision times still move, by up to 1.7 mV and 0.13 ns with the
+30 ns search at the other corners. That is the 0.2 ns time step and not the period. The 40 ns deck of ff_cold
+sample 21 gives decision_ns 0.899 ns at a 0.2 ns maximum step and 1.028 and 0.996 ns at 0.199 and
+0.201 ns (ngspice -b on signoff's run.sp with its start-up file), and the 30 ns search gives 1.032 ns.
+
+### Without mismatch, every corner
+
+`--samples 0`, two runs at a time, the same commits. Each cell gives 40 ns / 30 ns search / 30 ns
+throughout.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| threshold_mv | -0.024 / +0.024 / +0.024 | +0.024 / +0.024 / +0.024 | +0.024 / -0.024 / -0.024 | +0.024 / -0.024 / -0.024 |
+| tail_vds_mv | 572.24 / 572.24 / 572.24 | 570.20 / 570.20 / 570.20 | 218.46 / 218.46 / 218.46 | 635.29 / 635.29 / 635.29 |
+| preamp_gain | 10.171 / 10.167 / 10.045 | 9.810 / 9.810 / 9.468 | 11.780 / 11.780 / 11.488 | 10.503 / 10.503 / 10.476 |
+| decision_ns | 1.008 / 1.006 / 1.042 | 1.024 / 1.025 / 1.028 | 1.377 / 1.380 / 1.382 | 0.995 / 0.998 / 0.996 |
+| d_valid_ns | 98.660 / 98.660 / 98.691 | 98.968 / 98.968 / 98.971 | 99.282 / 99.285 / 99.287 | 98.452 / 98.456 / 98.454 |
+| comp_ua | 53.40 / 53.40 / 54.57 | 54.28 / 54.30 / 55.39 | 47.88 / 47.88 / 48.87 | 53.10 / 53.21 / 54.40 |
+| kick_diff_mv | 0.0502 / 0.0506 / 0.0565 | 0.0509 / 0.0511 / 0.0551 | 0.0320 / 0.0305 / 0.0304 | 0.0351 / 0.0361 / 0.0361 |
+| kick_cm_mv | 37.35 / 36.92 / 39.95 | 29.64 / 29.64 / 29.65 | 25.25 / 25.25 / 25.25 | 42.14 / 42.14 / 42.14 |
+
+preamp_zero_mv is below 2e-9 mV in every run. The thresholds sit one step either side of zero, as
+before. The gain reads up to 3.5 % low (ss_hot) with 30 ns throughout.
+
+### Settling in a 30 ns search step
+
+The comparator's input has settled when P1E falls, but the preamplifier is still moving. In sample 1,
+over the last 5 ns before the second step's P1E fall (a 12.5 mV step), we read (ngspice -b on
+signoff's run.sp with its start-up file and a few added reads):
+
+| corner | input 5 ns before, off the source's value, 30 ns / 40 ns (uV) | preamplifier output move in the last 5 ns, 30 ns / 40 ns (mV) |
+|---|---|---|
+| tt | 1.6 / 0.02 | 3.9 / 0.39 |
+| ss_cold | 4.8 / 1.1 | 11.8 / 3.0 |
+| ff_cold | 1.2 / 0.07 | 3.9 / 0.39 |
+
+So at 30 ns each search decision carries four to ten times more of the step before it than at
+40 ns. That share is of a step that halves each time, so it is smallest where the search is closest
+to the threshold, which fits the thresholds above agreeing to one step.
+
+### CPU time
+
+ngspice -b on signoff's run.sp with its start-up file, each 40 ns run beside its 30 ns twin (one core
+each), three times, user plus system time:
+
+| deck | corner | 40 ns, s a sample | 30 ns, s a sample | saved | transient iterations saved |
+|---|---|---|---|---|---|
+| 30 ns throughout | tt, samples 1 to 3 | 6.39 | 5.76 | 10 % | 10 to 12 % |
+| 30 ns throughout | ff_cold, samples 1 to 3 | 8.34 | 7.97 | 4 % | 1 to 5 % |
+| 30 ns search | tt, samples 1 to 3 | 6.54 | 6.20 | 5 % | 7 to 8 % |
+| 30 ns search | ff_cold, samples 1 to 3 | 8.59 | 8.54 | 1 % | -1 to +3 % |
+| 30 ns throughout | tt, no mismatch | 6.55 | 5.75 | 12 % | 12 % |
+| 30 ns search | ff_cold, no mismatch | 9.09 | 8.45 | 7 % | 6 % |
+
+The transient is about 90 % of a sample (5.9 of 6.4 s at tt), and the 130 ns that 30 ns throughout
+removes are quiet sampling phase, worth about 15 iterations a nanosecond against about 70 in the
+10.5 ns after each P1E fall (tt, no mismatch). Two thirds of the transient's iterations are spent in
+those 10.5 ns windows, so the period can save little. In the mismatch samples at ff_cold the shorter
+decks also took more iterations in the conversions themselves, and the saving nearly vanishes. Whole
+30-sample runs (`-j 2`, beside other simulations) took 181 to 247 s of CPU with the 40 ns deck and
+166 to 262 s with the 30 ns search over the four corners. At ff_cold the search's two runs took 236
+and 262 s against 247 s, so on this machine the difference is lost in the spread between runs. CI
+was not run with either deck.
+
 ## Not run
 
 Only tt was compared over 30 samples. The other corners were compared on three samples at ff_cold
