@@ -96,6 +96,7 @@ cost of these benches.
 | model, step run, four corners | 50 ps to 100 ps | tau by 0.0009 ns or less (3.1802 to 3.1793 ns at ff_cold); the row 0.4792 to 0.4793 mV at ss_hot, unchanged at the others | 68 to 79 s to 64 to 73 s (the step run 11 to 13 s to 7 to 8 s) |
 | model, ramp run, four corners | 200 ps to 300 ps | the row by up to 1.3 uV (0.0755 to 0.0742 mV at ff_cold, 0.4792 to 0.4799 mV at ss_hot), no decision | the ramp run 49 to 57 s to 40 to 44 s |
 | model, ramp run, four corners | 200 ps to 400 ps | the row by up to 3.0 uV (0.0616 to 0.0646 mV at tt, 0.4792 to 0.4789 mV at ss_hot), no decision | the ramp run 35 to 40 s |
+| comp, tt and ff_cold (not kept) | conversion period 40 to 30 ns | preamp_gain 0.6 to 4.5 % low and comp_ua 2 % high in 30 samples at tt; 4 of the 30 thresholds by one search step (0.049 mV) | 6.39 to 5.76 s a sample at tt, 8.34 to 7.97 s at ff_cold |
 
 The ramp's rows count wrong decisions and residues outside +/-500 mV, whose largest is 454 mV, and the
 held value moves with the bench's next-stage switch's charge injection, as it did from 50 to 100 ps. The
@@ -118,6 +119,16 @@ microvolts anywhere in the stage can move those counts by one without any change
 
 The model bench keeps 50 ps in its step run and 200 ps in its ramp run, because its row moved at every
 longer step tried. The step run at 100 ps would save about 5 s a corner for a move of 0.1 uV.
+
+The comparator's conversion period was tried later, on the schematic, against commit 815e8ab
+(Comparator threshold in one transient, section Conversion period). 30 ns for every conversion leaves
+the preamplifier unsettled before the figure conversions, hence the row above. With only the ten
+search steps at 30 ns (commit 789893a) every figure agreed and every threshold was within one step at
+all four corners, but a sample took 5 % less CPU at tt and 1 % less at ff_cold, so the bench stays at
+40 ns. Two thirds of its transient iterations fall in the 10.5 ns after each strobe, not in the
+sampling phases. A 30-sample run of the 40 ns deck took 181 to 247 s of CPU a corner on this machine,
+far below the 981 to 1454 s in the table of d29cb16, which ran the bisection deck. CI has not been
+run since, so the comp bench's present share of CI is not known.
 
 ## Merged fingers
 
