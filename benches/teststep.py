@@ -1,8 +1,8 @@
-"""teststep bench: the stage's threshold by bisection, then the conversions and test mode.
+"""teststep bench: the stage's threshold in one transient, then the conversions and test mode.
 
-d_cosim takes part in one analysis only (a second tran or a reset leaves the sequencer with no
-ports), so the bisection, which resets between steps, runs as a deck of its own without the
-sequencer, and the conversion deck with the sequencer runs once with the threshold found.
+The conversion deck needs the threshold before it starts, because d_cosim takes part in one analysis
+only (a second tran or a reset leaves the sequencer with no ports). The search therefore runs first
+as a deck of its own, without the sequencer and at the default tolerances.
 """
 
 import os

@@ -54,7 +54,7 @@ set num_threads=1
 save v(VINP) v(VINN) v(DOUT) v(VDD) v(VOUTP) v(VOUTN) v(win1) v(win0)
 
 * conversions at th - 1 mV (amplify from 100 and 200 ns) and th + 1 mV (from 300 ns), then test mode
-tran 100p 1250n
+tran 200p 1250n
 let vin = v(VINP) - v(VINN)
 let dec = v(DOUT) / v(VDD)
 let vout = v(VOUTP) - v(VOUTN)
