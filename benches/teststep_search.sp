@@ -8,10 +8,11 @@ xloadp VOUTP 0 nextstage
 xloadn VOUTN 0 nextstage
 
 * search register
-* est holds the bisection's middle, 0 at the operating point. While P2 is high, next is driven to est
-* plus step, down if DOUT is high, and while P1 is high est follows next, so the input moves at the start
-* of the sampling phase and has settled long before P1E falls. step is zero for the two end checks, then
-* halves at every conversion from span/2, so after the ninth conversion est holds the threshold found.
+* est holds the middle of the bracket, 0 at the operating point. While P2 is high, next is driven to
+* est plus step, down if DOUT is high, and while P1 is high est follows next, so the input moves at the
+* start of the sampling phase and has settled long before P1E falls. step is zero for the two end checks,
+* then span/2, halving at every conversion. The control script brackets the threshold from the same
+* decisions and checks the input against it at every sampling instant.
 * The 10 fF capacitors hold less charge than ngspice's charge tolerance, so the register never sets the
 * time step.
 vstep step 0 pwl(0 0 167.4n 0 167.6n {span/2} 267.4n {span/2} 267.6n {span/4} 367.4n {span/4}
@@ -25,9 +26,9 @@ cest est 0 10f
 rest est 0 1e12
 
 * end checks, +span first
-* At ss_cold the stage leans about 80 uV towards its previous decision. Every bisection step started
-* from the operating point with DOUT low, so the search's first conversion, which sets the sign, follows
-* the -span check to see the same history.
+* At ss_cold the stage leans about 80 uV towards its previous decision. The first trial, which sets the
+* sign, follows the -span check, so that it sees DOUT low as a lone conversion from the operating point
+* does.
 voffset offset 0 pwl(0 {span} 67.4n {span} 67.6n {-span} 167.4n {-span} 167.6n 0)
 
 * input est + offset around 0.4 V; pads at zero differential; normal mode
@@ -49,7 +50,7 @@ rfval fval_src FVAL 50
 * clocks through 50 ohm, 200 ps edges, 100 ns conversions
 * The run starts in the sampling phase, so that the operating point puts the top plates at VCMI. P1E
 * falls at 17 ns and every 100 ns after, and P2 rises 3 ns later. Nothing moves before the first fall,
-* so the 97 ns that the bisection waited are not needed.
+* so it comes early.
 vp1 p1_src 0 pulse({vdd} 0 17.4n 0.2n 0.2n 49.8n 100n)
 rp1 p1_src P1 50
 vp1e p1e_src 0 pulse({vdd} 0 16.9n 0.2n 0.2n 50.3n 100n)
@@ -66,8 +67,8 @@ let half = v(VDD)[0] / 2
 let source_diff = v(vinp_src) - v(vinn_src)
 
 * nine conversions: +6 mV, -6 mV, then seven halvings of 12 mV
-* The input at every sampling instant must be what the bisection would apply after the same decisions,
-* to within a microvolt, and DOUT must be at a logic level 18 ns later, where the bisection read it.
+* The input at every sampling instant must be the middle of the bracket (or the end checked) to within
+* a microvolt, and DOUT must be at a logic level 18 ns later.
 let lower = -0.006
 let upper = 0.006
 let followed = 0
@@ -117,7 +118,7 @@ end
 echo teststep_search: decisions $decisions
 
 if followed lt 9
-  echo "ERROR: the input at a sampling instant was not the bisection's value; no threshold"
+  echo "ERROR: the input at a sampling instant was not the search's value; no threshold"
   quit 1
 end
 if settled lt 9

@@ -97,6 +97,79 @@ The ramp's rows count wrong decisions and residues outside +/-500 mV, whose larg
 held value moves with the bench's next-stage switch's charge injection, as it did from 50 to 100 ps. The
 model row does not read the ramp bench (its own ramp already runs at 200 ps).
 
+### Threshold search of the teststep bench
+
+The teststep bench finds the whole stage's threshold before its conversion deck runs 1 mV either side of
+it. The search was a bisection: end checks at +6 and -6 mV and seven halvings of 12 mV, each a `reset`
+and a fresh 120 ns transient at 50 ps. It now runs as nine conversions of one transient at 100 ps
+(benches/teststep_search.sp), with the comparator bench's search register (Comparator threshold in one
+transient, How the search works) driving the stage's input through 50 ohm. est holds the bisection's
+middle, and an offset source adds +6 mV and then -6 mV for the end checks while the register's step is
+zero. The step is then 3 mV and halves at every conversion. P1E falls at 17 ns and every 100 ns after,
+and DOUT is read 18 ns after each fall, as in the bisection. The deck prints an ERROR line and exits 1,
+so the bench fails, when:
+
+- the input at a sampling instant differs from the bisection's value by 1 uV or more,
+- DOUT is not within 20 % of a rail when it is read,
+- the stage decides 0 at +6 mV or 1 at -6 mV.
+
+On copies of the deck at tt, 10 mV in series with VINP tripped the +6 mV check (-10 mV) and the -6 mV
+check (+10 mV), and 10 uV added to the source tripped the input check. The logic-level check was not
+exercised.
+
+The order of the end checks matters at ss_cold, because there the stage leans towards its previous
+decision. We measured this with variants of the deck that take twelve halvings (1.5 uV), and with a
+further variant that puts a conversion at est - 6 mV or est + 6 mV before every trial, so that each
+trial follows a known decision. Thresholds in mV, all at 50 ps, with ngspice -b on decks assembled
+against the header and netlist that signoff wrote for the bench:
+
+| corner | bisection | one transient, -6 mV check first | one transient, +6 mV check first | after a 0 | after a 1 |
+|---|---|---|---|---|---|
+| tt | -0.0015 | -0.0015 | not run | -0.0015 | -0.0015 |
+| ss_hot | -0.0015 | -0.0015 | not run | not run | not run |
+| ss_cold | +0.0483 | -0.0015 | +0.0015 | +0.0513 | -0.0308 |
+| ff_cold | -0.0015 | -0.0015 | not run | not run | not run |
+
+At ss_cold the threshold after a 0 lies 82 uV above the one after a 1. Every bisection step starts
+from the operating point with DOUT low, and the bisection's +0.0483 mV lies within 3 uV of the
+threshold after a 0. With the -6 mV check first, the first trial (at 0 mV) follows a 1. The first seven
+trials of that variant are the bench's own, and they put ss_cold at -0.0469 mV, one step below the
+bisection's +0.0469 mV. The deck therefore runs the +6 mV check first, so the first trial follows a 0.
+Later trials follow the previous trial, so the two searches can still differ by one step where the
+stage's hysteresis is a large part of a step. We have not looked for the cause of the hysteresis.
+
+The search at 100 ps took the same decisions as at 50 ps at all four corners, both in the deck and in
+the twelve-halving variant (-6 mV check first). The conversion deck went from 100 to 200 ps. It has 16 %
+fewer time points (28,848 instead of 34,423 at tt), because most of its points sit on the clock edges,
+where its tolerances (reltol 1e-5) set the step.
+
+Both benches side by side on this machine, one corner at a time, each on one core. The old one ran in a
+copy of commit 815e8ab and the new one at commit 4962bbb, extracted OTA with merged fingers, the rest
+schematic, no mismatch. CPU is user plus system time of the whole command.
+
+    signoff sim signoff/mdac.toml teststep --corner CORNER --samples 0 -j 2 --out build/pair-old-CORNER
+    signoff sim signoff/mdac.toml teststep --corner CORNER --samples 0 -j 2 --out build/pair-new-CORNER
+
+| figure, old / new | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| threshold_found_mv | -0.0469 / -0.0469 | -0.0469 / -0.0469 | 0.0469 / 0.0469 | -0.0469 / -0.0469 |
+| step_diff_mv | -0.00111 / -0.00111 | -0.01708 / -0.01702 | -0.00049 / -0.00047 | -0.00063 / -0.00065 |
+| normal_step_mv | 949.88259 / 949.88265 | 949.23200 / 949.23320 | 949.77116 / 949.77127 | 949.87977 / 949.87979 |
+| test_step_mv | 949.88148 / 949.88155 | 949.21492 / 949.21618 | 949.77067 / 949.77080 | 949.87914 / 949.87914 |
+| normal_input_mv | -0.04688 / -0.04688 | -0.04688 / -0.04688 | 0.04688 / 0.04688 | -0.04688 / -0.04688 |
+| s1_spread_uv | 0.08065 / 0.08276 | 1.63174 / 1.62543 | 0.18298 / 0.16741 | 0.04314 / 0.04305 |
+| s2_spread_uv | 0.01084 / 0.01582 | 0.47749 / 0.47410 | 0.06245 / 0.04241 | 0.00562 / 0.03472 |
+| forced low and high conversions | 3, 3 / 3, 3 | 3, 3 / 3, 3 | 3, 3 / 3, 3 | 3, 3 / 3, 3 |
+| search deck (s) | 43 / 20 | 35 / 20 | 40 / 22 | 42 / 24 |
+| conversion deck (s) | 92 / 78 | 88 / 76 | 87 / 79 | 90 / 84 |
+| CPU of the bench (s) | 138.3 / 102.2 | 127.4 / 99.1 | 131.1 / 105.0 | 136.3 / 112.0 |
+
+The deck times are wall times from the run folders' files. The row figure moves by 0.06 uV at most and
+the normal step by 1.2 uV, both from the conversion deck's step. Over the four corners the bench takes
+418 s of CPU instead of 533 s, 21 % less. CI was not run. In the last CI run the bench took 462 to 486 s
+a corner, and the same saving there would be about 7 minutes of CPU, under a minute of wall time on
+8 cores. The conversion deck is now four fifths of the bench.
+
 ## Merged fingers
 
 Magic writes each drawn finger as its own transistor, so the stage's transients evaluate every finger
