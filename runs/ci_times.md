@@ -164,11 +164,12 @@ schematic, no mismatch. CPU is user plus system time of the whole command.
 | conversion deck (s) | 92 / 78 | 88 / 76 | 87 / 79 | 90 / 84 |
 | CPU of the bench (s) | 138.3 / 102.2 | 127.4 / 99.1 | 131.1 / 105.0 | 136.3 / 112.0 |
 
-The deck times are wall times from the run folders' files. The row figure moves by 0.06 uV at most and
-the normal step by 1.2 uV, both from the conversion deck's step. Over the four corners the bench takes
-418 s of CPU instead of 533 s, 21 % less. CI was not run. In the last CI run the bench took 462 to 486 s
-a corner, and the same saving there would be about 7 minutes of CPU, under a minute of wall time on
-8 cores. The conversion deck is now four fifths of the bench.
+The deck times are wall times from the run folders' files. Commit 9667dbe changes only the search
+deck's comments and one message, and at tt it gave the same figures in 99.3 s of CPU. The row figure
+moves by 0.06 uV at most and the normal step by 1.2 uV, both from the conversion deck's step. Over the
+four corners the bench takes 418 s of CPU instead of 533 s, 21 % less. CI was not run. In the last CI
+run the bench took 462 to 486 s a corner, and the same saving there would be about 7 minutes of CPU,
+under a minute of wall time on 8 cores. The conversion deck is now four fifths of the bench.
 
 ## Merged fingers
 
