@@ -23,9 +23,17 @@ VDD/2.
 
 ### Sequencer lost after a second analysis
 d_cosim takes part in one analysis only: after a reset or a second tran, the co-simulator reports no
-ports and ngspice hangs. The teststep bench therefore runs its threshold search (which resets between
-steps) as a deck of its own without the sequencer, and the conversions with the sequencer as a second
-deck, both from benches/teststep.py.
+ports and ngspice hangs. The teststep bench therefore ran its threshold search (a bisection that reset
+between steps) as a deck of its own without the sequencer, and the conversions with the sequencer as a
+second deck, both from benches/teststep.py. The search now runs in one transient, still in its own deck.
+
+### Threshold search one step off at ss_cold
+The teststep bench's search in one transient first ran its -6 mV end check first, so its first trial
+followed a decision of 1, and at ss_cold it found the threshold one step (0.094 mV) below the reset
+bisection. The stage leans about 80 uV towards its previous decision there (+0.051 mV after a 0, -0.031 mV
+after a 1). The bisection started every step from the operating point with DOUT low, so the deck now runs
+the +6 mV check first, and all four corners agree with the bisection. The cause of the lean was not
+looked for.
 
 ### Sequencer forced one conversion after TEST fell
 The logic bench (benches/logic/seq_tb.sv around the model) found FORCE still high, with a window marked,
@@ -322,6 +330,12 @@ now sit between them: below 0.03 mV.
 Two 0.5 um delay inverters let stb rise 0.18 ns after sw_top was off. They are now L 0.8 um (0.40 ns at
 tt, 0.55 ns at ss_cold).
 
+### A 30 ns conversion in the comparator bench
+With every conversion of the comparator bench at 30 ns instead of 40 ns, the preamplifier was still
+settling from the conversion before when the figure conversions ran: preamp_gain read up to 4.5 % low and
+comp_ua 2 % high (30 samples at tt). With only the search at 30 ns the figures held, but a sample took 1
+to 5 % less CPU, so the bench stays at 40 ns (runs/comp_methods.md).
+
 ### First decision still resolving at 2.8 ns
 When the comparator's threshold search moved into one transient, the first conversion at zero input
 without mismatch at ss_hot was still resolving 2.8 ns after P1E fell, where the new deck first read d.
@@ -361,7 +375,9 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
   arguments ('c ? f() : g()'); the same expression in a B source is accepted.
 - Parallel `signoff sim` runs of one configuration share a folder unless each has its own `--out`.
 - A run folder's deck rerun by hand needs the run's .spiceinit (ngbehavior=hsa among others). Without
-  it, one operating point of the resized OTA put the NMOS cascode sources 43 mV lower than signoff's run.
+  it, one operating point of the resized OTA put the NMOS cascode sources 43 mV lower than signoff's run,
+  and the comparator bench drew another mismatch. `SPICE_USERINIT_DIR` set to the run's spice folder
+  gives the same draw and behaviour.
 - When testmux stopped being a listed cell (it is now included by the stage, so that signoff netlists
   tgate once), the comparator bench, which instantiates testmux, failed with an unknown subcircuit at the
   crossings (runs/crossings.md). It includes cells/testmux.spice itself now.
