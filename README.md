@@ -39,76 +39,84 @@ merges the fingers that share all four nets into one device with m set to their 
 netlist. The capacitor array, bias, switches, comparator and dacctl stay schematic, with junction
 areas and estimated wire loads. The comparator and dacctl benches contain no OTA, so their figures are
 schematic alone. signoff's own table says "on the schematic" for every row of
-this mixed netlist; its notes name the cells simulated without a layout. All figures come from the run
-of `.ci/run` in a fresh clone on commit 6a73456 (2026-12-21), with per-bench times in
+this mixed netlist; its notes name the cells simulated without a layout. All figures come from the spec
+check of `.ci/run` in a fresh clone on commit fad68da (2026-12-21), with per-bench times in
 runs/ci_times.md. The worst corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold
 (ss, 1.62 V, -40 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). doc/datasheet.md has
-the same table for every row, generated from that run.
+the same table for every row, generated from the last CI run.
 
 | row | limit | tt | worst, corner | from | status |
 |---|---|---|---|---|---|
-| settling error at 45 ns (settle) | 0.5 mV or less | 0.0105 mV | 0.203 mV, ss_hot | OTA extracted | met |
-| OTA DC gain (gain) | 80 dB or more | 95.2 dB | 93.8 dB, ff_cold | OTA extracted | met |
-| main-loop phase margin (loop) | 60 deg or more | 87.1 deg | 85.8 deg, ff_cold | OTA extracted | met |
-| comparator threshold, mean +/- 3 sigma of 30 samples (comp) | within +/-12 mV | -5.1 / +5.1 mV | +5.1 mV, tt | schematic | met |
-| S1 - S2 against the normal step (teststep) | within +/-0.25 mV | -0.0006 mV | +0.0067 mV, ss_hot | OTA extracted | met |
-| power at tt (power) | 3.5 mW or less | 2.30 mW | tt only | OTA extracted | met |
-| model against transistors, 32 points (model) | 1 mV or less | 0.051 mV | 0.322 mV, ss_hot | model and OTA extracted | met |
+| settling error at 45 ns (settle) | 0.5 mV or less | 0.0172 mV | 0.287 mV, ss_hot | OTA extracted | met |
+| OTA DC gain (gain) | 80 dB or more | 97.5 dB | 95.7 dB, ff_cold | OTA extracted | met |
+| main-loop phase margin (loop) | 60 deg or more | 86.0 deg | 85.5 deg, ff_cold | OTA extracted | met |
+| comparator threshold, mean +/- 3 sigma of 30 samples (comp) | within +/-12 mV | -5.5 / +5.1 mV | -5.5 mV, tt | schematic | met |
+| S1 - S2 against the normal step (teststep) | within +/-0.25 mV | -0.0007 mV | -0.0150 mV, ss_hot | OTA extracted | met |
+| power at tt (power) | 3.5 mW or less | 2.36 mW | tt only | OTA extracted | met |
+| model against transistors, 32 points (model) | 1 mV or less | 0.060 mV | 0.478 mV, ss_hot | model and OTA extracted | met |
 | ramp: bad points (ramp), tt alone and every corner | 0 | 0 | 0 at every corner | OTA extracted | met |
-| output CM loop, worst of P2, P1, gap and steered gap (cmloop) | 45 deg or more | 92.4 deg | 92.0 deg, ss_cold | OTA extracted | met |
-| booster_n loop, lower of antiphase and in phase (boost) | 45 deg or more | 71.0 deg | 70.7 deg, ss_cold | OTA extracted | met |
-| booster_p loop, lower of antiphase and in phase (boost) | 45 deg or more | 77.7 deg | 76.9 deg, ss_cold | OTA extracted | met |
+| output CM loop, worst of P2, P1, gap and steered gap (cmloop) | 45 deg or more | 92.5 deg | 92.3 deg, ss_cold | OTA extracted | met |
+| booster_n loop, lower of antiphase and in phase (boost) | 45 deg or more | 69.9 deg | 69.7 deg, ss_cold | OTA extracted | met |
+| booster_p loop, lower of antiphase and in phase (boost) | 45 deg or more | 78.4 deg | 77.8 deg, ss_cold | OTA extracted | met |
 | start-up: conversions until within 0.5 mV (startup) | 20 or fewer | 2 | 8, ss_cold | OTA extracted | met |
 | sequencer's self-checking bench (logic) | 0 failures | 0 | once | RTL in Icarus | met |
 | sequencer's reset test (logic) | 0 unknown outputs | 0 | once | RTL in Icarus | met |
 | routing, DRC and antenna violations (flow) | 0 | 0 | once | routed sequencer | met |
 | setup slack, slow and fast, 5 % derate (flow) | 0 ns or more | | 9.37 ns slow, 9.81 ns fast | routed sequencer | met |
 | hold slack, slow and fast, 5 % derate (flow) | 0 ns or more | | 0.83 ns slow, 0.27 ns fast | routed sequencer | met |
-| OTA DC gain, stretch (gain) | 90 dB or more | 95.2 dB | 93.8 dB, ff_cold | OTA extracted | met |
-| input-referred noise, estimate from .noise (noise) | 150 uV or less | 118 uV | 129 uV, ss_hot | OTA extracted | met |
+| OTA DC gain, stretch (gain) | 90 dB or more | 97.5 dB | 95.7 dB, ff_cold | OTA extracted | met |
+| input-referred noise, estimate from .noise (noise) | 150 uV or less | 119.0 uV | 127.4 uV, ss_hot | OTA extracted | met |
 
-On the ramp the stage's own output at the next stage's sampling instant lies within 0.33 mV of
-1.9 Vin -/+ 0.475 V at every corner (0.056 mV at tt, 0.32 mV at ss_hot), while the value held behind the
-bench's next-stage switch is up to 4.1 mV off (ff_cold), the switch's own error. The model bench's
-parameters at each corner
-and the model's deviation over a 4096-point ramp are in runs/linearity.md (`make linearity`, from the same
-run): 0.064 to 0.498 mV from the ideal lines. Most of it is the DAC step's deviation from 0.95 V
-(0.69 mV short at ss_hot), and at ss_hot the settling tail adds about 0.13 mV.
+On the ramp the stage's own output at the next stage's sampling instant lies within 0.45 mV of
+1.9 Vin -/+ 0.475 V at every corner (0.059 mV at tt, 0.44 mV at ss_hot), while the value held behind the
+bench's next-stage switch is up to 2.2 mV off (ss_hot), the switch's own error. The model bench's
+parameters at each corner and the model's deviation over a 4096-point ramp are in runs/linearity.md
+(`make linearity`, from the CI run). Most of that deviation is the DAC step's deviation from 0.95 V, which
+is largest at ss_hot, where the settling tail adds to it.
 
-The OTA was resized for noise and redrawn (runs/noise.md has the breakdown before and after): the
-estimate is 118 uV at tt, 83 uV of it from the amplify phase, against 186 uV before, at 2.30 mW against
-1.57 mW.
+The noise estimate counts the sampling phase no lower than its network's equipartition floor, and scales
+each conducting switch of the amplify phase to 4kT/R, because the kit's models give a switch at Vds = 0
+less thermal noise than that (runs/noise.md). The OTA was resized a second time for it: 119.0 uV at tt
+and 127.4 uV at ss_hot, at 2.36 mW. The sampling phase (90.6 uV at tt) now sits within 0.5 uV of its
+floor, so only a larger array would lower the total further.
 
-The project's own rows, from the reviews of the plan and of the first landing:
+The project's own rows, from the reviews of the plan, of the first landing and of the low-noise OTA:
 
 | row | limit | what the run covers | result |
 |---|---|---|---|
-| VCMO drift over five conversions (vcmo_hold) | 5 mV or less | 5 mismatch samples of the whole stage at tt | 3.6 mV at worst |
+| VCMO drift over five conversions (vcmo_hold) | 5 mV or less | 5 mismatch samples of the whole stage at tt | 3.7 mV at worst |
 | ramp points whose residue belongs to the other decision (dout_matches_residue) | 0 | every corner | 0 |
 | late decisions reaching DOUT or the DAC (late_decision) | 0 | dacctl alone, every corner | 0 |
 | ramp bad points and DOUT mismatches under mismatch (function_mismatch, dout_matches_residue_mismatch) | 0 | 3 mismatch samples of the whole stage at tt: comparator, OTA, boosters, bias and capacitor ratios together | 0 in every sample |
-| OTA DC gain under mismatch (ota_dc_gain_mismatch) | 80 dB or more | 10 mismatch samples of the analog core at every corner | 90.3 dB, ss_hot |
-| main-loop margin under mismatch (phase_margin_mismatch) | 60 deg or more | the same 10 samples at every corner | 85.3 deg, ss_hot |
-| output CM follows a driven CMBIAS (cmbias_follow) | within +/-5 mV | CMBIAS at VCMO +/- 50 mV, every corner | -3.6 mV, ss_cold |
+| OTA DC gain under mismatch (ota_dc_gain_mismatch) | 80 dB or more | 10 mismatch samples of the analog core at every corner | 93.0 dB, ss_hot |
+| main-loop margin under mismatch (phase_margin_mismatch) | 60 deg or more | the same 10 samples at every corner | 85.2 deg, ff_cold |
+| output CM follows a driven CMBIAS (cmbias_follow) | within +/-5 mV | CMBIAS at VCMO +/- 50 mV, every corner | -3.9 mV, ss_cold |
 | conversions with a driven CMBIAS (cmbias_converts) | 0 | 25 conversions at each drive level, every corner | 0 |
-| residues outside +/-Vref near the decision point (overrange_mismatch) | 0 | conversions at +/-2, +/-6 and +/-11 mV, 3 mismatch samples of the whole stage at tt and ss_cold | 0 in every sample, largest residue 472.7 mV (runs/overrange.md) |
+| input-referred noise at tt (input_noise_tt) | 120 uV or less | tt | 119.0 uV |
+| OTA DC gain at +/-0.55 V differential output (ota_dc_gain_swing) | 90 dB or more | every corner | 94.6 dB, ss_hot |
+| residues outside +/-Vref near the decision point (overrange_mismatch) | 0 | conversions at +/-2, +/-6 and +/-11 mV, and forced wrong at +/-11 and +/-12 mV, 3 mismatch samples of the whole stage at tt and ss_hot | missed: 1 residue outside in 3 of 6 samples, the largest at 501.85 mV (pending, below) |
 
 The drawn OTA has a configuration of its own, signoff/ota.toml (kind analog). In the same run it ends in
-SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 87
-devices (55 MOSFETs, 12 MIM capacitors and 20 res_high_po units) and 29 ports, and the row
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 85
+devices (55 MOSFETs, 12 MIM capacitors and 18 res_high_po units) and 29 ports, and the row
 ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's feedback factor and
-load) at 95.2 dB at tt, 94.8 dB at ss_hot, 97.7 dB at ss_cold and 93.8 dB at ff_cold. Neither deck
-checks capm.10, which tests/test_layout.py does (see The drawn OTA). The cell is 94.8 x 352.2 um
+load) at 97.5 dB at tt, 96.6 dB at ss_hot, 98.8 dB at ss_cold and 95.7 dB at ff_cold. Neither deck
+checks capm.10, which tests/test_layout.py does (see The drawn OTA). The cell is 97.8 x 376.0 um
 (doc/ota_layout.png).
 
-Both configurations end in SIGNOFF PASS in the CI run. signoff/pending holds only the three parts that
-the specification says would follow (capdac_drawn, pipeline_model, calibration_logic), which no check
-judges yet. The four planted faults are caught:
+signoff/ota.toml ends in SIGNOFF PASS. signoff/mdac.toml ends in SIGNOFF OPEN, because one row is missed
+and stands in signoff/pending: overrange_mismatch. A conversion forced to the wrong decision at 12 mV,
+the comparator's limit in the specification, leaves 2.2 mV of Vref for the stage's output offset, and the
+OTA's untrimmed input offset (1.1 mV sigma) appears 3.5 times larger at the output. Two resizes did not
+close it (runs/overrange_attempt_1.md to runs/overrange_attempt_3.md), so it needs the OTA's offset
+stored and cancelled, a change of architecture. signoff/pending also holds the three parts that the
+specification says would follow (capdac_drawn, pipeline_model, calibration_logic), which no check judges
+yet. The four planted faults are caught:
 
 | fault (tests/faults/) | slip | caught by |
 |---|---|---|
-| booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, -2.0 deg at ss_cold |
-| vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | OTA DC gain, 76.4 dB at ss_hot (76.4 to 78.7 dB) |
+| booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, -1.5 deg at ss_cold |
+| vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | OTA DC gain, 77.3 dB at tt (77.3 to 80.2 dB, three corners below 80 dB) |
 | seq_window_first_conversion | the sequencer marks the first conversion of every run for reading | the logic bench, 7 failures |
 | cascode_wells_on_vdd | the PMOS cascodes in one n-well on VDD in the layout | LVS of signoff/ota.toml |
 

@@ -112,8 +112,11 @@ sampling network, because ngspice has no periodic noise analysis and its devices
 The sampling phase is never counted below its network's equipartition floor kT(Cs + Cf + Cp)/Cs^2, and
 each conducting switch of the amplify phase is scaled to 4kT/R, because the kit's models give a switch at
 Vds = 0 less thermal noise than that (runs/noise.md). Both stretch rows (90 dB of gain and 150 uV of noise)
-are met at every corner. The capacitor array, bias block, switches, comparator and dacctl are not
-drawn, and no mismatch run was made of the CM loop, the boosters' loops, start-up or the CMBIAS rows.
+are met at every corner. The row overrange_mismatch is missed: a conversion forced to the wrong decision
+at 12 mV, the comparator's limit, leaves 2.2 mV of Vref for the stage's output offset, which the OTA's
+untrimmed input offset exceeds in some mismatch samples. It stands in the list of open items with its
+best figure. The capacitor array, bias block, switches, comparator and dacctl are not drawn, and no
+mismatch run was made of the CM loop, the boosters' loops, start-up or the CMBIAS rows.
 
 ## Curves
 
@@ -137,6 +140,6 @@ Comparator thresholds of the 30 mismatch samples at each corner (comp bench, sch
 
 ![Comparator thresholds of the mismatch samples](comp_thresholds.png)
 
-The drawn OTA, 94.8 x 352.2 um (layout/ota.py).
+The drawn OTA, 97.8 x 376.0 um (layout/ota.py).
 
 ![OTA layout](ota_layout.png)
