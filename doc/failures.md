@@ -400,6 +400,10 @@ worse than cold. Widened to 8 um: 243 ohm at ss_hot.
   their two ends now.
 - ngspice's KLU solver was tried on the comparator bench to cut its CPU. Its operating point failed
   and the transient stopped with a time step too small, so the bench keeps the default solver.
+- After the second resize, the fresh-clone CI run of fad68da ended in SIGNOFF FAIL because two planted
+  faults no longer applied: the VRP resistor is 73 um long now, and the layout script had moved. The
+  patches were made again on the current files, and the booster fault also drops booster_n's MIM band
+  from the script's stack, which otherwise stops the drawing with an empty band.
 
 ## Sequencer flow
 
