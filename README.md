@@ -40,8 +40,8 @@ netlist. The capacitor array, bias, switches, comparator and dacctl stay schemat
 areas and estimated wire loads. The comparator and dacctl benches contain no OTA, so their figures are
 schematic alone. signoff's own table says "on the schematic" for every row of
 this mixed netlist; its notes name the cells simulated without a layout. All figures come from the spec
-check of `.ci/run` in a fresh clone on commit fad68da (2026-12-21), with per-bench times in
-runs/ci_times.md. The worst corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold
+check of `.ci/run` in a fresh clone on commit 5a58d95 (2026-12-21), which gave the same figures as the run
+of fad68da, with per-bench times in runs/ci_times.md. The worst corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold
 (ss, 1.62 V, -40 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). doc/datasheet.md has
 the same table for every row, generated from the last CI run.
 

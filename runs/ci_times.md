@@ -1,5 +1,43 @@
 # CPU time of the benches in CI
 
+The last whole `.ci/run`, in a fresh clone (empty HOME, no $PYTHON_EXE) of commit 5a58d95 with ../shared
+beside it, took 9.15 minutes on the 8 cores of this machine (549 s), with 60 minutes of CPU. The spec
+check of signoff/mdac.toml took 473 s and its three faults 22 s. signoff/mdac.toml ends in SIGNOFF OPEN,
+with overrange_mismatch missed and on the pending list (runs/overrange_attempt_1.md), and
+signoff/ota.toml in SIGNOFF PASS. The run before it, of fad68da, took 531 s with the same figures and
+ended in SIGNOFF FAIL, because two planted faults' patches no longer applied (doc/failures.md).
+
+Times below are per bench and corner, in seconds, from the run folders of 5a58d95 (first file written
+to last); mismatch rows add up their samples. Together they come to 58 minutes.
+
+| bench | runs at each corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| comp | 30 samples, one transient each | 207 | 190 | 178 | 267 |
+| cmbias | 1 (three drive levels) | 157 | 158 | 168 | 162 |
+| teststep | 1 (two decks) | 95 | 96 | 91 | 101 |
+| ramp | 1, and 3 samples at tt | 191 (all four) | 45 | 46 | 52 |
+| model | 1 (four decks and Icarus) | 72 | 71 | 72 | 81 |
+| startup | 1 (two decks) | 72 | 69 | 73 | 75 |
+| settle | 1 | 44 | 46 | 44 | 45 |
+| overrange | 3 samples, tt and ss_hot | 53 | 50 | | |
+| cmshift | 5 samples, tt only | 65 | | | |
+| flow | once (OpenROAD, 2 threads) | 60 | | | |
+| gain, loop | 1 and 10 samples each | 32 | 26 | 31 | 53 |
+| power | 1, tt only | 33 | | | |
+| dacctl | 1 | 9 | 9 | 9 | 9 |
+| gain_swing, cmloop, boost, noise | 1 each | 11 | 13 | 16 | 27 |
+| logic | once (Icarus) | under 1 | | | |
+
+The machine ran much faster than in the earlier runs below. The cmbias bench, whose deck and step did
+not change, took 157 to 168 s a corner here against 615 to 652 s in the run of d29cb16, so most of the
+drop from 30 minutes comes from the machine, and the share of the bench changes in it cannot be told from
+these runs. Each change's own saving was measured side by side on one machine and is in the sections
+below: the comparator's search in one transient (about 40 % of its CPU), the teststep search (21 %),
+startup at 200 ps (37 %), and the ramp, power and cmshift steps. The spec check now holds the forced
+over-range conversions and the gain at the swing's ends, which the earlier runs did not.
+
+## The run of 6a73456
+
 The last whole `.ci/run`, in a fresh clone (empty HOME, no $PYTHON_EXE) of commit 6a73456 with
 ../shared beside it, took 29.95 minutes on the 8 cores of this machine (1797 s), with 218 minutes of CPU.
 Both configurations end in SIGNOFF PASS; the spec check of signoff/mdac.toml took 1658 s and its three
@@ -226,6 +264,8 @@ side by side on this machine with `signoff sim ... settle --corner tt --samples 
 
 | commit | wall time | CPU | verdict of signoff/mdac.toml |
 |---|---|---|---|
+| 5a58d95 | 9.15 min | 60 min | OPEN: overrange_mismatch missed and pending; signoff/ota.toml PASS |
+| fad68da | 8.85 min | 60 min | FAIL: two planted faults' patches no longer applied; spec OPEN with the same figures |
 | 6a73456 | 29.95 min | 218 min | PASS, the same figures as d29cb16 |
 | d29cb16 | 37.6 min | 275 min | PASS (the per-bench table above) |
 | 9775eaa | 33.6 min | 223 min | FAIL: cmbias_follow -7.2 mV at ss_cold on the first extraction of the redrawn OTA (doc/failures.md) |
