@@ -504,7 +504,8 @@ Review of the low-noise OTA (N)
 The stage of commit 33a8d71 (OTA resized for noise and redrawn) was run again in a fresh clone and read
 as a designer and a layout engineer read it: the cells at the swing's ends, the noise bench's method,
 single-switch decks on the kit's models, the redrawn OTA with its extraction, centroids, vias and taps.
-Figures in the last column come from the OTA extracted unless the schematic is named.
+Figures in the fix column come from the fresh-clone CI run of bae1075 with the OTA extracted, unless a
+record, a commit or the schematic is named.
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +525,7 @@ Figures in the last column come from the OTA extracted unless the schematic is n
        unit and measured Cp, plus the active devices' share, and the amplify phase scales each conducting
        switch to 4kT/R from a copy of it. The OTA was resized again (168 mV of folding degeneration, 410 uA
        tail, 3.05 pF loads, wider switches): 119.0 uV at tt and 127.4 uV at ss_hot, the sampling phase
-       within 0.6 uV of its floor at both.
+       within 0.7 uV of its floor at both.
      - noise bench; input_noise_tt, input_noise_stretch; tests/test_noise.py (one switch onto 10 pF
        within 2 % of kT/C, a figure below its floor refused); runs/noise.md
    * - N2
@@ -533,7 +534,8 @@ Figures in the last column come from the OTA extracted unless the schematic is n
      - serious
      - More folding degeneration moves the room from the PMOS cascodes to the low side, and the NMOS
        cascodes are 180/0.18 um. The gain bench's trim holds the output at +/-0.55 V: 97.2 dB at tt and
-       94.6 dB at ss_hot, the lowest corner, against 90.5 dB at ss_hot before (schematic).
+       94.6 dB at ss_hot, the lowest corner, against 90.5 dB at ss_hot before (schematic, commit
+       4bac109).
      - gain_swing bench; ota_dc_gain_swing; runs/noise.md (Second resize)
    * - N3
      - With a comparator sigma of 1.7 mV no sample decided wrongly at +/-11 mV, so the over-range row
@@ -561,7 +563,7 @@ Figures in the last column come from the OTA extracted unless the schematic is n
      - minor
      - `make cm-hold` measures them on the extracted stage at every corner and writes the file with the
        netlist's and benches' hashes, the commit and both commands. The AC benches sit within 0.63 mV of
-       the running stage's output CM in P2.
+       the running stage's output CM in P2 (runs/ac_operating_point.md, offsets of fed14c4).
      - tests/test_cm_hold.py (a hash that differs or a gap over 10 mV fails); runs/ac_operating_point.md
    * - N6
      - The drawn OTA had no fill-block layers, so chip-level fill would land under its MIMs and unevenly

@@ -67,6 +67,10 @@ the same table for every row, generated from the last CI run.
 | OTA DC gain, stretch (gain) | 90 dB or more | 97.5 dB | 95.7 dB, ff_cold | OTA extracted | met |
 | input-referred noise, estimate from .noise (noise) | 150 uV or less | 119.0 uV | 127.4 uV, ss_hot | OTA extracted | met |
 
+The settling error agrees with the time constant that the settle bench fits: one pole over the whole
+950 mV step gives 950 mV x exp(-45/4.14) = 0.018 mV at tt against 0.017 mV measured, and
+950 mV x exp(-45/5.81) = 0.41 mV at ss_hot, above the 0.287 mV measured there.
+
 On the ramp the stage's own output at the next stage's sampling instant lies within 0.45 mV of
 1.9 Vin -/+ 0.475 V at every corner (0.059 mV at tt, 0.44 mV at ss_hot), while the value held behind the
 bench's next-stage switch is up to 2.2 mV off (ss_hot), the switch's own error. The model bench's

@@ -30,7 +30,7 @@ second deck, both from benches/teststep.py. The search now runs in one transient
 ### Threshold search one step off at ss_cold
 The teststep bench's search in one transient first ran its -6 mV end check first, so its first trial
 followed a decision of 1, and at ss_cold it found the threshold one step (0.094 mV) below the reset
-bisection. The stage leans about 80 uV towards its previous decision there (+0.051 mV after a 0, -0.031 mV
+bisection (OTA extracted, while commit 4962bbb was made). The stage leans about 80 uV towards its previous decision there (+0.051 mV after a 0, -0.031 mV
 after a 1). The bisection started every step from the operating point with DOUT low, so the deck now runs
 the +6 mV check first, and all four corners agree with the bisection. The cause of the lean was not
 looked for.
@@ -180,18 +180,30 @@ plain resistor. The stage's sampling phase came out at 84.4 uV at tt, below the 
 kT(Cs + Cf + Cp)/Cs^2 of its own network (89.6 uV), which no passive network can do. The bench now takes
 the passive part from that floor with the corner's unit and measured Cp, adds the active devices' share,
 and scales each conducting switch of the amplify phase to 4kT/R from a copy of it at the stage's levels.
-Corrected, the landed OTA read 123.4 uV at tt instead of 118.4 uV (OTA of 33a8d71 extracted).
+Corrected, the landed OTA read 123.4 uV at tt instead of 118.4 uV (OTA of 33a8d71 extracted, noise
+bench of 9b6270c at tt).
 
 ### No room at the low end of the swing
 The 85 mV bottom degeneration put the NMOS cascodes' sources at 0.27 V at ss_hot, where VCMO falls to
 0.62 V. At -0.5 V differential output the low output left XMNN 3.7 mV into triode, and the OTA's gain
-fell from 95.1 dB at the output CM to 84.2 dB at +/-0.6 V (schematic). The PMOS cascodes had 310 mV to
+fell from 95.1 dB at the output CM to 84.2 dB at +/-0.6 V (schematic, from the review of the low-noise
+OTA). The PMOS cascodes had 310 mV to
 spare at the high output. The folding sources now drop 168 mV across their degeneration, which moves
 the folding node's room to the low side, and the NMOS cascodes are 180/0.18 um for the least Vdsat. The
 gain at +/-0.55 V is a row of its own (gain_swing).
 
+### Over-range row missed on the resized OTA
+With conversions forced wrong at +/-11 and +/-12 mV, overrange_mismatch put one residue outside +/-Vref
+in three of six mismatch samples (up to 501.85 mV at tt, OTA extracted, CI runs of 5a58d95 and bae1075).
+A wrong decision at 12 mV leaves 2.2 mV of room, and the OTA's untrimmed input offset (1.1 mV sigma)
+appears 3.5 times larger at the output. Resistor units of four times the area and an input pair of twice
+the area did not move the row, and the larger pair broke the 120 uV noise row. No fix yet: the row is
+pending with its best figure (runs/overrange_attempt_1.md to runs/overrange_attempt_3.md), and closing it
+needs the OTA's offset stored and cancelled.
+
 ### False operating point at the swing's end
-With the gain bench's output split to 0.55 V at ff_cold, one operating point put VCMI at -0.43 V and
+With the gain bench's output split to 0.55 V at ff_cold (OTA extracted, while commit 4bac109 was made),
+one operating point put VCMI at -0.43 V and
 the trim path on the wrong branch. The bench's nodeset now names VCMI and VCMO (1.3 V and 0.65 V) beside
 the outputs, and the bench prints no figure when its operating point is not settled or the swing is
 missed.
@@ -292,7 +304,7 @@ grew from 94.8 x 241.7 um to 94.8 x 352.2 um.
 ### Fill blocks that moved the matched nets
 The first fill-block shapes covered metal1 and metal2 over every transistor row and metal4 over the MIM
 bands. Magic reads a block as an obstruction on its own layer, and the extracted capacitance of some
-nets moved by up to 12 %. Those blocks are gone, and every block stays the metal spacing clear of its
+nets moved by up to 12 % (extractions made while commit 241e5d2 was drawn). Those blocks are gone, and every block stays the metal spacing clear of its
 own layer's shapes: no net moves by more than 0.95 % now.
 
 ### Input pair centroids 0.12 um apart
@@ -302,7 +314,8 @@ so that both centroids lie on the axis, and tests/test_layout.py reads them from
 
 ### NMOS cascode gates 5.1 % apart
 The A islands' gates went up and the B islands' down on both halves, so ngp and ngn saw different rows
-above and below (5.1 %), and booster_p's folding nodes differed by 10.1 %. Each gate net now takes the
+above and below (5.1 %), and booster_p's folding nodes differed by 10.1 % (runs/ota_parasitics.md on
+commit 9a1f314, extracted). Each gate net now takes the
 top bar on its own half and the bottom bar on the other, with the bottom bars crossed in the spine on
 metal3 and metal4: 0.72 % (ngp/ngn) and 1.36 % (the folding nodes) on commit 633a404.
 
