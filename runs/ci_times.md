@@ -1,8 +1,8 @@
 # CPU time of the benches in CI
 
-The last whole `.ci/run`, in a fresh clone (empty HOME, no $PYTHON_EXE) of commit bae1075 with ../shared
-beside it, took 9.15 minutes on the 8 cores of this machine (549 s), with 60 minutes of CPU, and gave
-the same figures and verdicts as the run of 5a58d95 described here, which took as long. The spec
+The last whole `.ci/run`, in a fresh clone (empty HOME, no $PYTHON_EXE) of commit daa6a12 with ../shared
+beside it, took 9.3 minutes on the 8 cores of this machine (557 s). It gave the same figures and
+verdicts as the runs of bae1075 and 5a58d95 (549 s each, 60 minutes of CPU), which are described here. The spec
 check of signoff/mdac.toml took 473 s and its three faults 22 s. signoff/mdac.toml ends in SIGNOFF OPEN,
 with overrange_mismatch missed and on the pending list (runs/overrange_attempt_1.md), and
 signoff/ota.toml in SIGNOFF PASS. The run before it, of fad68da, took 531 s with the same figures and
@@ -265,6 +265,7 @@ side by side on this machine with `signoff sim ... settle --corner tt --samples 
 
 | commit | wall time | CPU | verdict of signoff/mdac.toml |
 |---|---|---|---|
+| daa6a12 | 9.3 min | | OPEN: the same figures as 5a58d95; signoff/ota.toml PASS |
 | bae1075 | 9.15 min | 60 min | OPEN: the same figures as 5a58d95; signoff/ota.toml PASS |
 | 5a58d95 | 9.15 min | 60 min | OPEN: overrange_mismatch missed and pending; signoff/ota.toml PASS |
 | fad68da | 8.85 min | 60 min | FAIL: two planted faults' patches no longer applied; spec OPEN with the same figures |
