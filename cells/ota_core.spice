@@ -29,9 +29,10 @@ XMFP fp pfold rp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=50 ad=87 as=90.48 pd
 XMFN fn pfold rn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=50 ad=87 as=90.48 pd=614.5 ps=639.1
 
 * PMOS cascodes, each in its own n-well tied to the source
-* L 0.15 for the lowest Vth; wide, so the gate stays near 0.35 V at ss_cold, 0.2 V above booster_n's floor
-XMCP outp pgp fp fp sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
-XMCN outn pgn fn fn sky130_fd_pr__pfet_01v8 w=280 l=0.15 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
+* L 0.18 for gm/gds: at L 0.15 it fell to 5 at ff, 1.62 V, 125 C and took the gain below 90 dB. Wide, so
+* that with the higher Vth of L 0.18 the gate still sits near 0.28 V at ss_cold, 0.19 V above booster_n's floor
+XMCP outp pgp fp fp sky130_fd_pr__pfet_01v8 w=280 l=0.18 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
+XMCN outn pgn fn fn sky130_fd_pr__pfet_01v8 w=280 l=0.18 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
 
 * NMOS cascodes
 * W/L 1000 at L 0.18 for the least Vdsat a gate area buys: the low output at a 0.55 V residue sits

@@ -15,7 +15,7 @@ SIZES = {
     # ota_core
     "xcore.XM1": (360, 0.25, 36), "xcore.XM2": (360, 0.25, 36), "xcore.XMT": (205, 1, 41),
     "xcore.XMFP": (600, 0.5, 50), "xcore.XMFN": (600, 0.5, 50),
-    "xcore.XMCP": (280, 0.15, 28), "xcore.XMCN": (280, 0.15, 28),
+    "xcore.XMCP": (280, 0.18, 28), "xcore.XMCN": (280, 0.18, 28),
     "xcore.XMNP": (180, 0.18, 18), "xcore.XMNN": (180, 0.18, 18),
     "xcore.XMBP": (98, 0.5, 14), "xcore.XMKP": (98, 0.5, 14), "xcore.XMBN": (98, 0.5, 14), "xcore.XMKN": (98, 0.5, 14),
     # booster_n
