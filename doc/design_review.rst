@@ -596,3 +596,8 @@ record, a commit or the schematic is named.
        the spine. Every listed pair is within 1.36 % on commit 633a404, and the input pair's centroids
        lie on the axis (eight finger pairs of one device and ten of the other in each half).
      - runs/ota_parasitics.md (`make parasitics` fails over 2 %); tests/test_layout.py
+   * - N10
+     - Gain 88.7 dB at ff, 1.62 V, 125 C, low R and C, below the stretch row's 90 dB.
+     - minor
+     - PMOS cascodes at L 0.18 um: 94.1 dB there, OTA extracted (commit aa0141d).
+     - row ota_dc_gain_fast_hot_low; runs/crossings.md

@@ -40,23 +40,22 @@ netlist. The capacitor array, bias, switches, comparator and dacctl stay schemat
 areas and estimated wire loads. The comparator and dacctl benches contain no OTA, so their figures are
 schematic alone. signoff's own table says "on the schematic" for every row of
 this mixed netlist; its notes name the cells simulated without a layout. All figures come from the spec
-check of `.ci/run` in a fresh clone on commit 5a58d95 (2026-12-21), which gave the same figures as the run
-of fad68da, with per-bench times in runs/ci_times.md. The worst corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold
+check of `.ci/run` in a fresh clone on commit ff8d647 (2026-12-22), with run times in runs/ci_times.md. The worst corner is the worst of tt, ss_hot (ss, 1.62 V, 125 C, high R and C), ss_cold
 (ss, 1.62 V, -40 C, high R and C) and ff_cold (ff, 1.98 V, -40 C, low R and C). doc/datasheet.md has
 the same table for every row, generated from the last CI run.
 
 | row | limit | tt | worst, corner | from | status |
 |---|---|---|---|---|---|
-| settling error at 45 ns (settle) | 0.5 mV or less | 0.0172 mV | 0.287 mV, ss_hot | OTA extracted | met |
-| OTA DC gain (gain) | 80 dB or more | 97.5 dB | 95.7 dB, ff_cold | OTA extracted | met |
-| main-loop phase margin (loop) | 60 deg or more | 86.0 deg | 85.5 deg, ff_cold | OTA extracted | met |
+| settling error at 45 ns (settle) | 0.5 mV or less | 0.0150 mV | 0.278 mV, ss_hot | OTA extracted | met |
+| OTA DC gain (gain) | 80 dB or more | 104.2 dB | 101.6 dB, ss_hot | OTA extracted | met |
+| main-loop phase margin (loop) | 60 deg or more | 85.8 deg | 85.3 deg, ff_cold | OTA extracted | met |
 | comparator threshold, mean +/- 3 sigma of 30 samples (comp) | within +/-12 mV | -5.5 / +5.1 mV | -5.5 mV, tt | schematic | met |
-| S1 - S2 against the normal step (teststep) | within +/-0.25 mV | -0.0007 mV | -0.0150 mV, ss_hot | OTA extracted | met |
+| S1 - S2 against the normal step (teststep) | within +/-0.25 mV | -0.0005 mV | -0.0150 mV, ss_hot | OTA extracted | met |
 | power at tt (power) | 3.5 mW or less | 2.36 mW | tt only | OTA extracted | met |
-| model against transistors, 32 points (model) | 1 mV or less | 0.060 mV | 0.478 mV, ss_hot | model and OTA extracted | met |
+| model against transistors, 32 points (model) | 1 mV or less | 0.037 mV | 0.435 mV, ss_hot | model and OTA extracted | met |
 | ramp: bad points (ramp), tt alone and every corner | 0 | 0 | 0 at every corner | OTA extracted | met |
-| output CM loop, worst of P2, P1, gap and steered gap (cmloop) | 45 deg or more | 92.5 deg | 92.3 deg, ss_cold | OTA extracted | met |
-| booster_n loop, lower of antiphase and in phase (boost) | 45 deg or more | 69.9 deg | 69.7 deg, ss_cold | OTA extracted | met |
+| output CM loop, worst of P2, P1, gap and steered gap (cmloop) | 45 deg or more | 91.3 deg | 91.1 deg, ff_cold | OTA extracted | met |
+| booster_n loop, lower of antiphase and in phase (boost) | 45 deg or more | 65.7 deg | 65.7 deg, tt | OTA extracted | met |
 | booster_p loop, lower of antiphase and in phase (boost) | 45 deg or more | 78.4 deg | 77.8 deg, ss_cold | OTA extracted | met |
 | start-up: conversions until within 0.5 mV (startup) | 20 or fewer | 2 | 8, ss_cold | OTA extracted | met |
 | sequencer's self-checking bench (logic) | 0 failures | 0 | once | RTL in Icarus | met |
@@ -64,15 +63,15 @@ the same table for every row, generated from the last CI run.
 | routing, DRC and antenna violations (flow) | 0 | 0 | once | routed sequencer | met |
 | setup slack, slow and fast, 5 % derate (flow) | 0 ns or more | | 9.37 ns slow, 9.81 ns fast | routed sequencer | met |
 | hold slack, slow and fast, 5 % derate (flow) | 0 ns or more | | 0.83 ns slow, 0.27 ns fast | routed sequencer | met |
-| OTA DC gain, stretch (gain) | 90 dB or more | 97.5 dB | 95.7 dB, ff_cold | OTA extracted | met |
-| input-referred noise, estimate from .noise (noise) | 150 uV or less | 119.0 uV | 127.4 uV, ss_hot | OTA extracted | met |
+| OTA DC gain, stretch (gain) | 90 dB or more | 104.2 dB | 101.6 dB, ss_hot | OTA extracted | met |
+| input-referred noise, estimate from .noise (noise) | 150 uV or less | 119.9 uV | 128.2 uV, ss_hot | OTA extracted | met |
 
 The settling error agrees with the time constant that the settle bench fits: one pole over the whole
-950 mV step gives 950 mV x exp(-45/4.14) = 0.018 mV at tt against 0.017 mV measured, and
-950 mV x exp(-45/5.81) = 0.41 mV at ss_hot, above the 0.287 mV measured there.
+950 mV step gives 950 mV x exp(-45/4.15) = 0.018 mV at tt against 0.015 mV measured, and
+950 mV x exp(-45/5.78) = 0.40 mV at ss_hot, above the 0.278 mV measured there.
 
-On the ramp the stage's own output at the next stage's sampling instant lies within 0.45 mV of
-1.9 Vin -/+ 0.475 V at every corner (0.059 mV at tt, 0.44 mV at ss_hot), while the value held behind the
+On the ramp the stage's own output at the next stage's sampling instant lies within 0.41 mV of
+1.9 Vin -/+ 0.475 V at every corner (0.038 mV at tt, 0.41 mV at ss_hot), while the value held behind the
 bench's next-stage switch is up to 2.2 mV off (ss_hot), the switch's own error. The model bench's
 parameters at each corner and the model's deviation over a 4096-point ramp are in runs/linearity.md
 (`make linearity`, from the CI run). Most of that deviation is the DAC step's deviation from 0.95 V, which
@@ -80,8 +79,8 @@ is largest at ss_hot, where the settling tail adds to it.
 
 The noise estimate counts the sampling phase no lower than its network's equipartition floor, and scales
 each conducting switch of the amplify phase to 4kT/R, because the kit's models give a switch at Vds = 0
-less thermal noise than that (runs/noise.md). The OTA was resized a second time for it: 119.0 uV at tt
-and 127.4 uV at ss_hot, at 2.36 mW. The sampling phase (90.6 uV at tt) now sits within 0.5 uV of its
+less thermal noise than that (runs/noise.md). The OTA was resized a second time for it: 119.9 uV at tt
+and 128.2 uV at ss_hot, at 2.36 mW. The sampling phase (90.6 uV at tt) sits within 0.5 uV of its
 floor, so only a larger array would lower the total further.
 
 The project's own rows, from the reviews of the plan, of the first landing and of the low-noise OTA:
@@ -92,35 +91,39 @@ The project's own rows, from the reviews of the plan, of the first landing and o
 | ramp points whose residue belongs to the other decision (dout_matches_residue) | 0 | every corner | 0 |
 | late decisions reaching DOUT or the DAC (late_decision) | 0 | dacctl alone, every corner | 0 |
 | ramp bad points and DOUT mismatches under mismatch (function_mismatch, dout_matches_residue_mismatch) | 0 | 3 mismatch samples of the whole stage at tt: comparator, OTA, boosters, bias and capacitor ratios together | 0 in every sample |
-| OTA DC gain under mismatch (ota_dc_gain_mismatch) | 80 dB or more | 10 mismatch samples of the analog core at every corner | 93.0 dB, ss_hot |
-| main-loop margin under mismatch (phase_margin_mismatch) | 60 deg or more | the same 10 samples at every corner | 85.2 deg, ff_cold |
+| OTA DC gain under mismatch (ota_dc_gain_mismatch) | 80 dB or more | 10 mismatch samples of the analog core at every corner | 97.0 dB, ss_hot |
+| main-loop margin under mismatch (phase_margin_mismatch) | 60 deg or more | the same 10 samples at every corner | 84.9 deg, ff_cold |
 | output CM follows a driven CMBIAS (cmbias_follow) | within +/-5 mV | CMBIAS at VCMO +/- 50 mV, every corner | -3.9 mV, ss_cold |
 | conversions with a driven CMBIAS (cmbias_converts) | 0 | 25 conversions at each drive level, every corner | 0 |
-| input-referred noise at tt (input_noise_tt) | 120 uV or less | tt | 119.0 uV |
-| OTA DC gain at +/-0.55 V differential output (ota_dc_gain_swing) | 90 dB or more | every corner | 94.6 dB, ss_hot |
-| residues outside +/-Vref near the decision point (overrange_mismatch) | 0 | conversions at +/-2, +/-6 and +/-11 mV, and forced wrong at +/-11 and +/-12 mV, 3 mismatch samples of the whole stage at tt and ss_hot | missed: 1 residue outside in 3 of 6 samples, the largest at 501.85 mV (pending, below) |
+| input-referred noise at tt (input_noise_tt) | 120 uV or less | tt | 119.9 uV |
+| OTA DC gain at ff, 1.62 V, 125 C, low R and C (ota_dc_gain_fast_hot_low) | 90 dB or more | ff_cold's process and passives at 1.62 V and 125 C, a crossing that the four corners leave out | 94.1 dB |
+| OTA DC gain at +/-0.55 V differential output (ota_dc_gain_swing) | 90 dB or more | every corner | 98.3 dB, ss_hot |
+| residues outside +/-Vref near the decision point (overrange_mismatch) | 0 | conversions at +/-2, +/-6 and +/-11 mV, and forced wrong at +/-11 and +/-12 mV, 3 mismatch samples of the whole stage at tt and ss_hot | missed: 1 residue outside in 3 of 6 samples, the largest at 500.15 mV (pending, below) |
 
 The drawn OTA has a configuration of its own, signoff/ota.toml (kind analog). In the same run it ends in
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of its 85
 devices (55 MOSFETs, 12 MIM capacitors and 18 res_high_po units) and 29 ports, and the row
 ota_block_dc_gain (80 dB or more for the OTA alone, extracted, with the stage's feedback factor and
-load) at 97.5 dB at tt, 96.6 dB at ss_hot, 98.8 dB at ss_cold and 95.7 dB at ff_cold. Neither deck
+load) at 104.2 dB at tt, 101.6 dB at ss_hot, 104.7 dB at ss_cold and 102.7 dB at ff_cold. Neither deck
 checks capm.10, which tests/test_layout.py does (see The drawn OTA). The cell is 97.8 x 376.0 um
 (doc/ota_layout.png).
 
-signoff/ota.toml ends in SIGNOFF PASS. signoff/mdac.toml ends in SIGNOFF OPEN, because one row is missed
-and stands in signoff/pending: overrange_mismatch. A conversion forced to the wrong decision at 12 mV,
-the comparator's limit in the specification, leaves 2.2 mV of Vref for the stage's output offset, and the
-OTA's untrimmed input offset (1.1 mV sigma) appears 3.5 times larger at the output. Two resizes did not
-close it (runs/overrange_attempt_1.md to runs/overrange_attempt_3.md), so it needs the OTA's offset
-stored and cancelled, a change of architecture. signoff/pending also holds the three parts that the
-specification says would follow (capdac_drawn, pipeline_model, calibration_logic), which no check judges
-yet. The four planted faults are caught:
+signoff/ota.toml ends in SIGNOFF PASS. signoff/mdac.toml ends in SIGNOFF OPEN, because one row and one
+planted fault's entry fail and stand in signoff/pending. The row is overrange_mismatch. A conversion
+forced to the wrong decision at 12 mV, the comparator's limit in the specification, leaves 2.2 mV of Vref
+for the stage's output offset, and the OTA's untrimmed input offset (1.1 mV sigma) appears 3.5 times
+larger at the output. Two resizes did not close it (runs/overrange_attempt_1.md to
+runs/overrange_attempt_3.md), so it needs the OTA's offset stored and cancelled, a change of
+architecture. signoff/pending also holds the three parts that the specification says would follow
+(capdac_drawn, pipeline_model, calibration_logic), which no check judges yet. Of the five fault entries
+four are caught, and the VRP resistor's entry against the 80 dB gain row is a listed miss: with that slip
+the OTA still gives 85.1 dB at ss_hot, and the same patch is caught by the 90 dB row at ff, 1.62 V, 125 C.
 
-| fault (tests/faults/) | slip | caught by |
+| fault (tests/faults/), entry | slip | caught by |
 |---|---|---|
-| booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, -1.5 deg at ss_cold |
-| vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | OTA DC gain, 77.3 dB at tt (77.3 to 80.2 dB, three corners below 80 dB) |
+| booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, -7.0 deg at ss_cold |
+| vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | not caught: the 80 dB row sees 85.1 dB at ss_hot (85.1 to 88.1 dB, `signoff sim` on a patched copy of e3c972c); listed miss |
+| vrp_resistor_half_length, entry vrp_resistor_half_length_fast_hot_low | the same patch | OTA DC gain at ff, 1.62 V, 125 C (ota_dc_gain_fast_hot_low), 78.7 dB |
 | seq_window_first_conversion | the sequencer marks the first conversion of every run for reading | the logic bench, 7 failures |
 | cascode_wells_on_vdd | the PMOS cascodes in one n-well on VDD in the layout | LVS of signoff/ota.toml |
 
@@ -160,7 +163,7 @@ Other targets:
 | `make datasheet` | writes doc/datasheet.md and its curves from a whole signoff run (BUILD, default build/signoff) |
 | `make linearity` | runs the model over 4096 points with each corner's parameters from the same run, into runs/linearity.md |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges (outside CI, about 7 minutes on 3 cores) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (outside CI, about 3 minutes on 3 cores) |
 | `make cm-hold` | measures the CMFB hold offsets on the extracted stage at every corner and writes benches/cm_hold.inc, which every AC bench uses (runs/ac_operating_point.md) |
 
 ## The model
@@ -319,9 +322,9 @@ to 0.2 um from the axis. In the spine the net of the bottom right bar climbs on 
 to its top bar on the left, and the other net climbs 1.2 um out and crosses over it on metal4, so both
 gates see the rows above and below alike. The booster input pairs still send one gate up and the other
 down. The extracted capacitance of every pair is in runs/ota_parasitics.md (`make parasitics` on commit
-633a404, extracted), and `make parasitics` fails when a pair differs by more than 2 %. Every pair matches
-within 1.4 %: the folding nodes differ most (+1.36 %), the summing nodes by 0.05 %, and the cascode gates
-by 0.25 % (pgp/pgn) and 0.72 % (ngp/ngn).
+e3c972c, extracted), and `make parasitics` fails when a pair differs by more than 2 %. Every pair matches
+within 1.4 %: the folding nodes differ most (+1.38 %), the summing nodes by 0.05 %, and the cascode gates
+by 0.08 % (pgp/pgn) and 0.72 % (ngp/ngn).
 
 Pins sit on the cell's edges in pairs. The strap pins have metal4 pads of 1.6 um or more, with room for a
 via4:

@@ -92,9 +92,9 @@ In a noiseless transient, S1 - S2 from test mode lies within 0.25 mV of the step
 conversions 1 mV either side of the threshold give (row dac_step_agreement below). ngspice's devices are
 silent in a transient, so that figure has no noise in it. With the noise bench's estimate of the
 input-referred noise, each read carries 1.9 times that noise at the output, and one sequencer run of three
-reads a level gives S1 - S2 a spread of 1.9 x sqrt(2/3) times the input-referred noise. That is 0.55 mV at
-3 sigma at tt (119.0 uV) and 0.59 mV at ss_hot (127.4 uV), from the noise bench with the OTA extracted
-(runs/noise.md, After the second resize). To hold the step within 0.25 mV at 3 sigma, a tester averages
+reads a level gives S1 - S2 a spread of 1.9 x sqrt(2/3) times the input-referred noise. That is 0.56 mV at
+3 sigma at tt (119.9 uV) and 0.60 mV at ss_hot (128.2 uV), from the noise bench of the CI run below with
+the OTA extracted (method in runs/noise.md). To hold the step within 0.25 mV at 3 sigma, a tester averages
 five runs at tt and six at ss_hot, if the runs are independent.
 
 ## Results
@@ -112,7 +112,10 @@ sampling network, because ngspice has no periodic noise analysis and its devices
 The sampling phase is never counted below its network's equipartition floor kT(Cs + Cf + Cp)/Cs^2, and
 each conducting switch of the amplify phase is scaled to 4kT/R, because the kit's models give a switch at
 Vds = 0 less thermal noise than that (runs/noise.md). Both stretch rows (90 dB of gain and 150 uV of noise)
-are met at every corner. The row overrange_mismatch is missed: a conversion forced to the wrong decision
+are met at the four corners. The gain row is also met at the five crossings of the ranges that those
+corners leave out (runs/crossings.md, 94.0 dB at worst at ff, 1.62 V, 125 C), and the row
+ota_dc_gain_fast_hot_low holds the stage's gain bench to 90 dB at that crossing; the noise was not run at
+the crossings. The row overrange_mismatch is missed: a conversion forced to the wrong decision
 at 12 mV, the comparator's limit, leaves 2.2 mV of Vref for the stage's output offset, which the OTA's
 untrimmed input offset exceeds in some mismatch samples. It stands in the list of open items with its
 best figure. The capacitor array, bias block, switches, comparator and dacctl are not drawn, and no

@@ -25,15 +25,43 @@ and eed11ed) and one in a fresh copy of commit 74d8714 drawn by another Python, 
 
 ## The offsets in use
 
+Made by `make cm-hold JOBS=4` on the tree of commit e1ea2bc with the PMOS cascodes at L 0.18 um (the OTA
+of aa0141d, extracted, fingers merged, other cells schematic) and committed in aa0141d. The run took
+3.3 minutes on 4 cores.
+
+    signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/cm_hold/stage
+    signoff sim signoff/mdac.toml gain --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/cm_hold/gain
+
+The P1 column of the AC benches comes from the cmloop bench of the fresh-clone CI run of ff8d647, which
+uses these offsets.
+
+Output CM against VCMO, and the hold offsets, in mV:
+
+| corner | hold, P2 | hold, P1 | running stage, P2 / P1 | gain bench, P2 | cmloop, P1 | gain bench less running stage, P2 | Cc's drift over the last 30 conversions |
+|---|---|---|---|---|---|---|---|
+| tt | -24.11 | -24.53 | 36.71 / 36.79 | 36.49 | 36.91 | -0.22 | -0.11 |
+| ss_hot | -27.59 | -23.58 | 40.87 / 37.78 | 41.33 | 37.33 | +0.46 | -5.23 |
+| ss_cold | -22.42 | -17.43 | 30.62 / 25.36 | 30.16 | 25.17 | -0.46 | 0.04 |
+| ff_cold | -24.47 | -34.74 | 36.20 / 45.37 | 35.64 | 45.91 | -0.56 | -0.30 |
+
+The AC benches sit within 0.56 mV of the running stage in P2 and within 0.54 mV in P1. The output CM sits
+31 to 41 mV above VCMO in P2. At ss_hot Cc was still moving by 5.2 mV over the last 30 of the 40
+conversions, so the offsets there are those of the 40th conversion rather than a settled level.
+
+The transient benches start from the same offsets through the servo of benches/stage_bench.inc. Their
+rows with these offsets are those of the CI run in runs/ci_times.md.
+
+## The offsets of fed14c4
+
 Made by `make cm-hold JOBS=2` on the tree of commit 815e8ab (the redrawn OTA of 633a404 with the switches
-of ef9f576, extracted, fingers merged, other cells schematic) and committed in fed14c4. The run took about
-11 minutes on 2 cores, beside other runs.
+of ef9f576 and PMOS cascodes at L 0.15 um, extracted, fingers merged, other cells schematic), committed in
+fed14c4 and in use until aa0141d. The run took about 11 minutes on 2 cores, beside other runs.
 
     signoff sim signoff/mdac.toml cm_hold --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/stage
     signoff sim signoff/mdac.toml gain --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/cm_hold/gain
 
-The P1 column of the AC benches comes from the cmloop bench of the same tree with these offsets (commit
-91cc3b6, which changes no bench or cell):
+The P1 column came from the cmloop bench of the same tree with these offsets (commit 91cc3b6, which
+changes no bench or cell):
 
     signoff sim signoff/mdac.toml gain_swing cmloop boost loop noise --corner tt,ss_hot,ss_cold,ff_cold \
       --samples 0 -j 2 --out build/ac_new
@@ -52,9 +80,6 @@ the wider sw_cm and sw_out switches of ef9f576 holds its output CM 31 to 41 mV a
 to 25 mV on the OTA of 33a8d71. At ss_hot Cc was still moving by 6.4 mV over the last 30 of the 40
 conversions, so the offsets there are those of the 40th conversion rather than a settled level. No
 operating point of the cmloop bench took the source-stepping fallback (below) in this run.
-
-The transient benches start from the same offsets through the servo of benches/stage_bench.inc. Their
-rows with these offsets are those of the CI run in runs/ci_times.md.
 
 ## The offsets of cf0db79
 

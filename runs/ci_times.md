@@ -1,12 +1,19 @@
 # CPU time of the benches in CI
 
-The last whole `.ci/run`, in a fresh clone (empty HOME, no $PYTHON_EXE) of commit daa6a12 with ../shared
-beside it, took 9.3 minutes on the 8 cores of this machine (557 s). It gave the same figures and
-verdicts as the runs of bae1075 and 5a58d95 (549 s each, 60 minutes of CPU), which are described here. The spec
-check of signoff/mdac.toml took 473 s and its three faults 22 s. signoff/mdac.toml ends in SIGNOFF OPEN,
-with overrange_mismatch missed and on the pending list (runs/overrange_attempt_1.md), and
-signoff/ota.toml in SIGNOFF PASS. The run before it, of fad68da, took 531 s with the same figures and
-ended in SIGNOFF FAIL, because two planted faults' patches no longer applied (doc/failures.md).
+The last whole `.ci/run`, in a fresh clone (empty HOME, no $PYTHON_EXE) of commit ff8d647 with ../shared
+beside it, took 11.9 minutes on the 8 cores of this machine (712 s). The spec check of signoff/mdac.toml
+took 615 s and its four fault entries 27 s. signoff/mdac.toml ends in SIGNOFF OPEN, with overrange_mismatch
+missed and the VRP fault's entry against the 80 dB row not caught, both on the pending list, and
+signoff/ota.toml in SIGNOFF PASS. Its run folders, first file written to last, add up to 75 minutes, against
+58 minutes in the run of 5a58d95 described below: the benches whose decks did not change took about a
+third longer each (cmbias 210 to 228 s a corner against 157 to 168 s), which points to the machine's
+speed; no side-by-side run was made. The new row ota_dc_gain_fast_hot_low adds one gain run of about 1 s,
+and the new fault entry one more.
+
+The run of daa6a12 took 9.3 minutes (557 s). It gave the same figures and verdicts as the runs of bae1075
+and 5a58d95 (549 s each, 60 minutes of CPU). The spec check of signoff/mdac.toml took 473 s and its three
+faults 22 s there. The run before them, of fad68da, took 531 s with the same figures and ended in SIGNOFF
+FAIL, because two planted faults' patches no longer applied (doc/failures.md).
 
 Times below are per bench and corner, in seconds, from the run folders of 5a58d95 (first file written
 to last); mismatch rows add up their samples. Together they come to 58 minutes.
@@ -265,6 +272,7 @@ side by side on this machine with `signoff sim ... settle --corner tt --samples 
 
 | commit | wall time | CPU | verdict of signoff/mdac.toml |
 |---|---|---|---|
+| ff8d647 | 11.9 min | | OPEN: overrange_mismatch and the VRP fault's 80 dB entry pending; PMOS cascodes at L 0.18 um; signoff/ota.toml PASS |
 | daa6a12 | 9.3 min | | OPEN: the same figures as 5a58d95; signoff/ota.toml PASS |
 | bae1075 | 9.15 min | 60 min | OPEN: the same figures as 5a58d95; signoff/ota.toml PASS |
 | 5a58d95 | 9.15 min | 60 min | OPEN: overrange_mismatch missed and pending; signoff/ota.toml PASS |
