@@ -122,7 +122,7 @@ the OTA still gives 85.1 dB at ss_hot, and the same patch is caught by the 90 dB
 | fault (tests/faults/), entry | slip | caught by |
 |---|---|---|
 | booster_n_uncompensated | booster_n without its two compensation capacitors | booster_n loop margin, -7.0 deg at ss_cold |
-| vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | not caught: the 80 dB row sees 85.1 dB at ss_hot (85.1 to 88.1 dB, `signoff sim` on a patched copy of e3c972c); listed miss |
+| vrp_resistor_half_length | the bias block's VRP resistor at half its length, so the folding sources fall into triode | not caught: the 80 dB row sees 85.1 dB at ss_hot (85.1 to 88.1 dB, `signoff sim` on a patched copy of e3c972c, OTA extracted); listed miss |
 | vrp_resistor_half_length, entry vrp_resistor_half_length_fast_hot_low | the same patch | OTA DC gain at ff, 1.62 V, 125 C (ota_dc_gain_fast_hot_low), 78.7 dB |
 | seq_window_first_conversion | the sequencer marks the first conversion of every run for reading | the logic bench, 7 failures |
 | cascode_wells_on_vdd | the PMOS cascodes in one n-well on VDD in the layout | LVS of signoff/ota.toml |

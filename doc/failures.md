@@ -218,15 +218,20 @@ point again by source stepping and fails the run if it is still there (runs/ac_o
 The stretch row asks 90 dB at every corner of the specification's ranges, and CI judged it at the four
 locked corners only. The crossings record had found 86.5 dB at ff, 1.62 V, 125 C with low passives on an
 earlier drawing and left it there; on the drawing of bd38ae4 the gain bench gave 88.71 dB at that crossing
-(89.80 dB at ss, 1.62 V, 125 C, low passives). The PMOS cascodes at L 0.15 um had a gm/gds of 5.3 there,
-so the PMOS side of the output resistance was 9.0 Mohm against 50.7 Mohm on the NMOS side
-(benches/block/ota_gain_breakdown.sp, schematic). At L 0.18 um with the same width the gm/gds is 12.8
-and the gain 94.1 dB there, OTA extracted; the row ota_dc_gain_fast_hot_low holds it to 90 dB in CI.
-L 0.18 raises the cascodes' Vth, so their gates sit about 65 mV lower (0.28 V at ss_cold, 0.19 V above
-booster_n's sinks' Vdsat). The noise at tt rose from 119.0 to 119.9 uV, mostly in booster_n's devices;
-cascodes of 238 and 252 um left it at 119.9 uV. The planted VRP resistor at half length now leaves
-85.1 dB at ss_hot, above the 80 dB row that its entry names: that entry stays as a listed miss, and a
-second entry holds the same patch to the 90 dB row at the crossing (78.7 dB).
+(89.80 dB at ss, 1.62 V, 125 C, low passives; `signoff sim` of gain on bd38ae4, OTA extracted). The PMOS
+cascodes at L 0.15 um had a gm/gds of 5.3 there, so the PMOS side of the output resistance was 9.0 Mohm
+against 50.7 Mohm on the NMOS side (benches/block/ota_gain_breakdown.sp on bd38ae4, schematic). At
+L 0.18 um with the same width the gm/gds is 12.8 (the same bench on aa0141d, schematic) and the gain
+94.1 dB there (CI run of ff8d647, OTA extracted), against 94.5 dB that gm times the two sides' output
+resistance gives; the row ota_dc_gain_fast_hot_low holds it to 90 dB in CI. L 0.18 raises the cascodes'
+Vth, so their gates sit about 65 mV lower (0.28 V at ss_cold, 0.19 V above booster_n's sinks' Vdsat;
+operating point of the gain bench on aa0141d, schematic). The noise at tt rose from 119.0 uV (CI run of
+daa6a12) to 119.9 uV (CI run of ff8d647), both OTA extracted, mostly in booster_n's devices; cascodes of
+238 and 252 um left it at 119.9 uV (`signoff sim` of noise on copies of aa0141d, OTA extracted). The
+planted VRP resistor at half length now leaves 85.1 dB at ss_hot (`signoff sim` of gain on a patched copy
+of e3c972c, OTA extracted), above the 80 dB row that its entry names: that entry stays as a listed miss,
+and a second entry holds the same patch to the 90 dB row at the crossing (78.7 dB, fault check of the CI
+run of ff8d647).
 
 ## OTA layout
 
